@@ -7,11 +7,35 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic decode test signoff unit pending clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: build/rtl/lfwake_cal.vvp
+
+build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s lfwake_cal_cosim $^
+
+# main job: the burst at the typical corner
+decode: all
+	signoff sim signoff/lfwake.toml decode --corner tt
+
+# every configuration, then the project's own tests, then what is still open
+test: all
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|*/dev_*.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	python3 -m pytest -q tests || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+unit:
+	python3 -m pytest -q tests
 
 # xschem needs a ~/.xschem folder and in-memory undo when several run at once
 build/netlist/%.spice: xschem/%.sch

@@ -1,0 +1,29 @@
+* Whole-chain fixture: the receiver, its coil, clock and loads. The deck drives the nodes
+* supply, en_drive, bypass_drive and envelope, and sets .param amp (pin amplitude).
+
+.include spice/preamp.spice
+.include spice/lfwake.spice
+.include benches/coil.spice
+
+.model lfwake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lfwake_cal.vvp"]
+
+* supply through its source resistance, analog and logic metered apart
+vmeter_analog supply supply_analog 0
+vmeter_digital supply supply_digital 0
+rsupply supply_analog vdd_pin 10
+rsupply_digital supply_digital vddd_pin 10
+cdecouple vdd_pin 0 100p
+cdecouple_digital vddd_pin 0 20p
+
+* 32.768 kHz clock with 20 ns edges through 1 kohm
+vclock clock_source 0 pulse(0 {vdd} 5u 20n 20n {0.5/32768-20n} {1/32768})
+rclock clock_source clk_pin 1k
+ren en_drive en_pin 1k
+rbypass bypass_drive bypass_pin 1k
+
+xcoil inp inn envelope coil amp={amp}
+xdut vdd_pin vddd_pin 0 inp inn en_pin clk_pin bypass_pin data ready lfwake
+
+* next-stage inputs
+cdata data 0 20f
+cready ready 0 20f

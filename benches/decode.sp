@@ -1,0 +1,33 @@
+Decode: 8-bit Manchester burst at 4 kbit/s, 1 mV peak, after calibration
+.param amp=1m
+.include benches/chain.spice
+
+vsupply supply 0 {vdd}
+ven en_drive 0 pwl(0 0 20u 0 20.1u {vdd})
+vbypass bypass_drive 0 0
+* pattern 10110010, a one sent as carrier on then off, from 1100 us
+venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 1725u 1 1726u 0
++ 1850u 0 1851u 1 1975u 1 1976u 0 2225u 0 2226u 1 2350u 1 2351u 0 2475u 0 2476u 1 2725u 1
++ 2726u 0 2975u 0 2976u 1 3100u 1 3101u 0)
+
+.option method=gear
+.save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
+.tran 0.2u 3200u 0 0.2u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata decode.dat v(data) v(ready) v(envelope)
+meas tran pin_peak max v(inp,inn) from=1700u to=1725u
+let half_supply = v(supply)[0]/2
+meas tran ready_at when v(ready)=$&half_supply rise=1
+let bits = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
+let trim_code = floor(bits[length(bits)-1]/v(supply)[0] + 0.5)
+let pin_mv = pin_peak*1e3
+let ready_us = ready_at*1e6
+echo "trim_code = $&trim_code"
+echo "pin_mv = $&pin_mv"
+echo "ready_us = $&ready_us"
+.endc
+.end

@@ -1,0 +1,32 @@
+Ready: enable to calibrated-ready after a 10 us and a 500 us supply ramp with EN high, and after an EN step
+.param amp=1m
+.include benches/chain.spice
+
+* supply ramps of 10 us from zero, off at 1200 us, 500 us ramp from 1310 us
+vsupply supply 0 pwl(0 0 10u {vdd} 1200u {vdd} 1210u 0 1310u 0 1810u {vdd})
+* EN follows the supply, low from 2600 to 2700 us
+vgate en_gate 0 pwl(0 1 2600u 1 2600.1u 0 2700u 0 2700.1u 1)
+ben en_drive 0 v={v(supply)*v(en_gate)}
+vbypass bypass_drive 0 0
+venvelope envelope 0 0
+
+.option method=gear
+.save v(supply) v(ready) v(data) v(xdut.bias_ok)
+.tran 0.2u 3750u 0 0.5u uic
+
+.control
+run
+let half_supply = vecmax(v(supply))/2
+meas tran ready_first when v(ready)=$&half_supply rise=1
+meas tran ready_second when v(ready)=$&half_supply rise=2
+meas tran ready_third when v(ready)=$&half_supply rise=3
+let ramp10_us = ready_first*1e6
+let ramp500_us = (ready_second - 1310u)*1e6
+let enable_us = (ready_third - 2700u)*1e6
+let ready_us = max(max(ramp10_us, ramp500_us), enable_us)
+echo "ramp10_us = $&ramp10_us"
+echo "ramp500_us = $&ramp500_us"
+echo "enable_us = $&enable_us"
+echo "ready_us = $&ready_us"
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later on cases worked through by
+hand. Each finding below names the failing case, its severity, the fix and the test or run that
+covers it, with its state in the current schematic. Figures quoted here come from the runs named in
+the datasheet section of the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - R1
+     - The last coupler and the adders load stage 2, so the gain at the multiplier gates is about
+       60% of the stage gain and the threshold rises by 1/0.6.
+     - serious
+     - Two PMOS source followers, wells on their sources, between the last coupler and the
+       adders; k_th set from the gain measured with the real loads.
+     - ``gain`` bench prints ``gain_gates`` with the real multiplier as load, at every corner CI
+       runs; the ``threshold`` row. State: RESULT_R1
+   * - R2
+     - With the degenerated core device on the substrate, I_B·R_B = U_T·ln K and a stage gives
+       5.9/n.
+     - serious
+     - The degenerated device has its bulk on its own source, so I_B·R_B = n·U_T·ln K.
+     - ``bias_startup`` bench prints ``ibrb_ratio`` = I_B·R_B/(U_T·ln K) at each corner.
+       State: RESULT_R2
+   * - R3
+     - A SAR deciding each bit on the synchroniser's previous answer converges to a wrong code.
+     - serious
+     - Three cycles a bit: trial at edge 0, CMP sampled at edge 2, decision at edge 3;
+       fixed half-step.
+     - The logic's own self-checking bench against an ideal search comes with the logic bench,
+       which is not built yet (pending). The whole-chain decks run the logic through d_cosim, and
+       the ``threshold`` row would show a wrong code. State: logic bench pending
+   * - R4
+     - With EN tied high and the supply ramped, the logic starts unknown and may search on an
+       unbiased chain.
+     - serious
+     - Reset = not (EN and BIAS_OK) released through a two-flop synchroniser; BIAS_OK from a
+       mirrored copy of the core current.
+     - ``ready`` bench: supply ramps of 10 us and 500 us with EN high, then an EN step.
+       State: RESULT_R4
+   * - R5
+     - The threshold's trip level was undefined, so the figure could be taken against the wrong
+       level.
+     - serious
+     - V_trip from DATA's first rise on a slow ramp, V = a·A² + b from 0.4 and 0.8 mV held for
+       five tank time constants, threshold √((V_trip − b)/a).
+     - ``threshold`` bench and the known-answer tests of its fit (tests/test_threshold.py).
+       State: RESULT_R5
+   * - R6
+     - Sampling each half-bit at its centre fails at the slow corner, where the output crosses
+       late.
+     - serious
+     - Sampling at 0.9 of each half-bit from the transmitter's timing; the valid window is
+       printed.
+     - ``decode`` bench prints ``window_us``. State: RESULT_R6
+   * - R7
+     - A pair at an inversion coefficient of 0.1 loses 5 to 10% of gm/I at the fast corner.
+     - serious
+     - Inversion coefficient of 0.02 or less at typical for the pairs, the multiplier and the
+       bias core, gm/I listed per corner from the operating point.
+     - ``gain``, ``squarer`` and ``bias_startup`` benches print gm/I·U_T and the inversion
+       coefficient. State: RESULT_R7
+   * - R8
+     - Weak-inversion devices whose gate is only pulled to a rail leak about 200 nA in all at
+       the fast corner.
+     - serious
+     - A small series off-device in every branch, VCM at VSS, start-up off, DATA low.
+     - ``powerdown`` row at the fast corner. State: RESULT_R8
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - S1
+     - EN high and VDD rising to 1.2 V in 5 ms: BIAS_OK rises with the core current near
+       V_GS + 0.17 V, but the comparator needs about V_GS + 0.38 V, so the last trim decision
+       (21 cycles after BIAS_OK) is taken with a starved comparator and a wrong code stays until
+       EN is toggled.
+     - serious
+     - BIAS_OK also requires a replica branch that sees the comparator's and multiplier's
+       headroom.
+     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: RESULT_S1
+   * - S2
+     - No configuration checks the drawn multiplier for DRC and LVS, so a layout with a spacing
+       error or a missing dummy connection still simulates correctly after extraction.
+     - serious
+     - A second configuration of kind analog for the multiplier cell with its own limits file;
+       the receiver uses the extracted multiplier only from a layout that passes it.
+     - Not built yet: the layout and its configuration stand in the pending list.

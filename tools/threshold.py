@@ -1,0 +1,121 @@
+"""Input threshold of the receiver by the two-amplitude method.
+
+The filtered squarer output V at two held carrier amplitudes A gives V = a*A^2 + b; the level
+V_trip at which DATA first rises on a slow amplitude ramp then gives the threshold
+sqrt((V_trip - b)/a). A negative figure means the offset alone trips the comparator, and the
+magnitude is then how far the squarer output already lies beyond the trip level.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from waveform import WaveformError, first_crossing, level_at, load
+
+CARRIER_HZ = 125e3
+PERIODS = 10
+
+
+def whole_periods(time, signal, end, periods=PERIODS, steps=200):
+    """Samples of signal on a uniform grid over whole carrier periods ending at end."""
+    span = periods / CARRIER_HZ
+    if end - span < time[0] or end > time[-1]:
+        raise WaveformError("an averaging window lies outside the simulated time")
+    grid = np.linspace(end - span, end, periods * steps, endpoint=False)
+    return np.interp(grid, time, signal)
+
+
+def held_point(time, pins, output, end):
+    """Pin amplitude (peak) and mean filtered output over the whole periods before end."""
+    carrier = whole_periods(time, pins, end)
+    carrier = carrier - carrier.mean()
+    amplitude = math.sqrt(2.0 * float(np.mean(carrier ** 2)))
+    return amplitude, float(np.mean(whole_periods(time, output, end)))
+
+
+def fit(points):
+    """a and b of V = a*A^2 + b through two (A, V) points."""
+    (a1, v1), (a2, v2) = points
+    if not a2 > a1 > 0:
+        raise WaveformError(f"held amplitudes not increasing and positive: {a1}, {a2}")
+    slope = (v2 - v1) / (a2 ** 2 - a1 ** 2)
+    if slope <= 0:
+        raise WaveformError("the filtered output does not rise with amplitude")
+    return slope, v1 - slope * a1 ** 2
+
+
+def signed_threshold(slope, offset, v_trip):
+    ratio = (v_trip - offset) / slope
+    return math.copysign(math.sqrt(abs(ratio)), ratio)
+
+
+def trip_level(time, data, output, threshold, after, before):
+    """Filtered output at DATA's first rise within (after, before), or None if DATA was
+    already high at after or never rose."""
+    if level_at(time, data, [after], threshold)[0]:
+        return None
+    rise = first_crossing(time, data, threshold, rising=True, after=after)
+    if rise is None or rise > before:
+        return None
+    return float(np.interp(rise, time, output))
+
+
+def measure_part(wave, vdd, ready_by, holds, ramp):
+    time = wave["time"]
+    ready_at = first_crossing(time, wave["v(ready)"], vdd / 2, after=ready_by[0])
+    if ready_at is None or ready_at > ready_by[1]:
+        raise WaveformError(f"READY did not rise between {ready_by[0]} and {ready_by[1]} s")
+    pins = wave["v(inp)"] - wave["v(inn)"]
+    output = wave["v(xdut.filtp)"] - wave["v(xdut.filtn)"]
+    points = [held_point(time, pins, output, end) for end in holds]
+    slope, offset = fit(points)
+    v_trip = trip_level(time, wave["v(data)"], output, vdd / 2, *ramp)
+    return {"slope": slope, "offset": offset, "v_trip": v_trip, "points": points}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--file", default="threshold.dat")
+    parser.add_argument("--part", nargs=7, type=float, action="append", required=True,
+                        metavar=("READY_FROM", "READY_BY", "HOLD1_END", "HOLD2_END",
+                                 "RAMP_START", "RAMP_END", "CALIBRATED"),
+                        help="times in us; CALIBRATED 1 or 0")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    try:
+        wave = load(path, ["v(inp)", "v(inn)", "v(xdut.filtp)", "v(xdut.filtn)", "v(data)", "v(ready)"])
+        parts = []
+        for ready_from, ready_by, hold1, hold2, ramp_start, ramp_end, calibrated in args.part:
+            part = measure_part(wave, vdd, (ready_from * 1e-6, ready_by * 1e-6),
+                                (hold1 * 1e-6, hold2 * 1e-6), (ramp_start * 1e-6, ramp_end * 1e-6))
+            part["calibrated"] = bool(calibrated)
+            parts.append(part)
+        calibrated = [p for p in parts if p["calibrated"]]
+        if len(calibrated) != 1:
+            raise WaveformError("exactly one calibrated part is needed")
+        if calibrated[0]["v_trip"] is None:
+            raise WaveformError("DATA did not rise on the calibrated ramp")
+        comparator_trip = calibrated[0]["v_trip"]
+        for part in parts:
+            # the trip level belongs to the comparator alone, so a part whose offset already
+            # holds DATA high takes it from the calibrated part
+            v_trip = comparator_trip if part["v_trip"] is None else part["v_trip"]
+            value = signed_threshold(part["slope"], part["offset"], v_trip) * 1e3
+            name = "threshold_mv" if part["calibrated"] else "uncalibrated_mv"
+            (a1, v1), (a2, v2) = part["points"]
+            print(f"{name}: held {a1*1e3:.3f} mV -> {v1*1e3:.3f} mV, {a2*1e3:.3f} mV -> "
+                  f"{v2*1e3:.3f} mV, trip at {v_trip*1e3:.3f} mV"
+                  + ("" if part["v_trip"] is not None else " (from the calibrated part)"))
+            print(f"{name} = {value:.4f}")
+    except WaveformError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
