@@ -2,6 +2,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
+JOBS ?= $(shell nproc)
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -28,7 +29,7 @@ test: all
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/dev_*.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	python3 -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -3,7 +3,8 @@
 * ENVELOPE is the transmitter's keying (0 to 1, real edges); AMP the pin amplitude in volts.
 .subckt coil INP INN ENVELOPE amp=1m
 .param freq=125k q=20 lcoil=1m
-.param ccoil={1/((2*pi*freq)**2*lcoil)} rloss={2*pi*freq*lcoil/q}
+.param omega={2*3.141592653589793*freq}
+.param ccoil={1/(omega*omega*lcoil)} rloss={omega*lcoil/q}
 bemf emf INN v={amp/q*v(ENVELOPE)*sin(2*pi*freq*time)}
 rloss emf coil_mid {rloss}
 lcoil coil_mid INP {lcoil}

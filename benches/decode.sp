@@ -19,7 +19,8 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata decode.dat v(data) v(ready) v(envelope)
-meas tran pin_peak max v(inp,inn) from=1700u to=1725u
+let pins = v(inp) - v(inn)
+meas tran pin_peak max pins from=1700u to=1725u
 let half_supply = v(supply)[0]/2
 meas tran ready_at when v(ready)=$&half_supply rise=1
 let bits = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)

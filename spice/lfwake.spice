@@ -36,7 +36,8 @@ xbuf_bias_ok BIAS_OK_D BIAS_OK VDDD VSS sg13g2_buf_1
 xbuf_cmp CMP_D CMP VDDD VSS sg13g2_buf_1
 xbuf_bypass BYPASS_D CAL_BYPASS VDDD VSS sg13g2_buf_1
 aadc [BYPASS_D CMP_D BIAS_OK_D EN_D CLK_D] [bypass_b cmp_b bias_ok_b en_b clk_b] lfwake_to_logic
-.model lfwake_to_logic adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* one switching level: an unknown band between two levels reads as a second clock edge in the logic
+.model lfwake_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
 * calibration logic
 acalibration [bypass_b cmp_b bias_ok_b en_b clk_b]
