@@ -8,11 +8,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic decode test signoff unit pending clean
+.PHONY: all netlists logic schematics decode test unit clean
 
 all: netlists logic
 
 netlists: $(NETLISTS)
+
+# bias and comparator schematics are typed out by scripts
+schematics:
+	python3 tools/schematic/gen_bias.py xschem/bias.sch
+	python3 tools/schematic/gen_cmp.py xschem/comparator.sch
 
 logic: build/rtl/lfwake_cal.vvp
 
@@ -23,6 +28,7 @@ build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
 # main job: the burst at the typical corner
 decode: all
 	signoff sim signoff/lfwake.toml decode --corner tt
+	@cat build/signoff/lfwake.sim.decode/spec/decode/tt/post.log
 
 # every configuration, then the project's own tests, then what is still open
 test: all

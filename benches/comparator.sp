@@ -48,43 +48,33 @@ xid2 oid outd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .control
 save v(vdd) v(outh) v(outz) v(outd) v(inph) v(innh) v(inpz) v(innz) i(vdh) v(vs)
 tran 0.2u 2.4m 0 1u uic
-
+* a uniform time grid: values at a time are read by index
+linearize
+let dt = 0.2u
 let fail = 1e6
 let vh = v(inph) - v(innh)
 let vz = v(inpz) - v(innz)
 let half = 0.5 * v(vdd)
-let oh = v(outh) - half
-let oz = v(outz) - half
-let od = v(outd) - half
+let up = (time gt 100u) * (time lt 1.1m)
+let down = (time gt 1.1m) * (time lt 2.1m)
 
-* a failed meas keeps the value set here
-foreach m tuh tdh tuz tdz tst tdl
-  let $m = -1
-end
-foreach m vuh vdh_ vuz vdz_ ion oout
-  let $m = 0
-end
-
-* trip points on the up and down ramps
-meas tran tuh when oh=0 rise=1 from=100u to=1.1m
-meas tran tdh when oh=0 fall=1 from=1.1m to=2.1m
-meas tran tuz when oz=0 rise=1 from=100u to=1.1m
-meas tran tdz when oz=0 fall=1 from=1.1m to=2.1m
+* trip points on the up and down ramps: first sample past VDD/2
+let kuh = vecmin(time + 1 * (1 - up * (v(outh) gt half))) / dt
+let kdh = vecmin(time + 1 * (1 - down * (v(outh) lt half))) / dt
+let kuz = vecmin(time + 1 * (1 - up * (v(outz) gt half))) / dt
+let kdz = vecmin(time + 1 * (1 - down * (v(outz) lt half))) / dt
+let kend = 1 / dt
 let offset_mv = fail
 let hyst_mv = fail
 let offset0_mv = fail
 let hyst0_mv = fail
-if tuh gt 0 and tdh gt 0
-  meas tran vuh find vh at=tuh
-  meas tran vdh_ find vh at=tdh
-  let offset_mv = 0.5 * (vuh + vdh_) * 1e3
-  let hyst_mv = (vuh - vdh_) * 1e3
+if kuh lt kend and kdh lt kend
+  let offset_mv = 0.5 * (vh[kuh] + vh[kdh]) * 1e3
+  let hyst_mv = (vh[kuh] - vh[kdh]) * 1e3
 end
-if tuz gt 0 and tdz gt 0
-  meas tran vuz find vz at=tuz
-  meas tran vdz_ find vz at=tdz
-  let offset0_mv = 0.5 * (vuz + vdz_) * 1e3
-  let hyst0_mv = (vuz - vdz_) * 1e3
+if kuz lt kend and kdz lt kend
+  let offset0_mv = 0.5 * (vz[kuz] + vz[kdz]) * 1e3
+  let hyst0_mv = (vz[kuz] - vz[kdz]) * 1e3
 end
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
@@ -93,18 +83,17 @@ echo "hyst_off_mv = $&hyst0_mv"
 
 * delay at 2 mV overdrive, from the step's midpoint
 let delay_us = fail
-meas tran tst when v(vs)=0 rise=1 from=2.1m
-meas tran tdl when od=0 rise=1 from=2.2m
-if tst gt 0 and tdl gt 0
+let tst = vecmin(time + 1 * (1 - (time gt 2.1m) * (v(vs) gt 0)))
+let tdl = vecmin(time + 1 * (1 - (time gt 2.2m) * (v(outd) gt half)))
+if tst lt 1 and tdl lt 1
   let delay_us = (tdl - tst) * 1e6
 end
 echo "delay_us = $&delay_us"
 
 * supply current, output low, hysteresis on
-meas tran ion avg i(vdh) from=80u to=99u
-let i_ua = -ion * 1e6
+let i_ua = -mean(i(vdh)[floor(80u / dt),floor(99u / dt)]) * 1e6
 echo "i_ua = $&i_ua"
-meas tran oout max v(outh) from=1u to=9u
-echo "out_off_v = $&oout"
+let out_off_v = vecmax(v(outh)[floor(1u / dt),floor(9u / dt)])
+echo "out_off_v = $&out_off_v"
 .endc
 .end

@@ -2,7 +2,8 @@ Decode: 8-bit Manchester burst at 4 kbit/s, 1 mV peak, after calibration
 .param amp=1m
 .include benches/chain.spice
 
-vsupply supply 0 {vdd}
+* supply ramp from zero, so no operating point hides a latch state
+vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 pwl(0 0 20u 0 20.1u {vdd})
 vbypass bypass_drive 0 0
 * pattern 10110010, a one sent as carrier on then off, from 1100 us
@@ -12,7 +13,7 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
-.tran 0.2u 3200u 0 0.2u
+.tran 0.2u 3200u 0 0.2u uic
 
 .control
 run
@@ -21,10 +22,10 @@ set wr_vecnames
 wrdata decode.dat v(data) v(ready) v(envelope)
 let pins = v(inp) - v(inn)
 meas tran pin_peak max pins from=1700u to=1725u
-let half_supply = v(supply)[0]/2
+let half_supply = vecmax(v(supply))/2
 meas tran ready_at when v(ready)=$&half_supply rise=1
 let bits = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
-let trim_code = floor(bits[length(bits)-1]/v(supply)[0] + 0.5)
+let trim_code = floor(bits[length(bits)-1]/vecmax(v(supply)) + 0.5)
 let pin_mv = pin_peak*1e3
 let ready_us = ready_at*1e6
 echo "trim_code = $&trim_code"

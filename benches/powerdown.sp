@@ -2,14 +2,15 @@ Powerdown: analog current with EN low
 .param amp=1m
 .include benches/chain.spice
 
-vsupply supply 0 {vdd}
+* supply ramp from zero, so no operating point hides a latch state
+vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 0
 vbypass bypass_drive 0 0
 venvelope envelope 0 0
 
 .option method=gear
 .save v(supply) i(vmeter_analog) i(vmeter_digital)
-.tran 0.5u 300u 0 1u
+.tran 0.5u 300u 0 1u uic
 
 .control
 run

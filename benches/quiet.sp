@@ -2,14 +2,15 @@ Quiet: no carrier for 2 ms after calibration
 .param amp=1m
 .include benches/chain.spice
 
-vsupply supply 0 {vdd}
+* supply ramp from zero, so no operating point hides a latch state
+vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 pwl(0 0 20u 0 20.1u {vdd})
 vbypass bypass_drive 0 0
 venvelope envelope 0 0
 
 .option method=gear
 .save v(supply) v(data) v(ready)
-.tran 0.2u 3050u 0 0.5u
+.tran 0.2u 3050u 0 0.5u uic
 
 .control
 run

@@ -87,10 +87,12 @@ let q = v(nbias)
 set vds_bias = $&q
 let q = min(v(mp), v(mn)) - v(xmul.s)
 set vds_core = $&q
-let q = v(xdac.nu)
-set v_nu = $&q
-let q = v(xdac.d1)
-set vds_sink = $&q
+let q = v(vddd) - v(xdac.pu)
+set vsg_source = $&q
+let q = v(vddd) - v(xdac.d1)
+set vsd_source = $&q
+let q = -i(vddd)*1e9
+set i_dac_cell = $&q
 let id1 = @n.xmul.xm1.nsg13_lv_nmos[ids]
 let gm1 = @n.xmul.xm1.nsg13_lv_nmos[gm]
 let gmb1 = @n.xmul.xm1.nsg13_lv_nmos[gmb]
@@ -154,6 +156,8 @@ let q = v(op,on)*1e6
 set voff = $&q
 let q = (-i(vddd) + i(vip) + i(vin))*1e9
 set i_dac_off = $&q
+let q = -i(vddd)*1e9
+set i_dac_cell_off = $&q
 alterparam dacen=1
 reset
 
@@ -287,14 +291,16 @@ let vds_tail = $vds_tail
 let v_out = $v_out
 let vds_bias_unit = $vds_bias
 let vds_core = $vds_core
-let v_nu = $v_nu
-let vds_sink = $vds_sink
+let vsg_source = $vsg_source
+let vsd_source = $vsd_source
 let rm_kohm = rm/1e3
 let reff_kohm = reff/1e3
 let i_t_ua = $it_na/1e3
 let i_mult_ua = $i_mult/1e3
 let i_dac_ua = $i_dac/1e3
+let i_dac_cell_ua = $i_dac_cell/1e3
 let i_dac_off_na = $i_dac_off
+let i_dac_cell_off_na = $i_dac_cell_off
 let i_lp_ua = $i_lp/1e3
 let missing_measures = missing
 
@@ -333,14 +339,16 @@ echo "vds_tail = $&vds_tail"
 echo "v_out = $&v_out"
 echo "vds_bias_unit = $&vds_bias_unit"
 echo "vds_core = $&vds_core"
-echo "v_nu = $&v_nu"
-echo "vds_sink = $&vds_sink"
+echo "vsg_source = $&vsg_source"
+echo "vsd_source = $&vsd_source"
 echo "rm_kohm = $&rm_kohm"
 echo "reff_kohm = $&reff_kohm"
 echo "i_t_ua = $&i_t_ua"
 echo "i_mult_ua = $&i_mult_ua"
 echo "i_dac_ua = $&i_dac_ua"
+echo "i_dac_cell_ua = $&i_dac_cell_ua"
 echo "i_dac_off_na = $&i_dac_off_na"
+echo "i_dac_cell_off_na = $&i_dac_cell_off_na"
 echo "i_lp_ua = $&i_lp_ua"
 echo "missing_measures = $&missing_measures"
 .endc

@@ -2,14 +2,15 @@ Supply: analog current after calibration, no carrier
 .param amp=1m
 .include benches/chain.spice
 
-vsupply supply 0 {vdd}
+* supply ramp from zero, so no operating point hides a latch state
+vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 pwl(0 0 20u 0 20.1u {vdd})
 vbypass bypass_drive 0 0
 venvelope envelope 0 0
 
 .option method=gear
 .save v(supply) i(vmeter_analog) i(vmeter_digital) v(ready)
-.tran 0.2u 1600u 0 0.5u
+.tran 0.2u 1600u 0 0.5u uic
 
 .control
 run

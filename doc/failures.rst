@@ -45,3 +45,91 @@ units still tracks.
 EN switch leakage in the trim DAC
 ---------------------------------
 A 4u/0.5u enable switch leaked 2.2 nA at tt. Fix: 0.5u/2u and 1u/1u switches.
+
+The calibration ran twice as fast in the whole chain
+----------------------------------------------------
+In the first whole-chain run READY came 10 clock cycles after the reset release instead of 22
+(``decode`` bench, tt). The bridge into the logic had two switching levels, and while the clock
+crossed the band between them the logic saw an unknown state, so each 0 to 1 transition gave a
+rising edge from 0 to unknown and another from unknown to 1. Fix: one switching level at VDD/2.
+
+Bias resistor with bends
+------------------------
+The rhigh ``l`` parameter is the length of one segment, so two bends tripled R_B and I_B came
+out at 98 nA (``bias_startup`` bench, tt). Fix: 29 um a segment.
+
+Drain-induced barrier lowering in the K = 8 device
+--------------------------------------------------
+With the degenerated device at a V_DS of 0.74 V against the diode's 0.09 V, I_B·R_B/(U_T·ln 8)
+came out at 1.54 (``bias_startup`` bench, tt). Fix: a cascode in the same isolated well, which
+gave 1.33. On the substrate the cascode left the device in triode and the current fell to 67 nA.
+
+BIAS_OK from a ratio of two copies
+----------------------------------
+Comparing two copies of the core current tripped at VDD = 0.15 V on a supply ramp, because all
+currents collapse together. Fix: an absolute headroom current (VDD − V_SG − V_GS)/R_H compared
+with a copy of I_B. A 25 us delay then keeps BIAS_OK low through the start-up kick's overshoot.
+
+Start-up latch read "running" with the core dead
+------------------------------------------------
+On a slow-corner supply ramp the detector's drain-to-well capacitance pulled the latch node up
+with VDD. Fix: 200 fF from the latch node to VSS and 50 fF from its complement to VDD.
+
+Trim DAC reference at the fast corner
+-------------------------------------
+A thin-oxide NMOS diode at the 0.7 nA unit current sits at a V_GS of 5 to 40 mV at ff and
+105 C, far below saturation, and its copies at 0.9 V carried 1.6 times the unit
+(``squarer`` bench). Narrow long thin-oxide stacks lost 17 to 25% of the unit to gate leakage.
+
+Mirror copies short at the slow corner
+--------------------------------------
+With VCM at 0.40 V the stage-1 tail sat at 185 mV against the reference diode's 302 mV, and the
+copies carried 6% less than 8·I_B (``gain`` bench, slow). Fix: VCM made as the unit's V_GS plus a
+PTAT step (0.43 V at slow), which leaves 4.7%.
+
+NMOS constant-gm core at the fast corner
+----------------------------------------
+With the NMOS core of the plan, the diode at fast sat at V_GS = 30 mV, below saturation, and
+I_B·R_B/(U_T·ln 8) read 1.76 (``bias_startup`` bench, fast). Fix: a PMOS weak-inversion core
+(V_SG of 0.15 V at fast) whose degenerated device has its n-well on its own source, which gives
+the same n·U_T·ln K law without an isolated p-well; the ratio is 1.17 to 1.31 over the corners.
+
+Bias deadlock at the slow corner
+--------------------------------
+VCM came from a PBIAS copy while the cascodes of the core's copies needed VCM, so the PBIAS
+branch stayed dead on a slow-corner ramp. Fix: VCM is fed from a copy of the core PMOS gate,
+which the start-up kick raises.
+
+Bias power-down leakage at the fast corner
+------------------------------------------
+The bias cell drew 26.5 nA with EN low at ff and 105 C: an off thin-oxide NMOS leaks 3 to 10 nA
+there whatever its width, gates at 1.32 V tunnel about 7 nA/um², and the drain junction of the
+wide VCM copy leaked. Fix: drain-side PMOS switches, stacked long NMOS where the node is high when
+off, small-gate pull-downs and a drain-side switch on the VCM copy, giving 12.2 nA.
+
+Comparator stopped at its trip
+------------------------------
+ngspice gave up with "timestep too small" at the comparator's trip, with drain-side NMOS enable
+switches and a floating node in the hysteresis source while hysteresis is off. Fix: source-side
+enable switches, and the hysteresis source tied to VDD with its switch on the drain side.
+
+Trim DAC steering
+-----------------
+An NMOS steering switch into OUTN with its bulk on VSS sat at V_S = 0.95 V and starved the
+16 group (6.6 of 11.9 nA at tt, ``squarer`` bench). Fix: the switches sit in an isolated p-well
+tied to OUTN. With all-PMOS steering and seven inverters, the off thin-oxide NMOS of the inverters
+leaked 9.7 nA with EN low at fast. Fix: the bits drive complementary switches directly, so only the
+EN inverter is left (1.7 nA with EN low at fast).
+
+Trim DAC as PMOS sources
+------------------------
+Thin-oxide NMOS sinks cannot be made at the 0.7 nA unit at fast (see the trim DAC reference
+above), so the units are PMOS sources from a 13-unit PMOS diode fed with I_B/24 by a series stack
+of 24 NMOS units; injecting a unit into OUTN moves the output difference as sinking it at OUTP
+would. I_T/u lies within −2.5% and +5.6% of 1400 over the corners.
+
+Operating point of the whole chain
+----------------------------------
+The whole-chain operating point with EN low did not converge (trouble at the trim DAC's isolated
+well). Fix: every whole-chain deck starts from zero with a 10 us supply ramp and ``uic``, as a
+real power-up does, so no operating point hides a latch state.

@@ -1,0 +1,426 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=TRIM0}
+C {devices/iopin.sym} -600 -380 0 0 {name=p2 lab=TRIM1}
+C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=TRIM2}
+C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=TRIM3}
+C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=TRIM4}
+C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=THR_EN}
+C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=OUTP}
+C {devices/iopin.sym} -600 -260 0 0 {name=p8 lab=OUTN}
+C {devices/iopin.sym} -600 -240 0 0 {name=p9 lab=NBIAS}
+C {devices/iopin.sym} -600 -220 0 0 {name=p10 lab=EN}
+C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
+C {devices/iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}
+T {reference: 24 bias units in series, I_B/24} 0 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MR1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=p13 lab=PD}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=p14 lab=NBIAS}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=p15 lab=K23}
+C {devices/lab_pin.sym} 20 -400 0 0 {name=p16 lab=VSS}
+T {bias unit: the ratio tracks I_B} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MR2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -430 0 0 {name=p17 lab=K23}
+C {devices/lab_pin.sym} 280 -400 0 0 {name=p18 lab=NBIAS}
+C {devices/lab_pin.sym} 320 -370 0 0 {name=p19 lab=K22}
+C {devices/lab_pin.sym} 320 -400 0 0 {name=p20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MR3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 0 {name=p21 lab=K22}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=p22 lab=NBIAS}
+C {devices/lab_pin.sym} 620 -370 0 0 {name=p23 lab=K21}
+C {devices/lab_pin.sym} 620 -400 0 0 {name=p24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MR4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -430 0 0 {name=p25 lab=K21}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=p26 lab=NBIAS}
+C {devices/lab_pin.sym} 920 -370 0 0 {name=p27 lab=K20}
+C {devices/lab_pin.sym} 920 -400 0 0 {name=p28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MR5 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -430 0 0 {name=p29 lab=K20}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=p30 lab=NBIAS}
+C {devices/lab_pin.sym} 1220 -370 0 0 {name=p31 lab=K19}
+C {devices/lab_pin.sym} 1220 -400 0 0 {name=p32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MR6 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -430 0 0 {name=p33 lab=K19}
+C {devices/lab_pin.sym} 1480 -400 0 0 {name=p34 lab=NBIAS}
+C {devices/lab_pin.sym} 1520 -370 0 0 {name=p35 lab=K18}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=p36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MR7 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=p37 lab=K18}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=p38 lab=NBIAS}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=p39 lab=K17}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=p40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -400 0 0 {name=MR8 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -430 0 0 {name=p41 lab=K17}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=p42 lab=NBIAS}
+C {devices/lab_pin.sym} 2120 -370 0 0 {name=p43 lab=K16}
+C {devices/lab_pin.sym} 2120 -400 0 0 {name=p44 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MR9 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -430 0 0 {name=p45 lab=K16}
+C {devices/lab_pin.sym} 2380 -400 0 0 {name=p46 lab=NBIAS}
+C {devices/lab_pin.sym} 2420 -370 0 0 {name=p47 lab=K15}
+C {devices/lab_pin.sym} 2420 -400 0 0 {name=p48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=MR10 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -430 0 0 {name=p49 lab=K15}
+C {devices/lab_pin.sym} 2680 -400 0 0 {name=p50 lab=NBIAS}
+C {devices/lab_pin.sym} 2720 -370 0 0 {name=p51 lab=K14}
+C {devices/lab_pin.sym} 2720 -400 0 0 {name=p52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -400 0 0 {name=MR11 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -430 0 0 {name=p53 lab=K14}
+C {devices/lab_pin.sym} 2980 -400 0 0 {name=p54 lab=NBIAS}
+C {devices/lab_pin.sym} 3020 -370 0 0 {name=p55 lab=K13}
+C {devices/lab_pin.sym} 3020 -400 0 0 {name=p56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -400 0 0 {name=MR12 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -430 0 0 {name=p57 lab=K13}
+C {devices/lab_pin.sym} 3280 -400 0 0 {name=p58 lab=NBIAS}
+C {devices/lab_pin.sym} 3320 -370 0 0 {name=p59 lab=K12}
+C {devices/lab_pin.sym} 3320 -400 0 0 {name=p60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -400 0 0 {name=MR13 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -430 0 0 {name=p61 lab=K12}
+C {devices/lab_pin.sym} 3580 -400 0 0 {name=p62 lab=NBIAS}
+C {devices/lab_pin.sym} 3620 -370 0 0 {name=p63 lab=K11}
+C {devices/lab_pin.sym} 3620 -400 0 0 {name=p64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -400 0 0 {name=MR14 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -430 0 0 {name=p65 lab=K11}
+C {devices/lab_pin.sym} 3880 -400 0 0 {name=p66 lab=NBIAS}
+C {devices/lab_pin.sym} 3920 -370 0 0 {name=p67 lab=K10}
+C {devices/lab_pin.sym} 3920 -400 0 0 {name=p68 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -400 0 0 {name=MR15 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 -430 0 0 {name=p69 lab=K10}
+C {devices/lab_pin.sym} 4180 -400 0 0 {name=p70 lab=NBIAS}
+C {devices/lab_pin.sym} 4220 -370 0 0 {name=p71 lab=K9}
+C {devices/lab_pin.sym} 4220 -400 0 0 {name=p72 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -400 0 0 {name=MR16 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -430 0 0 {name=p73 lab=K9}
+C {devices/lab_pin.sym} 4480 -400 0 0 {name=p74 lab=NBIAS}
+C {devices/lab_pin.sym} 4520 -370 0 0 {name=p75 lab=K8}
+C {devices/lab_pin.sym} 4520 -400 0 0 {name=p76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -400 0 0 {name=MR17 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4820 -430 0 0 {name=p77 lab=K8}
+C {devices/lab_pin.sym} 4780 -400 0 0 {name=p78 lab=NBIAS}
+C {devices/lab_pin.sym} 4820 -370 0 0 {name=p79 lab=K7}
+C {devices/lab_pin.sym} 4820 -400 0 0 {name=p80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -400 0 0 {name=MR18 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5120 -430 0 0 {name=p81 lab=K7}
+C {devices/lab_pin.sym} 5080 -400 0 0 {name=p82 lab=NBIAS}
+C {devices/lab_pin.sym} 5120 -370 0 0 {name=p83 lab=K6}
+C {devices/lab_pin.sym} 5120 -400 0 0 {name=p84 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -400 0 0 {name=MR19 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -430 0 0 {name=p85 lab=K6}
+C {devices/lab_pin.sym} 5380 -400 0 0 {name=p86 lab=NBIAS}
+C {devices/lab_pin.sym} 5420 -370 0 0 {name=p87 lab=K5}
+C {devices/lab_pin.sym} 5420 -400 0 0 {name=p88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -400 0 0 {name=MR20 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5720 -430 0 0 {name=p89 lab=K5}
+C {devices/lab_pin.sym} 5680 -400 0 0 {name=p90 lab=NBIAS}
+C {devices/lab_pin.sym} 5720 -370 0 0 {name=p91 lab=K4}
+C {devices/lab_pin.sym} 5720 -400 0 0 {name=p92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 -400 0 0 {name=MR21 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6020 -430 0 0 {name=p93 lab=K4}
+C {devices/lab_pin.sym} 5980 -400 0 0 {name=p94 lab=NBIAS}
+C {devices/lab_pin.sym} 6020 -370 0 0 {name=p95 lab=K3}
+C {devices/lab_pin.sym} 6020 -400 0 0 {name=p96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 -400 0 0 {name=MR22 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -430 0 0 {name=p97 lab=K3}
+C {devices/lab_pin.sym} 6280 -400 0 0 {name=p98 lab=NBIAS}
+C {devices/lab_pin.sym} 6320 -370 0 0 {name=p99 lab=K2}
+C {devices/lab_pin.sym} 6320 -400 0 0 {name=p100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -400 0 0 {name=MR23 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6620 -430 0 0 {name=p101 lab=K2}
+C {devices/lab_pin.sym} 6580 -400 0 0 {name=p102 lab=NBIAS}
+C {devices/lab_pin.sym} 6620 -370 0 0 {name=p103 lab=K1}
+C {devices/lab_pin.sym} 6620 -400 0 0 {name=p104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6900 -400 0 0 {name=MR24 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6920 -430 0 0 {name=p105 lab=K1}
+C {devices/lab_pin.sym} 6880 -400 0 0 {name=p106 lab=NBIAS}
+C {devices/lab_pin.sym} 6920 -370 0 0 {name=p107 lab=VSS}
+C {devices/lab_pin.sym} 6920 -400 0 0 {name=p108 lab=VSS}
+T {enable} 0 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MEND l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=p109 lab=VDD}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=p110 lab=ENB}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=p111 lab=SD}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=p112 lab=VDD}
+T {diode source; long: off leakage} 40 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MEN l=5u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=p113 lab=VDD}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=p114 lab=ENB}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=p115 lab=SU}
+C {devices/lab_pin.sym} 320 -200 0 0 {name=p116 lab=VDD}
+T {3 of MEND for 3 times its current: equal drops} 340 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPASS l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=p117 lab=PD}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=p118 lab=ENB}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=p119 lab=PU}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=p120 lab=VDD}
+T {gate line: no DC current; long: off leakage} 640 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MOFF l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -230 0 0 {name=p121 lab=VDD}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=p122 lab=EN}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=p123 lab=PU}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=p124 lab=VDD}
+T {holds PU high when off; small: gate leakage} 940 -220 0 0 0.2 0.2 {}
+T {PMOS diode} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=10u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=p125 lab=SD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p126 lab=PD}
+C {devices/lab_pin.sym} 20 30 0 0 {name=p127 lab=PD}
+C {devices/lab_pin.sym} 20 0 0 0 {name=p128 lab=SD}
+T {13 units: u = I_B/312, about I_T/1400; own well at SD: no junction leakage when off} 40 -20 0 0 0.2 0.2 {}
+T {binary groups: bit 1 into OUTN, 0 into OUTP} 0 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MU16 l=10u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 0 {name=p129 lab=SU}
+C {devices/lab_pin.sym} -20 200 0 0 {name=p130 lab=PU}
+C {devices/lab_pin.sym} 20 230 0 0 {name=p131 lab=D16}
+C {devices/lab_pin.sym} 20 200 0 0 {name=p132 lab=VDD}
+T {16 units} 40 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MSN16 l=0.5u w=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 0 {name=p133 lab=D16}
+C {devices/lab_pin.sym} 280 200 0 0 {name=p134 lab=TRIM4}
+C {devices/lab_pin.sym} 320 230 0 0 {name=p135 lab=OUTN}
+C {devices/lab_pin.sym} 320 200 0 0 {name=p136 lab=OUTN}
+T {well at OUTN: V_GS only 0.27 V at slow; 0.25u a unit: GIDL when off} 340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MSP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 170 0 0 {name=p137 lab=D16}
+C {devices/lab_pin.sym} 580 200 0 0 {name=p138 lab=TRIM4}
+C {devices/lab_pin.sym} 620 230 0 0 {name=p139 lab=OUTP}
+C {devices/lab_pin.sym} 620 200 0 0 {name=p140 lab=VDD}
+T {complementary pair: no inverter; small: gate leakage} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MU8 l=10u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 170 0 0 {name=p141 lab=SU}
+C {devices/lab_pin.sym} 880 200 0 0 {name=p142 lab=PU}
+C {devices/lab_pin.sym} 920 230 0 0 {name=p143 lab=D8}
+C {devices/lab_pin.sym} 920 200 0 0 {name=p144 lab=VDD}
+T {8 units} 940 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MSN8 l=0.5u w=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=p145 lab=D8}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=p146 lab=TRIM3}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=p147 lab=OUTN}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=p148 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MSP8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=p149 lab=D8}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=p150 lab=TRIM3}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=p151 lab=OUTP}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=p152 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MU4 l=10u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=p153 lab=SU}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=p154 lab=PU}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=p155 lab=D4}
+C {devices/lab_pin.sym} 1820 200 0 0 {name=p156 lab=VDD}
+T {4 units} 1840 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MSN4 l=0.5u w=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=p157 lab=D4}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=p158 lab=TRIM2}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=p159 lab=OUTN}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=p160 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MSP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 170 0 0 {name=p161 lab=D4}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=p162 lab=TRIM2}
+C {devices/lab_pin.sym} 2420 230 0 0 {name=p163 lab=OUTP}
+C {devices/lab_pin.sym} 2420 200 0 0 {name=p164 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MU2 l=10u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 0 {name=p165 lab=SU}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=p166 lab=PU}
+C {devices/lab_pin.sym} 2720 230 0 0 {name=p167 lab=D2}
+C {devices/lab_pin.sym} 2720 200 0 0 {name=p168 lab=VDD}
+T {2 units} 2740 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MSN2 l=0.5u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 170 0 0 {name=p169 lab=D2}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=p170 lab=TRIM1}
+C {devices/lab_pin.sym} 3020 230 0 0 {name=p171 lab=OUTN}
+C {devices/lab_pin.sym} 3020 200 0 0 {name=p172 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 200 0 0 {name=MSP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 170 0 0 {name=p173 lab=D2}
+C {devices/lab_pin.sym} 3280 200 0 0 {name=p174 lab=TRIM1}
+C {devices/lab_pin.sym} 3320 230 0 0 {name=p175 lab=OUTP}
+C {devices/lab_pin.sym} 3320 200 0 0 {name=p176 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MU1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 170 0 0 {name=p177 lab=SU}
+C {devices/lab_pin.sym} 3580 200 0 0 {name=p178 lab=PU}
+C {devices/lab_pin.sym} 3620 230 0 0 {name=p179 lab=D1}
+C {devices/lab_pin.sym} 3620 200 0 0 {name=p180 lab=VDD}
+T {1 unit} 3640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MSN1 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 170 0 0 {name=p181 lab=D1}
+C {devices/lab_pin.sym} 3880 200 0 0 {name=p182 lab=TRIM0}
+C {devices/lab_pin.sym} 3920 230 0 0 {name=p183 lab=OUTN}
+C {devices/lab_pin.sym} 3920 200 0 0 {name=p184 lab=OUTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=MSP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4220 170 0 0 {name=p185 lab=D1}
+C {devices/lab_pin.sym} 4180 200 0 0 {name=p186 lab=TRIM0}
+C {devices/lab_pin.sym} 4220 230 0 0 {name=p187 lab=OUTP}
+C {devices/lab_pin.sym} 4220 200 0 0 {name=p188 lab=VDD}
+T {half step, always into OUTN} 0 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MUH l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=p189 lab=SU}
+C {devices/lab_pin.sym} -20 400 0 0 {name=p190 lab=PU}
+C {devices/lab_pin.sym} 20 430 0 0 {name=p191 lab=DH}
+C {devices/lab_pin.sym} 20 400 0 0 {name=p192 lab=VDD}
+T {1 unit} 40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MSH l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=p193 lab=DH}
+C {devices/lab_pin.sym} 280 400 0 0 {name=p194 lab=VDD}
+C {devices/lab_pin.sym} 320 430 0 0 {name=p195 lab=OUTN}
+C {devices/lab_pin.sym} 320 400 0 0 {name=p196 lab=OUTN}
+T {matches the steering drop} 340 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 600 400 0 0 {name=D1 model=isolbox l=8u w=12u spiceprefix=X}
+C {devices/lab_pin.sym} 600 340 0 0 {name=p197 lab=OUTN}
+C {devices/lab_pin.sym} 600 400 0 0 {name=p198 lab=VDD}
+C {devices/lab_pin.sym} 600 460 0 0 {name=p199 lab=VSS}
+T {isolated p-well of the six OUTN switches} 640 340 0 0 0.2 0.2 {}
+T {threshold step, 7 units} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MUK l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=p200 lab=SU}
+C {devices/lab_pin.sym} -20 600 0 0 {name=p201 lab=PU}
+C {devices/lab_pin.sym} 20 630 0 0 {name=p202 lab=DK}
+C {devices/lab_pin.sym} 20 600 0 0 {name=p203 lab=VDD}
+T {k_th from the squarer bench} 40 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSK l=0.5u w=1.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=p204 lab=DK}
+C {devices/lab_pin.sym} 280 600 0 0 {name=p205 lab=THR_EN}
+C {devices/lab_pin.sym} 320 630 0 0 {name=p206 lab=OUTN}
+C {devices/lab_pin.sym} 320 600 0 0 {name=p207 lab=DK}
+T {own well at DK: DK falls below OUTN when dumped} 340 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 600 600 0 0 {name=D2 model=isolbox l=4u w=4u spiceprefix=X}
+C {devices/lab_pin.sym} 600 540 0 0 {name=p208 lab=DK}
+C {devices/lab_pin.sym} 600 600 0 0 {name=p209 lab=VDD}
+C {devices/lab_pin.sym} 600 660 0 0 {name=p210 lab=VSS}
+T {isolated p-well of MSK} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MSD l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 570 0 0 {name=p211 lab=DK}
+C {devices/lab_pin.sym} 880 600 0 0 {name=p212 lab=THR_EN}
+C {devices/lab_pin.sym} 920 630 0 0 {name=p213 lab=VSS}
+C {devices/lab_pin.sym} 920 600 0 0 {name=p214 lab=VDD}
+T {dump; long: DK 0.3 V or more, MSK off at negative V_GS} 940 580 0 0 0.2 0.2 {}
+T {enable inverter} 0 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPI l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=p215 lab=VDD}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p216 lab=EN}
+C {devices/lab_pin.sym} 20 830 0 0 {name=p217 lab=ENB}
+C {devices/lab_pin.sym} 20 800 0 0 {name=p218 lab=VDD}
+T {small: gate leakage} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNI l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 0 {name=p219 lab=ENB}
+C {devices/lab_pin.sym} 280 800 0 0 {name=p220 lab=EN}
+C {devices/lab_pin.sym} 320 830 0 0 {name=p221 lab=SB}
+C {devices/lab_pin.sym} 320 800 0 0 {name=p222 lab=VSS}
+T {small: gate leakage at V_GS 1.3 V} 340 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MSB l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 0 {name=p223 lab=SB}
+C {devices/lab_pin.sym} 580 800 0 0 {name=p224 lab=VSS}
+C {devices/lab_pin.sym} 620 830 0 0 {name=p225 lab=VSS}
+C {devices/lab_pin.sym} 620 800 0 0 {name=p226 lab=VDD}
+T {raises SB: MNI off at negative V_GS; ENB low 0.3 V at slow} 640 780 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 900 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1000 0 0 {name=CW1 m=1 value=20f}
+C {devices/lab_pin.sym} 0 970 0 0 {name=p227 lab=PU}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=p228 lab=VSS}
+C {devices/capa.sym} 120 1000 0 0 {name=CW2 m=1 value=20f}
+C {devices/lab_pin.sym} 120 970 0 0 {name=p229 lab=SU}
+C {devices/lab_pin.sym} 120 1030 0 0 {name=p230 lab=VSS}
+C {devices/capa.sym} 240 1000 0 0 {name=CW3 m=1 value=5f}
+C {devices/lab_pin.sym} 240 970 0 0 {name=p231 lab=SD}
+C {devices/lab_pin.sym} 240 1030 0 0 {name=p232 lab=VSS}
+C {devices/capa.sym} 360 1000 0 0 {name=CW4 m=1 value=5f}
+C {devices/lab_pin.sym} 360 970 0 0 {name=p233 lab=PD}
+C {devices/lab_pin.sym} 360 1030 0 0 {name=p234 lab=VSS}
+C {devices/capa.sym} 480 1000 0 0 {name=CW5 m=1 value=5f}
+C {devices/lab_pin.sym} 480 970 0 0 {name=p235 lab=ENB}
+C {devices/lab_pin.sym} 480 1030 0 0 {name=p236 lab=VSS}
+C {devices/capa.sym} 600 1000 0 0 {name=CW6 m=1 value=5f}
+C {devices/lab_pin.sym} 600 970 0 0 {name=p237 lab=D16}
+C {devices/lab_pin.sym} 600 1030 0 0 {name=p238 lab=VSS}
+C {devices/capa.sym} 720 1000 0 0 {name=CW7 m=1 value=5f}
+C {devices/lab_pin.sym} 720 970 0 0 {name=p239 lab=D8}
+C {devices/lab_pin.sym} 720 1030 0 0 {name=p240 lab=VSS}
+C {devices/capa.sym} 840 1000 0 0 {name=CW8 m=1 value=5f}
+C {devices/lab_pin.sym} 840 970 0 0 {name=p241 lab=D4}
+C {devices/lab_pin.sym} 840 1030 0 0 {name=p242 lab=VSS}
+C {devices/capa.sym} 960 1000 0 0 {name=CW9 m=1 value=5f}
+C {devices/lab_pin.sym} 960 970 0 0 {name=p243 lab=D2}
+C {devices/lab_pin.sym} 960 1030 0 0 {name=p244 lab=VSS}
+C {devices/capa.sym} 1080 1000 0 0 {name=CW10 m=1 value=5f}
+C {devices/lab_pin.sym} 1080 970 0 0 {name=p245 lab=D1}
+C {devices/lab_pin.sym} 1080 1030 0 0 {name=p246 lab=VSS}
+C {devices/capa.sym} 1200 1000 0 0 {name=CW11 m=1 value=2f}
+C {devices/lab_pin.sym} 1200 970 0 0 {name=p247 lab=DH}
+C {devices/lab_pin.sym} 1200 1030 0 0 {name=p248 lab=VSS}
+C {devices/capa.sym} 1320 1000 0 0 {name=CW12 m=1 value=2f}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=p249 lab=DK}
+C {devices/lab_pin.sym} 1320 1030 0 0 {name=p250 lab=VSS}
+C {devices/capa.sym} 1440 1000 0 0 {name=CW13 m=1 value=1f}
+C {devices/lab_pin.sym} 1440 970 0 0 {name=p251 lab=SB}
+C {devices/lab_pin.sym} 1440 1030 0 0 {name=p252 lab=VSS}
+C {devices/capa.sym} 1560 1000 0 0 {name=CW14 m=1 value=1f}
+C {devices/lab_pin.sym} 1560 970 0 0 {name=p253 lab=K1}
+C {devices/lab_pin.sym} 1560 1030 0 0 {name=p254 lab=VSS}
+C {devices/capa.sym} 1680 1000 0 0 {name=CW15 m=1 value=1f}
+C {devices/lab_pin.sym} 1680 970 0 0 {name=p255 lab=K2}
+C {devices/lab_pin.sym} 1680 1030 0 0 {name=p256 lab=VSS}
+C {devices/capa.sym} 1800 1000 0 0 {name=CW16 m=1 value=1f}
+C {devices/lab_pin.sym} 1800 970 0 0 {name=p257 lab=K3}
+C {devices/lab_pin.sym} 1800 1030 0 0 {name=p258 lab=VSS}
+C {devices/capa.sym} 1920 1000 0 0 {name=CW17 m=1 value=1f}
+C {devices/lab_pin.sym} 1920 970 0 0 {name=p259 lab=K4}
+C {devices/lab_pin.sym} 1920 1030 0 0 {name=p260 lab=VSS}
+C {devices/capa.sym} 2040 1000 0 0 {name=CW18 m=1 value=1f}
+C {devices/lab_pin.sym} 2040 970 0 0 {name=p261 lab=K5}
+C {devices/lab_pin.sym} 2040 1030 0 0 {name=p262 lab=VSS}
+C {devices/capa.sym} 2160 1000 0 0 {name=CW19 m=1 value=1f}
+C {devices/lab_pin.sym} 2160 970 0 0 {name=p263 lab=K6}
+C {devices/lab_pin.sym} 2160 1030 0 0 {name=p264 lab=VSS}
+C {devices/capa.sym} 2280 1000 0 0 {name=CW20 m=1 value=1f}
+C {devices/lab_pin.sym} 2280 970 0 0 {name=p265 lab=K7}
+C {devices/lab_pin.sym} 2280 1030 0 0 {name=p266 lab=VSS}
+C {devices/capa.sym} 2400 1000 0 0 {name=CW21 m=1 value=1f}
+C {devices/lab_pin.sym} 2400 970 0 0 {name=p267 lab=K8}
+C {devices/lab_pin.sym} 2400 1030 0 0 {name=p268 lab=VSS}
+C {devices/capa.sym} 2520 1000 0 0 {name=CW22 m=1 value=1f}
+C {devices/lab_pin.sym} 2520 970 0 0 {name=p269 lab=K9}
+C {devices/lab_pin.sym} 2520 1030 0 0 {name=p270 lab=VSS}
+C {devices/capa.sym} 2640 1000 0 0 {name=CW23 m=1 value=1f}
+C {devices/lab_pin.sym} 2640 970 0 0 {name=p271 lab=K10}
+C {devices/lab_pin.sym} 2640 1030 0 0 {name=p272 lab=VSS}
+C {devices/capa.sym} 2760 1000 0 0 {name=CW24 m=1 value=1f}
+C {devices/lab_pin.sym} 2760 970 0 0 {name=p273 lab=K11}
+C {devices/lab_pin.sym} 2760 1030 0 0 {name=p274 lab=VSS}
+C {devices/capa.sym} 2880 1000 0 0 {name=CW25 m=1 value=1f}
+C {devices/lab_pin.sym} 2880 970 0 0 {name=p275 lab=K12}
+C {devices/lab_pin.sym} 2880 1030 0 0 {name=p276 lab=VSS}
+C {devices/capa.sym} 3000 1000 0 0 {name=CW26 m=1 value=1f}
+C {devices/lab_pin.sym} 3000 970 0 0 {name=p277 lab=K13}
+C {devices/lab_pin.sym} 3000 1030 0 0 {name=p278 lab=VSS}
+C {devices/capa.sym} 3120 1000 0 0 {name=CW27 m=1 value=1f}
+C {devices/lab_pin.sym} 3120 970 0 0 {name=p279 lab=K14}
+C {devices/lab_pin.sym} 3120 1030 0 0 {name=p280 lab=VSS}
+C {devices/capa.sym} 3240 1000 0 0 {name=CW28 m=1 value=1f}
+C {devices/lab_pin.sym} 3240 970 0 0 {name=p281 lab=K15}
+C {devices/lab_pin.sym} 3240 1030 0 0 {name=p282 lab=VSS}
+C {devices/capa.sym} 3360 1000 0 0 {name=CW29 m=1 value=1f}
+C {devices/lab_pin.sym} 3360 970 0 0 {name=p283 lab=K16}
+C {devices/lab_pin.sym} 3360 1030 0 0 {name=p284 lab=VSS}
+C {devices/capa.sym} 3480 1000 0 0 {name=CW30 m=1 value=1f}
+C {devices/lab_pin.sym} 3480 970 0 0 {name=p285 lab=K17}
+C {devices/lab_pin.sym} 3480 1030 0 0 {name=p286 lab=VSS}
+C {devices/capa.sym} 3600 1000 0 0 {name=CW31 m=1 value=1f}
+C {devices/lab_pin.sym} 3600 970 0 0 {name=p287 lab=K18}
+C {devices/lab_pin.sym} 3600 1030 0 0 {name=p288 lab=VSS}
+C {devices/capa.sym} 3720 1000 0 0 {name=CW32 m=1 value=1f}
+C {devices/lab_pin.sym} 3720 970 0 0 {name=p289 lab=K19}
+C {devices/lab_pin.sym} 3720 1030 0 0 {name=p290 lab=VSS}
+C {devices/capa.sym} 3840 1000 0 0 {name=CW33 m=1 value=1f}
+C {devices/lab_pin.sym} 3840 970 0 0 {name=p291 lab=K20}
+C {devices/lab_pin.sym} 3840 1030 0 0 {name=p292 lab=VSS}
+C {devices/capa.sym} 3960 1000 0 0 {name=CW34 m=1 value=1f}
+C {devices/lab_pin.sym} 3960 970 0 0 {name=p293 lab=K21}
+C {devices/lab_pin.sym} 3960 1030 0 0 {name=p294 lab=VSS}
+C {devices/capa.sym} 4080 1000 0 0 {name=CW35 m=1 value=1f}
+C {devices/lab_pin.sym} 4080 970 0 0 {name=p295 lab=K22}
+C {devices/lab_pin.sym} 4080 1030 0 0 {name=p296 lab=VSS}
+C {devices/capa.sym} 4200 1000 0 0 {name=CW36 m=1 value=1f}
+C {devices/lab_pin.sym} 4200 970 0 0 {name=p297 lab=K23}
+C {devices/lab_pin.sym} 4200 1030 0 0 {name=p298 lab=VSS}
+T {PU and SU 20 fF along the source row, stack nodes 1 fF} 0 1060 0 0 0.2 0.2 {}
