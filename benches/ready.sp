@@ -17,9 +17,17 @@ venvelope envelope 0 0
 .control
 run
 let half_supply = vecmax(v(supply))/2
+
+* READY must be low when each event starts, then rise after it
+meas tran low_at_ramp500 find v(ready) at=1310u
+meas tran low_at_enable find v(ready) at=2700u
+if (low_at_ramp500 > half_supply) | (low_at_enable > half_supply)
+  echo "ready: READY was still high at the start of an event"
+  quit 1
+end
 meas tran ready_first when v(ready)=$&half_supply rise=1
-meas tran ready_second when v(ready)=$&half_supply rise=2
-meas tran ready_third when v(ready)=$&half_supply rise=3
+meas tran ready_second when v(ready)=$&half_supply rise=1 td=1310u
+meas tran ready_third when v(ready)=$&half_supply rise=1 td=2700u
 let ramp10_us = ready_first*1e6
 let ramp500_us = (ready_second - 1310u)*1e6
 let enable_us = (ready_third - 2700u)*1e6

@@ -133,3 +133,14 @@ Operating point of the whole chain
 The whole-chain operating point with EN low did not converge (trouble at the trim DAC's isolated
 well). Fix: every whole-chain deck starts from zero with a 10 us supply ramp and ``uic``, as a
 real power-up does, so no operating point hides a latch state.
+
+Trim DAC starved at the slow corner in the whole chain
+------------------------------------------------------
+In the whole chain at slow, the multiplier outputs sit at 0.89 V on a 1.08 V supply (I_B is
+127 nA there), so the NMOS switches that steer the units into OUTN had only 0.19 V of V_GS. The
+16 group hardly conducted, the search nulled a false offset (code 26), the calibrated threshold
+fell to nearly zero and DATA stayed high for about 195 us after each carrier-off: five bit errors
+(``decode`` bench, slow). The squarer bench had not shown it, because its bias fixture gave
+194 nA and lower outputs. Fix: PMOS switches into OUTN driven by the complements of the bits, made
+by six minimum inverters in the cell; the isolated wells are no longer needed. The decode bench
+then reads no error at slow with the code at 14.

@@ -177,29 +177,29 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=p130 lab=PU}
 C {devices/lab_pin.sym} 20 230 0 0 {name=p131 lab=D16}
 C {devices/lab_pin.sym} 20 200 0 0 {name=p132 lab=VDD}
 T {16 units} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MSN16 l=0.5u w=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MSO16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 170 0 0 {name=p133 lab=D16}
-C {devices/lab_pin.sym} 280 200 0 0 {name=p134 lab=TRIM4}
+C {devices/lab_pin.sym} 280 200 0 0 {name=p134 lab=TRIM4_B}
 C {devices/lab_pin.sym} 320 230 0 0 {name=p135 lab=OUTN}
-C {devices/lab_pin.sym} 320 200 0 0 {name=p136 lab=OUTN}
-T {well at OUTN: V_GS only 0.27 V at slow; 0.25u a unit: GIDL when off} 340 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 200 0 0 {name=p136 lab=VDD}
+T {PMOS into OUTN on the complement: an NMOS sees only 0.19 V of V_GS at slow} 340 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MSP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 0 {name=p137 lab=D16}
 C {devices/lab_pin.sym} 580 200 0 0 {name=p138 lab=TRIM4}
 C {devices/lab_pin.sym} 620 230 0 0 {name=p139 lab=OUTP}
 C {devices/lab_pin.sym} 620 200 0 0 {name=p140 lab=VDD}
-T {complementary pair: no inverter; small: gate leakage} 640 180 0 0 0.2 0.2 {}
+T {small: gate leakage} 640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MU8 l=10u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=p141 lab=SU}
 C {devices/lab_pin.sym} 880 200 0 0 {name=p142 lab=PU}
 C {devices/lab_pin.sym} 920 230 0 0 {name=p143 lab=D8}
 C {devices/lab_pin.sym} 920 200 0 0 {name=p144 lab=VDD}
 T {8 units} 940 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MSN8 l=0.5u w=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MSO8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=p145 lab=D8}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=p146 lab=TRIM3}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=p146 lab=TRIM3_B}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=p147 lab=OUTN}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=p148 lab=OUTN}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=p148 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MSP8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=p149 lab=D8}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=p150 lab=TRIM3}
@@ -211,11 +211,11 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=p154 lab=PU}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=p155 lab=D4}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=p156 lab=VDD}
 T {4 units} 1840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MSN4 l=0.5u w=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MSO4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 170 0 0 {name=p157 lab=D4}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=p158 lab=TRIM2}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=p158 lab=TRIM2_B}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=p159 lab=OUTN}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=p160 lab=OUTN}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=p160 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MSP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 170 0 0 {name=p161 lab=D4}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=p162 lab=TRIM2}
@@ -227,11 +227,11 @@ C {devices/lab_pin.sym} 2680 200 0 0 {name=p166 lab=PU}
 C {devices/lab_pin.sym} 2720 230 0 0 {name=p167 lab=D2}
 C {devices/lab_pin.sym} 2720 200 0 0 {name=p168 lab=VDD}
 T {2 units} 2740 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MSN2 l=0.5u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=MSO2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 170 0 0 {name=p169 lab=D2}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=p170 lab=TRIM1}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=p170 lab=TRIM1_B}
 C {devices/lab_pin.sym} 3020 230 0 0 {name=p171 lab=OUTN}
-C {devices/lab_pin.sym} 3020 200 0 0 {name=p172 lab=OUTN}
+C {devices/lab_pin.sym} 3020 200 0 0 {name=p172 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 200 0 0 {name=MSP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 170 0 0 {name=p173 lab=D2}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=p174 lab=TRIM1}
@@ -243,11 +243,11 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=p178 lab=PU}
 C {devices/lab_pin.sym} 3620 230 0 0 {name=p179 lab=D1}
 C {devices/lab_pin.sym} 3620 200 0 0 {name=p180 lab=VDD}
 T {1 unit} 3640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 200 0 0 {name=MSN1 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 200 0 0 {name=MSO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3920 170 0 0 {name=p181 lab=D1}
-C {devices/lab_pin.sym} 3880 200 0 0 {name=p182 lab=TRIM0}
+C {devices/lab_pin.sym} 3880 200 0 0 {name=p182 lab=TRIM0_B}
 C {devices/lab_pin.sym} 3920 230 0 0 {name=p183 lab=OUTN}
-C {devices/lab_pin.sym} 3920 200 0 0 {name=p184 lab=OUTN}
+C {devices/lab_pin.sym} 3920 200 0 0 {name=p184 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 200 0 0 {name=MSP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 170 0 0 {name=p185 lab=D1}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=p186 lab=TRIM0}
@@ -260,17 +260,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=p190 lab=PU}
 C {devices/lab_pin.sym} 20 430 0 0 {name=p191 lab=DH}
 C {devices/lab_pin.sym} 20 400 0 0 {name=p192 lab=VDD}
 T {1 unit} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MSH l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=p193 lab=DH}
-C {devices/lab_pin.sym} 280 400 0 0 {name=p194 lab=VDD}
+C {devices/lab_pin.sym} 280 400 0 0 {name=p194 lab=VSS}
 C {devices/lab_pin.sym} 320 430 0 0 {name=p195 lab=OUTN}
-C {devices/lab_pin.sym} 320 400 0 0 {name=p196 lab=OUTN}
+C {devices/lab_pin.sym} 320 400 0 0 {name=p196 lab=VDD}
 T {matches the steering drop} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 400 0 0 {name=D1 model=isolbox l=8u w=12u spiceprefix=X}
-C {devices/lab_pin.sym} 600 340 0 0 {name=p197 lab=OUTN}
-C {devices/lab_pin.sym} 600 400 0 0 {name=p198 lab=VDD}
-C {devices/lab_pin.sym} 600 460 0 0 {name=p199 lab=VSS}
-T {isolated p-well of the six OUTN switches} 640 340 0 0 0.2 0.2 {}
 T {threshold step, 7 units} 0 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MUK l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=p200 lab=SU}
@@ -278,17 +273,12 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=p201 lab=PU}
 C {devices/lab_pin.sym} 20 630 0 0 {name=p202 lab=DK}
 C {devices/lab_pin.sym} 20 600 0 0 {name=p203 lab=VDD}
 T {k_th from the squarer bench} 40 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MSK l=0.5u w=1.75u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MSK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=p204 lab=DK}
-C {devices/lab_pin.sym} 280 600 0 0 {name=p205 lab=THR_EN}
+C {devices/lab_pin.sym} 280 600 0 0 {name=p205 lab=THR_B}
 C {devices/lab_pin.sym} 320 630 0 0 {name=p206 lab=OUTN}
-C {devices/lab_pin.sym} 320 600 0 0 {name=p207 lab=DK}
-T {own well at DK: DK falls below OUTN when dumped} 340 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 600 0 0 {name=D2 model=isolbox l=4u w=4u spiceprefix=X}
-C {devices/lab_pin.sym} 600 540 0 0 {name=p208 lab=DK}
-C {devices/lab_pin.sym} 600 600 0 0 {name=p209 lab=VDD}
-C {devices/lab_pin.sym} 600 660 0 0 {name=p210 lab=VSS}
-T {isolated p-well of MSK} 640 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 600 0 0 {name=p207 lab=VDD}
+T {on while THR_EN} 340 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MSD l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 0 {name=p211 lab=DK}
 C {devices/lab_pin.sym} 880 600 0 0 {name=p212 lab=THR_EN}
@@ -424,3 +414,84 @@ C {devices/capa.sym} 4200 1000 0 0 {name=CW36 m=1 value=1f}
 C {devices/lab_pin.sym} 4200 970 0 0 {name=p297 lab=K23}
 C {devices/lab_pin.sym} 4200 1030 0 0 {name=p298 lab=VSS}
 T {PU and SU 20 fF along the source row, stack nodes 1 fF} 0 1060 0 0 0.2 0.2 {}
+T {bit complements} 0 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPB0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=q1 lab=VDD}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=q2 lab=TRIM4}
+C {devices/lab_pin.sym} 20 1130 0 0 {name=q3 lab=TRIM4_B}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=q4 lab=VDD}
+T {minimum inverters: off leakage a few nA at fast} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MNB0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1070 0 0 {name=q5 lab=TRIM4_B}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=q6 lab=TRIM4}
+C {devices/lab_pin.sym} 320 1130 0 0 {name=q7 lab=VSS}
+C {devices/lab_pin.sym} 320 1100 0 0 {name=q8 lab=VSS}
+C {devices/capa.sym} 450 1100 0 0 {name=CWB0 value=2f m=1}
+C {devices/lab_pin.sym} 450 1070 0 0 {name=q9 lab=TRIM4_B}
+C {devices/lab_pin.sym} 450 1130 0 0 {name=q10 lab=VSS}
+T {estimated wire load} 470 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MPB1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=q11 lab=VDD}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=q12 lab=TRIM3}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=q13 lab=TRIM3_B}
+C {devices/lab_pin.sym} 620 1100 0 0 {name=q14 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1100 0 0 {name=MNB1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1070 0 0 {name=q15 lab=TRIM3_B}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=q16 lab=TRIM3}
+C {devices/lab_pin.sym} 920 1130 0 0 {name=q17 lab=VSS}
+C {devices/lab_pin.sym} 920 1100 0 0 {name=q18 lab=VSS}
+C {devices/capa.sym} 1050 1100 0 0 {name=CWB1 value=2f m=1}
+C {devices/lab_pin.sym} 1050 1070 0 0 {name=q19 lab=TRIM3_B}
+C {devices/lab_pin.sym} 1050 1130 0 0 {name=q20 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MPB2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=q21 lab=VDD}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=q22 lab=TRIM2}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=q23 lab=TRIM2_B}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=q24 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1100 0 0 {name=MNB2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1070 0 0 {name=q25 lab=TRIM2_B}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=q26 lab=TRIM2}
+C {devices/lab_pin.sym} 1520 1130 0 0 {name=q27 lab=VSS}
+C {devices/lab_pin.sym} 1520 1100 0 0 {name=q28 lab=VSS}
+C {devices/capa.sym} 1650 1100 0 0 {name=CWB2 value=2f m=1}
+C {devices/lab_pin.sym} 1650 1070 0 0 {name=q29 lab=TRIM2_B}
+C {devices/lab_pin.sym} 1650 1130 0 0 {name=q30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=MPB3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1070 0 0 {name=q31 lab=VDD}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=q32 lab=TRIM1}
+C {devices/lab_pin.sym} 1820 1130 0 0 {name=q33 lab=TRIM1_B}
+C {devices/lab_pin.sym} 1820 1100 0 0 {name=q34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MNB3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1070 0 0 {name=q35 lab=TRIM1_B}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=q36 lab=TRIM1}
+C {devices/lab_pin.sym} 2120 1130 0 0 {name=q37 lab=VSS}
+C {devices/lab_pin.sym} 2120 1100 0 0 {name=q38 lab=VSS}
+C {devices/capa.sym} 2250 1100 0 0 {name=CWB3 value=2f m=1}
+C {devices/lab_pin.sym} 2250 1070 0 0 {name=q39 lab=TRIM1_B}
+C {devices/lab_pin.sym} 2250 1130 0 0 {name=q40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MPB4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1070 0 0 {name=q41 lab=VDD}
+C {devices/lab_pin.sym} 2380 1100 0 0 {name=q42 lab=TRIM0}
+C {devices/lab_pin.sym} 2420 1130 0 0 {name=q43 lab=TRIM0_B}
+C {devices/lab_pin.sym} 2420 1100 0 0 {name=q44 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1100 0 0 {name=MNB4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1070 0 0 {name=q45 lab=TRIM0_B}
+C {devices/lab_pin.sym} 2680 1100 0 0 {name=q46 lab=TRIM0}
+C {devices/lab_pin.sym} 2720 1130 0 0 {name=q47 lab=VSS}
+C {devices/lab_pin.sym} 2720 1100 0 0 {name=q48 lab=VSS}
+C {devices/capa.sym} 2850 1100 0 0 {name=CWB4 value=2f m=1}
+C {devices/lab_pin.sym} 2850 1070 0 0 {name=q49 lab=TRIM0_B}
+C {devices/lab_pin.sym} 2850 1130 0 0 {name=q50 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1100 0 0 {name=MPB5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1070 0 0 {name=q51 lab=VDD}
+C {devices/lab_pin.sym} 2980 1100 0 0 {name=q52 lab=THR_EN}
+C {devices/lab_pin.sym} 3020 1130 0 0 {name=q53 lab=THR_B}
+C {devices/lab_pin.sym} 3020 1100 0 0 {name=q54 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1100 0 0 {name=MNB5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 1070 0 0 {name=q55 lab=THR_B}
+C {devices/lab_pin.sym} 3280 1100 0 0 {name=q56 lab=THR_EN}
+C {devices/lab_pin.sym} 3320 1130 0 0 {name=q57 lab=VSS}
+C {devices/lab_pin.sym} 3320 1100 0 0 {name=q58 lab=VSS}
+C {devices/capa.sym} 3450 1100 0 0 {name=CWB5 value=2f m=1}
+C {devices/lab_pin.sym} 3450 1070 0 0 {name=q59 lab=THR_B}
+C {devices/lab_pin.sym} 3450 1130 0 0 {name=q60 lab=VSS}
