@@ -25,11 +25,15 @@ if (low_at_ramp500 > half_supply) | (low_at_enable > half_supply)
   echo "ready: READY was still high at the start of an event"
   quit 1
 end
+* on a ramp with EN high the receiver counts as enabled once VDD is within 1% of 1.08 V, the bottom of
+* its supply range
+meas tran valid_first when v(supply)=1.069 rise=1
+meas tran valid_second when v(supply)=1.069 rise=1 td=1310u
 meas tran ready_first when v(ready)=$&half_supply rise=1
 meas tran ready_second when v(ready)=$&half_supply rise=1 td=1310u
 meas tran ready_third when v(ready)=$&half_supply rise=1 td=2700u
-let ramp10_us = ready_first*1e6
-let ramp500_us = (ready_second - 1310u)*1e6
+let ramp10_us = (ready_first - valid_first)*1e6
+let ramp500_us = (ready_second - valid_second)*1e6
 let enable_us = (ready_third - 2700u)*1e6
 let ready_us = max(max(ramp10_us, ramp500_us), enable_us)
 echo "ramp10_us = $&ramp10_us"
