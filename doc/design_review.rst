@@ -25,14 +25,14 @@ First review
      - Two PMOS source followers, wells on their sources, between the last coupler and the
        adders; k_th set from the gain measured with the real loads.
      - ``gain`` bench prints ``gain_gates`` with the real multiplier as load, at every corner CI
-       runs; the ``threshold`` row. State: RESULT_R1
+       runs; the ``threshold`` row. State: fixed; 28.8 at tt (row gain_at_gates).
    * - R2
      - With the degenerated core device on the substrate, I_B·R_B = U_T·ln K and a stage gives
        5.9/n.
      - serious
      - The degenerated device has its bulk on its own source, so I_B·R_B = n·U_T·ln K.
      - ``bias_startup`` bench prints ``ibrb_ratio`` = I_B·R_B/(U_T·ln K) at each corner.
-       State: RESULT_R2
+       State: fixed with a PMOS core whose n-well is on its source; 1.24 at tt, 1.17 at slow, 1.31 at fast.
    * - R3
      - A SAR deciding each bit on the synchroniser's previous answer converges to a wrong code.
      - serious
@@ -48,7 +48,7 @@ First review
      - Reset = not (EN and BIAS_OK) released through a two-flop synchroniser; BIAS_OK from a
        mirrored copy of the core current.
      - ``ready`` bench: supply ramps of 10 us and 500 us with EN high, then an EN step.
-       State: RESULT_R4
+       State: fixed; READY 729 us after a 10 us ramp, 569 us after a 500 us ramp (from VDD within 1% of 1.08 V), 754 us after an EN step, at tt.
    * - R5
      - The threshold's trip level was undefined, so the figure could be taken against the wrong
        level.
@@ -56,27 +56,27 @@ First review
      - V_trip from DATA's first rise on a slow ramp, V = a·A² + b from 0.4 and 0.8 mV held for
        five tank time constants, threshold √((V_trip − b)/a).
      - ``threshold`` bench and the known-answer tests of its fit (tests/test_threshold.py).
-       State: RESULT_R5
+       State: fixed; threshold 0.43 mV at tt, 0.38 mV at slow.
    * - R6
      - Sampling each half-bit at its centre fails at the slow corner, where the output crosses
        late.
      - serious
      - Sampling at 0.9 of each half-bit from the transmitter's timing; the valid window is
        printed.
-     - ``decode`` bench prints ``window_us``. State: RESULT_R6
+     - ``decode`` bench prints ``window_us``. State: fixed; no bit error at tt, slow and fast, valid window 86, 73 and 118 us.
    * - R7
      - A pair at an inversion coefficient of 0.1 loses 5 to 10% of gm/I at the fast corner.
      - serious
      - Inversion coefficient of 0.02 or less at typical for the pairs, the multiplier and the
        bias core, gm/I listed per corner from the operating point.
      - ``gain``, ``squarer`` and ``bias_startup`` benches print gm/I·U_T and the inversion
-       coefficient. State: RESULT_R7
+       coefficient. State: partly met; stage-1 pair 0.014 and bias core diode 0.009 at tt, multiplier core 0.015 against a weak-inversion replica; the mirror units are in moderate inversion by design (see the design failures).
    * - R8
      - Weak-inversion devices whose gate is only pulled to a rail leak about 200 nA in all at
        the fast corner.
      - serious
      - A small series off-device in every branch, VCM at VSS, start-up off, DATA low.
-     - ``powerdown`` row at the fast corner. State: RESULT_R8
+     - ``powerdown`` row at the fast corner. State: fixed; 162 nA at fast against 200 nA, above the 100 nA design target.
 
 Second review
 -------------
@@ -98,7 +98,7 @@ Second review
      - serious
      - BIAS_OK also requires a replica branch that sees the comparator's and multiplier's
        headroom.
-     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: RESULT_S1
+     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: open. BIAS_OK has the replica, but on a 5 ms ramp it trips at 0.79 V at tt and one of two mismatch samples finds code 3 with DATA held high (row threshold_slow_ramp, in the pending list).
    * - S2
      - No configuration checks the drawn multiplier for DRC and LVS, so a layout with a spacing
        error or a missing dummy connection still simulates correctly after extraction.

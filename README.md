@@ -24,6 +24,71 @@ calibrated and ready on an 8 uA budget.
 
 RESULTS_TABLE
 
+## Design
+
+The receiver runs entirely from one bias cell. A PMOS constant-gm core in weak inversion with
+K = 8 and an rhigh R_B of about 280 kohm sets I_B = n·U_T·ln K / R_B, about 250 nA at typical.
+The degenerated PMOS has its n-well on its own source, so n enters the law and every current times
+an rhigh resistance follows n·U_T. The core's current is copied into two diode-connected mirror
+units, NMOS and PMOS, each 2u/10u, whose gates (NBIAS, PBIAS) every other block copies. The same
+cell makes VCM (a replica of the pair's V_GS plus a PTAT step), ENB, and BIAS_OK, which rises only
+once the core runs and a headroom replica sees enough supply for the comparator and the
+multiplier.
+
+The coil reaches INP and INN through the input coupler, which also holds each pin at VCM through
+11 Mohm so that a floating coil has a DC level. Two AC-coupled NMOS pairs in weak inversion with
+rhigh loads gain about 6.3 each, by the ratio (I_D/I_B)·(R_L/R_B)·ln K, and two PMOS source
+followers buffer stage 2 from the multiplier's resistive adders. Each coupler has a transmission
+gate that shorts its outputs while CAL is high.
+
+The multiplier is the gate-driven four-quadrant cell with resistive voltage adders of the
+reference thesis (Design of four-quadrant analog multipliers, Chapter 5) run in weak inversion,
+with X = Y, so it squares: the mean output current for a sine of peak V at the gates is
+I_T·V²/(32(n·U_T)²). Two rhigh loads turn it into a voltage, a passive two-pole rhigh and cap_cmim
+low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA.
+The trim DAC injects PMOS unit currents of about I_T/1400 into either multiplier output, in groups
+of 16, 8, 4, 2 and 1, with a fixed half-step and a threshold step of 7 units.
+
+At power-up, with CAL high, the logic waits 4 clock cycles and then searches the trim code from
+the top bit, three cycles a bit: the trial code at edge 0, CMP sampled by the first synchroniser
+flop at edge 2, decision at edge 3. It then sets THR_EN, releases CAL, waits 3 cycles and raises
+READY and HYST_EN. Reset is not (EN and BIAS_OK), released through a two-flop synchroniser, so a
+supply ramp with EN tied high starts a search too. The logic runs in Icarus through d_cosim inside
+the top cell, with kit buffers (sg13g2_buf_1, sg13g2_buf_2) between the bridges and the analog
+blocks and the bridges at VDD.
+
+Where the kit disagreed with the plan the design changed:
+
+- The kit's sg13_lv_nmos has almost no threshold at ff and 105 C, so a weak-inversion NMOS diode
+  is not saturated there. The constant-gm core is therefore PMOS (the plan had an NMOS in an
+  isolated p-well), and the mirror units are long narrow devices in moderate inversion.
+- The trim DAC's unit of under 1 nA cannot be made with a thin-oxide NMOS sink at the fast
+  corner, so the units are PMOS sources. The specification allows sg13_lv devices only.
+- The input coupler uses 6 pF and 10 Mohm (corner about 2.7 kHz) against 4 pF and 5 Mohm in the
+  couplers, for noise and coupling loss.
+
+Every internal net of a leaf cell carries an estimated wire load, drawn as a capacitor labelled so
+in its schematic, and the top cell carries 5 to 40 fF on the nets between blocks. Junction areas
+and perimeters are computed by the kit's sg13_lv models from w and ng. The schematics of the bias
+cell and the comparator are typed out by the scripts in `tools/schematic/` (`make schematics`);
+the other leaf schematics are kept as xschem files.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
+| VDDD | supply | logic and its buffers, same range |
+| INP, INN | in | coil, differential, AC coupled inside |
+| EN | in | enable, high = on; low = power-down and logic reset |
+| CLK | in | 32.768 kHz |
+| CAL_BYPASS | in | test only: trim held at mid-scale, no search; tied low in use |
+| DATA | out | comparator output, CMOS, valid while READY |
+| READY | out | calibrated and threshold applied |
+
+The analog supply is split from VDDD so that the benches can measure the analog current of the
+specification alone.
+
 ## Set-up and use
 
 On a fresh machine of this project's kind (IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
