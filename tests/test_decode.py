@@ -107,3 +107,10 @@ def test_main_prints_figures(write_wave, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
     assert "pattern sent 10110010, bits received 10110010" in out
+
+
+def test_main_fails_without_the_supply(write_wave, monkeypatch):
+    path = write_wave("decode.dat", burst([20e-6]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert decode.main(["--start-us", "100", "--bit-us", "250", "--bits", "8"]) == 1

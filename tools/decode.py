@@ -6,12 +6,11 @@ range of sampling instants, around that point, at which every half-bit would hav
 """
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from waveform import WaveformError, first_crossing, level_at, load
+from waveform import WaveformError, bench_inputs, first_crossing, level_at, load
 
 SAMPLE_POINT = 0.9
 PHASE_STEP = 0.005
@@ -89,9 +88,8 @@ def main(argv=None):
     parser.add_argument("--bit-us", type=float, required=True)
     parser.add_argument("--bits", type=int, required=True)
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        path, vdd = bench_inputs(args.file)
         result = decode(path, args.start_us * 1e-6, args.bit_us * 1e-6, args.bits, vdd)
     except WaveformError as error:
         print(f"decode: {error}", file=sys.stderr)

@@ -1,12 +1,11 @@
 """Comparator edges on DATA in a window with no carrier; a high level at the start counts."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from waveform import WaveformError, first_crossing, load
+from waveform import WaveformError, bench_inputs, first_crossing, load
 
 
 def count_edges(time, data, threshold, start, length):
@@ -25,9 +24,8 @@ def main(argv=None):
     parser.add_argument("--window-us", type=float, required=True)
     parser.add_argument("--ready-by-us", type=float, required=True)
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        path, vdd = bench_inputs(args.file)
         wave = load(path, ["v(data)", "v(ready)"])
         ready_at = first_crossing(wave["time"], wave["v(ready)"], vdd / 2)
         if ready_at is None or ready_at > args.ready_by_us * 1e-6:

@@ -8,12 +8,11 @@ magnitude is then how far the squarer output already lies beyond the trip level.
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from waveform import WaveformError, first_crossing, level_at, load
+from waveform import WaveformError, bench_inputs, first_crossing, level_at, load
 
 CARRIER_HZ = 125e3
 PERIODS = 10
@@ -84,9 +83,8 @@ def main(argv=None):
                                  "RAMP_START", "RAMP_END", "CALIBRATED"),
                         help="times in us; CALIBRATED 1 or 0")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        path, vdd = bench_inputs(args.file)
         wave = load(path, ["v(inp)", "v(inn)", "v(xdut.filtp)", "v(xdut.filtn)", "v(data)", "v(ready)"])
         parts = []
         for ready_from, ready_by, hold1, hold2, ramp_start, ramp_end, calibrated in args.part:

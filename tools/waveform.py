@@ -1,5 +1,7 @@
 """Reading ngspice wrdata files and turning node voltages into logic levels."""
 
+import os
+
 import numpy as np
 
 
@@ -55,3 +57,13 @@ def first_crossing(time, voltage, threshold, rising=True, after=None):
     i = start + hits[0]
     v0, v1 = voltage[i], voltage[i + 1]
     return time[i] + (threshold - v0) / (v1 - v0) * (time[i + 1] - time[i])
+
+
+def bench_inputs(file_name):
+    """Path of a file the deck wrote and the supply of the run, from signoff's environment."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise WaveformError(f"no usable SIGNOFF_VDD: {error}") from error
+    return os.path.join(folder, file_name), vdd
