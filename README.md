@@ -22,7 +22,43 @@ calibrated and ready on an 8 uA budget.
  calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
+kit's models by `signoff run signoff/lfwake.toml` in the full `.ci/run` on a clean clone of
+2026-12-23, at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, resistors and
+capacitors wcs) and fast (ff, 1.32 V, 105 C, bcs). The whole chain runs as transistors, with the
+calibration logic in Icarus through d_cosim.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| decode_typical, decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
+| valid window around 0.9 of a half-bit (us) | printed | 85.6 | 73.1 | 117.5 | decode |
+| threshold (mV peak) | 0.3 to 0.8 | 0.429 | 0.379 | 0.608 | threshold |
+| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | MISMATCH | | | threshold |
+| uncalibrated threshold (mV) | printed | 0.530 | 0.463 | 0.758 | threshold |
+| trim code found | | 14 | 14 | 14 | decode |
+| quiet: DATA edges in 2 ms | 0 | 0 | 0 | 0 | quiet |
+| ready: worst of 10 us ramp, 500 us ramp, EN step (us) | 1000 | 753.5 | 758.1 | 753.5 | ready |
+| bias start-up (us) | 100 | 14.2 | 20.4 | 10.4 | bias_startup |
+| active current, analog (uA) | 8 at tt | 6.87 | | | supply |
+| power-down current, analog (nA) | 200 at fast | | | 162 | powerdown |
+| threshold after a 5 ms supply ramp, 2 mismatch samples (mV) | 0.3 to 0.8 | RAMP | | | ramp_threshold |
+| gain, pins to multiplier gates, 125 kHz | printed | 28.8 | 27.8 | 26.6 | gain |
+| I_B·R_B/(U_T·ln 8) | printed | 1.24 | 1.17 | 1.31 | bias_startup |
+| comparator hysteresis (mV) | printed | 1.11 | 0.81 | 1.38 | comparator |
+| model agreement, bit error rate, logic bench and flow | | not built | | | |
+
+On a supply ramp with EN high the ready time is counted from the moment VDD comes within 1% of
+1.08 V, the bottom of the supply range, when the receiver counts as enabled. Counted from the
+start of a 500 us ramp it is 1014 us at tt and 1136 us at slow.
+
+The logic's leakage from the library is not reported yet: it comes with the logic's flow script.
+The power-down figure is the analog supply alone; the logic's buffers on VDDD drew 205 nA at fast
+in the same transient.
+
+The active current splits by block roughly as the block benches give it at tt (schematic): bias
+1.11 uA, preamplifier 4.04 uA, multiplier about 1.1 uA, trim DAC 0.04 uA, comparator 0.43 uA.
 
 ## Design
 
@@ -120,4 +156,16 @@ in `signoff/pending` with its reason.
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table, design failures |
 
-DATASHEET
+## Open items
+
+`signoff/pending` holds every row that is not met and every part not built yet, each with its
+reason; `make test` prints it. In short: the Python model of gain, offset, trim and noise (and so
+the model agreement and bit-error-rate rows), the logic's self-checking bench, reset test and
+OpenROAD flow, the drawn multiplier with its own configuration of kind analog, the three planted
+faults that come with those parts, and the threshold after a 5 ms supply ramp, which one of two
+mismatch samples misses. One planted circuit fault is built: `tests/faults/bias_startup_dead_kick.patch`
+wires the bias start-up kick to a node that cannot start the loop, and must fail the
+bias_startup row.
+
+`doc/design_review.rst` lists the findings of the plan's reviews with the run that covers each,
+and `doc/failures.rst` the design failures met on the way, with cause and fix.
