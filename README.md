@@ -35,7 +35,7 @@ calibration logic in Icarus through d_cosim.
 | decode_typical, decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
 | valid window around 0.9 of a half-bit (us) | printed | 85.6 | 73.1 | 117.5 | decode |
 | threshold (mV peak) | 0.3 to 0.8 | 0.429 | 0.379 | 0.608 | threshold |
-| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | MISMATCH | | | threshold |
+| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.371 to 0.486, codes 9 to 20 | | | threshold |
 | uncalibrated threshold (mV) | printed | 0.530 | 0.463 | 0.758 | threshold |
 | trim code found | | 14 | 14 | 14 | decode |
 | quiet: DATA edges in 2 ms | 0 | 0 | 0 | 0 | quiet |
@@ -43,7 +43,7 @@ calibration logic in Icarus through d_cosim.
 | bias start-up (us) | 100 | 14.2 | 20.4 | 10.4 | bias_startup |
 | active current, analog (uA) | 8 at tt | 6.87 | | | supply |
 | power-down current, analog (nA) | 200 at fast | | | 162 | powerdown |
-| threshold after a 5 ms supply ramp, 2 mismatch samples (mV) | 0.3 to 0.8 | RAMP | | | ramp_threshold |
+| threshold after a 5 ms supply ramp, 2 mismatch samples (mV) | 0.3 to 0.8 | 0.607; the other sample finds code 3 and holds DATA high, no value (unmet) | | | ramp_threshold |
 | gain, pins to multiplier gates, 125 kHz | printed | 28.8 | 27.8 | 26.6 | gain |
 | I_B·R_B/(U_T·ln 8) | printed | 1.24 | 1.17 | 1.31 | bias_startup |
 | comparator hysteresis (mV) | printed | 1.11 | 0.81 | 1.38 | comparator |
@@ -56,6 +56,9 @@ start of a 500 us ramp it is 1014 us at tt and 1136 us at slow.
 The logic's leakage from the library is not reported yet: it comes with the logic's flow script.
 The power-down figure is the analog supply alone; the logic's buffers on VDDD drew 205 nA at fast
 in the same transient.
+
+The whole `signoff run` took 35 minutes of wall time on 8 cores, most of it in the 20 mismatch
+samples of the threshold deck and its run at the fast corner.
 
 The active current splits by block roughly as the block benches give it at tt (schematic): bias
 1.11 uA, preamplifier 4.04 uA, multiplier about 1.1 uA, trim DAC 0.04 uA, comparator 0.43 uA.
