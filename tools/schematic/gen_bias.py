@@ -71,7 +71,6 @@ s.pmos('MNRP2', 'BIAS_OK', 'DLYB', 'NRM', 'VDD', '0.5u', '0.5u')
 s.nmos('MNRN1', 'BIAS_OK', 'QH', 'VSS', 'VSS', '0.15u', '0.5u')
 s.nmos('MNRN2', 'BIAS_OK', 'DLYB', 'VSS', 'VSS', '0.15u', '0.5u')
 # wire loads
-for n, c in [('ENB', '50f'), ('SRB', '5f'), ('DP2', '5f'), ('DN2', '2f'), ('DN3', '2f'), ('DC2', '2f'), ('DC3', '2f'), ('SEN', '1f'), ('SDET', '2f'), ('RUN', '2f'), ('SKG', '1f'), ('KICK', '2f'), ('SKICK', '2f'),
-             ('DCM', '2f'), ('WCM', '5f'), ('SH', '2f'), ('HT', '5f'), ('HN', '10f'), ('SHD', '1f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')]:
-    s.wire('C' + n, n, c, note='estimated wire load' if n == 'SRB' else None)
+s.wires([('ENB', '50f'), ('SRB', '5f'), ('DP2', '5f'), ('DN2', '2f'), ('DN3', '2f'), ('DC2', '2f'), ('DC3', '2f'), ('SEN', '1f'), ('SDET', '2f'), ('RUN', '2f'), ('SKG', '1f'), ('KICK', '2f'), ('SKICK', '2f'),
+         ('DCM', '2f'), ('WCM', '5f'), ('SH', '2f'), ('HT', '5f'), ('HN', '10f'), ('SHD', '1f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')], 'SRB')
 s.write(sys.argv[1])

@@ -35,7 +35,6 @@ s.pmos('MH', 'SHY', 'PBIAS', 'VDD', 'VDD', '0.15u', hl, note='I_H about I_B / 13
 s.pmos('MHSW', 'HY', 'HONB', 'SHY', 'VDD', '0.5u', '0.5u', note='branch switch, drain side: SHY stays at VDD when off')
 s.pmos('MHS1', 'O1', 'OUTB', 'HY', 'VDD', '0.3u', '0.5u', note='into O1 while OUT high')
 s.pmos('MHS2', 'D1', 'OUT', 'HY', 'VDD', '0.3u', '0.5u', note='into D1 while OUT low')
-for n, c in [('TAIL', '5f'), ('DT', '2f'), ('D1', '5f'), ('O1', '5f'), ('O2', '5f'), ('DS2', '2f'), ('SK', '2f'), ('NO', '1f'),
-             ('OUTB', '2f'), ('HONB', '2f'), ('HM', '1f'), ('SHY', '1f'), ('HY', '2f')]:
-    s.wire('C' + n, n, c, note='estimated wire load' if n == 'TAIL' else None)
+s.wires([('TAIL', '5f'), ('DT', '2f'), ('D1', '5f'), ('O1', '5f'), ('O2', '5f'), ('DS2', '2f'), ('SK', '2f'), ('NO', '1f'),
+         ('OUTB', '2f'), ('HONB', '2f'), ('HM', '1f'), ('SHY', '1f'), ('HY', '2f')], 'TAIL')
 s.write(sys.argv[1])

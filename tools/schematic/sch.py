@@ -57,6 +57,9 @@ class Sch:
         self.lines.append('C {devices/capa.sym} %d %d 0 0 {name=%s value=%s m=1}' % (x, y, name, c))
         self.lab(x, y - 30, net); self.lab(x, y + 30, 'VSS')
         if note: self.text(x + 40, y - 60, note)
+    def wires(self, loads, labelled):
+        for net, c in loads:
+            self.wire('C' + net, net, c, note='estimated wire load' if net == labelled else None)
     def write(self, path):
         script = os.path.relpath(os.path.abspath(sys.argv[0]), os.path.dirname(os.path.abspath(path)) + '/..')
         note = 'T {typed out by %s: change the script, then make schematics} -200 -500 0 0 0.3 0.3 {}' % script
