@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic schematics decode test unit clean
+.PHONY: all netlists logic schematics decode overload test unit clean
 
 all: netlists logic
 
@@ -29,6 +29,13 @@ build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
 decode: all
 	signoff sim signoff/lfwake.toml decode --corner tt
 	@cat build/signoff/lfwake.sim.decode/spec/decode/tt/post.log
+
+# input range, outside CI: the burst at 2 to 100 mV peak at the three corners
+OVERLOAD_AMPLITUDES := 2m,3m,10m,30m,100m
+overload: all
+	signoff sim -j $(JOBS) --out build/overload signoff/lfwake.toml decode --corner tt,slow,fast \
+	  --at amp=$(OVERLOAD_AMPLITUDES)
+	@cat build/overload/spec/table.md
 
 # every configuration, then the project's own tests, then what is still open
 test: all

@@ -36,17 +36,17 @@ def record(offset=OFFSET, trip=4.5e-3, step=0.1e-6):
     }
 
 
-def part(wave):
-    return threshold.measure_part(wave, VDD, (0, 0.15e-3), (0.49e-3, 0.79e-3), (1.0e-3, 1.6e-3))
+def measure(wave, holds=(0.49e-3, 0.79e-3)):
+    return threshold.measure(wave, VDD, 0.15e-3, holds, (1.0e-3, 1.6e-3))
 
 
-def test_known_threshold():
-    result = part(record())
+@pytest.mark.parametrize("holds", [(0.49e-3, 0.79e-3), (0.79e-3, 0.49e-3)])
+def test_known_threshold(holds):
+    result = measure(record(), holds)
     assert result["slope"] == pytest.approx(SLOPE, rel=1e-3)
     assert result["offset"] == pytest.approx(OFFSET, rel=1e-2)
-    value = threshold.signed_threshold(result["slope"], result["offset"], result["v_trip"])
     # sqrt((4.5 mV - 2 mV) / 1e4) = 0.5 mV
-    assert value == pytest.approx(0.5e-3, rel=0.01)
+    assert result["threshold"] == pytest.approx(0.5e-3, rel=0.01)
 
 
 def test_offset_beyond_trip_gives_a_negative_threshold():
@@ -71,38 +71,42 @@ def test_fit_refuses_a_falling_output():
         threshold.fit(((0.4e-3, 8.4e-3), (0.8e-3, 3.6e-3)))
 
 
-def test_data_high_before_the_ramp_gives_no_trip():
-    assert part(record(offset=5e-3))["v_trip"] is None
+def test_data_high_before_the_ramp_fails():
+    with pytest.raises(WaveformError):
+        measure(record(offset=5e-3))
 
 
 def test_missing_ready_fails():
     wave = record()
     wave["v(ready)"] = np.zeros_like(wave["time"])
     with pytest.raises(WaveformError):
-        part(wave)
+        measure(wave)
 
 
-def test_main_takes_the_trip_level_from_the_calibrated_part(write_wave, monkeypatch, capsys):
-    calibrated = record()
-    offset_trips = record(offset=5e-3)
-    shift = 1.7e-3
-    columns = {"time": np.concatenate((calibrated["time"], offset_trips["time"] + shift))}
-    for name in calibrated:
-        if name != "time":
-            columns[name] = np.concatenate((calibrated[name], offset_trips[name]))
-    path = write_wave("threshold.dat", columns)
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_main_prints_the_threshold(write_wave, monkeypatch, capsys):
+    path = write_wave("threshold.dat", record())
     monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert threshold.main(["--part", "0", "150", "490", "790", "1000", "1600", "1",
-                           "--part", "1700", "1850", "2190", "2490", "2700", "3300", "0"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
-                   if " = " in line)
-    assert float(figures["threshold_mv"]) == pytest.approx(0.5, rel=0.01)
-    expected = -math.sqrt((5e-3 - 4.5e-3) / SLOPE) * 1e3
-    assert float(figures["uncalibrated_mv"]) == pytest.approx(expected, rel=0.02)
+    assert threshold.main(["--ready-by-us", "150", "--holds-us", "790", "490",
+                           "--ramp-us", "1000", "1600"]) == 0
+    assert float(figures(capsys.readouterr().out)["threshold_mv"]) == pytest.approx(0.5, rel=0.01)
+
+
+def test_main_fails_when_ready_comes_late(write_wave, monkeypatch):
+    path = write_wave("threshold.dat", record())
+    monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert threshold.main(["--ready-by-us", "50", "--holds-us", "490", "790",
+                           "--ramp-us", "1000", "1600"]) == 1
 
 
 def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "threshold.dat").write_text("garbage\n1 2 3\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert threshold.main(["--part", "0", "150", "490", "790", "1000", "1600", "1"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert threshold.main(["--ready-by-us", "150", "--holds-us", "490", "790",
+                           "--ramp-us", "1000", "1600"]) == 1

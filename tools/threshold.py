@@ -2,8 +2,7 @@
 
 The filtered squarer output V at two held carrier amplitudes A gives V = a*A^2 + b; the level
 V_trip at which DATA first rises on a slow amplitude ramp then gives the threshold
-sqrt((V_trip - b)/a). A negative figure means the offset alone trips the comparator, and the
-magnitude is then how far the squarer output already lies beyond the trip level.
+sqrt((V_trip - b)/a). A negative figure means that the offset lies beyond the trip level.
 """
 
 import argparse
@@ -62,56 +61,43 @@ def trip_level(time, data, output, threshold, after, before):
     return float(np.interp(rise, time, output))
 
 
-def measure_part(wave, vdd, ready_by, holds, ramp):
+def measure(wave, vdd, ready_by, holds, ramp):
+    """Slope and offset of the filtered output against A^2, the trip level and the threshold."""
     time = wave["time"]
-    ready_at = first_crossing(time, wave["v(ready)"], vdd / 2, after=ready_by[0])
-    if ready_at is None or ready_at > ready_by[1]:
-        raise WaveformError(f"READY did not rise between {ready_by[0]} and {ready_by[1]} s")
+    ready_at = first_crossing(time, wave["v(ready)"], vdd / 2)
+    if ready_at is None or ready_at > ready_by:
+        raise WaveformError(f"READY did not rise by {ready_by*1e6:.0f} us")
     pins = wave["v(inp)"] - wave["v(inn)"]
     output = wave["v(xdut.filtp)"] - wave["v(xdut.filtn)"]
-    points = [held_point(time, pins, output, end) for end in holds]
+    points = sorted(held_point(time, pins, output, end) for end in holds)
     slope, offset = fit(points)
     v_trip = trip_level(time, wave["v(data)"], output, vdd / 2, *ramp)
-    return {"slope": slope, "offset": offset, "v_trip": v_trip, "points": points}
+    if v_trip is None:
+        raise WaveformError("DATA was already high when the ramp started, or never rose on it")
+    return {"slope": slope, "offset": offset, "v_trip": v_trip, "points": points,
+            "threshold": signed_threshold(slope, offset, v_trip)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--file", default="threshold.dat")
-    parser.add_argument("--part", nargs=7, type=float, action="append", required=True,
-                        metavar=("READY_FROM", "READY_BY", "HOLD1_END", "HOLD2_END",
-                                 "RAMP_START", "RAMP_END", "CALIBRATED"),
-                        help="times in us; CALIBRATED 1 or 0")
+    parser.add_argument("--ready-by-us", type=float, required=True)
+    parser.add_argument("--holds-us", nargs=2, type=float, required=True, metavar=("END1", "END2"),
+                        help="ends of the two holds, in either order")
+    parser.add_argument("--ramp-us", nargs=2, type=float, required=True, metavar=("START", "END"))
     args = parser.parse_args(argv)
     try:
         path, vdd = bench_inputs(args.file)
         wave = load(path, ["v(inp)", "v(inn)", "v(xdut.filtp)", "v(xdut.filtn)", "v(data)", "v(ready)"])
-        parts = []
-        for ready_from, ready_by, hold1, hold2, ramp_start, ramp_end, calibrated in args.part:
-            part = measure_part(wave, vdd, (ready_from * 1e-6, ready_by * 1e-6),
-                                (hold1 * 1e-6, hold2 * 1e-6), (ramp_start * 1e-6, ramp_end * 1e-6))
-            part["calibrated"] = bool(calibrated)
-            parts.append(part)
-        calibrated = [p for p in parts if p["calibrated"]]
-        if len(calibrated) != 1:
-            raise WaveformError("exactly one calibrated part is needed")
-        if calibrated[0]["v_trip"] is None:
-            raise WaveformError("DATA did not rise on the calibrated ramp")
-        comparator_trip = calibrated[0]["v_trip"]
-        for part in parts:
-            # the trip level belongs to the comparator alone, so a part whose offset already
-            # holds DATA high takes it from the calibrated part
-            v_trip = comparator_trip if part["v_trip"] is None else part["v_trip"]
-            value = signed_threshold(part["slope"], part["offset"], v_trip) * 1e3
-            name = "threshold_mv" if part["calibrated"] else "uncalibrated_mv"
-            (a1, v1), (a2, v2) = part["points"]
-            print(f"{name}: held {a1*1e3:.3f} mV -> {v1*1e3:.3f} mV, {a2*1e3:.3f} mV -> "
-                  f"{v2*1e3:.3f} mV, trip at {v_trip*1e3:.3f} mV"
-                  + ("" if part["v_trip"] is not None else " (from the calibrated part)"))
-            print(f"{name} = {value:.4f}")
+        result = measure(wave, vdd, args.ready_by_us * 1e-6, [t * 1e-6 for t in args.holds_us],
+                         [t * 1e-6 for t in args.ramp_us])
     except WaveformError as error:
         print(f"threshold: {error}", file=sys.stderr)
         return 1
+    (a1, v1), (a2, v2) = result["points"]
+    print(f"held {a1*1e3:.3f} mV -> {v1*1e3:.3f} mV, {a2*1e3:.3f} mV -> {v2*1e3:.3f} mV, "
+          f"trip at {result['v_trip']*1e3:.3f} mV")
+    print(f"threshold_mv = {result['threshold']*1e3:.4f}")
     return 0
 
 
