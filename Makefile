@@ -30,10 +30,11 @@ decode: all
 	signoff sim signoff/lfwake.toml decode --corner tt
 	@cat build/signoff/lfwake.sim.decode/spec/decode/tt/post.log
 
-# input range, outside CI: the burst at 2 to 100 mV peak at the three corners
+# input range, outside CI: the burst at 2 to 100 mV peak at the three corners; bit errors are
+# results here, so only a missing table fails the target
 OVERLOAD_AMPLITUDES := 2m,3m,10m,30m,100m
 overload: all
-	signoff sim -j $(JOBS) --out build/overload signoff/lfwake.toml decode --corner tt,slow,fast \
+	-signoff sim -j $(JOBS) --out build/overload signoff/lfwake.toml decode --corner tt,slow,fast \
 	  --at amp=$(OVERLOAD_AMPLITUDES)
 	@cat build/overload/spec/table.md
 
