@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic schematics decode test unit clean
+.PHONY: all netlists logic layout schematics decode test unit clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,19 @@ logic: build/rtl/lfwake_cal.vvp
 build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s lfwake_cal_cosim $^
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/multiplier.gds
+
+# Magic leaves nSD and EXTBlock off rhigh: added afterwards
+build/layout/multiplier.gds: layout/multiplier.tcl layout/rhigh_layers.py
+	@mkdir -p $(dir $@)
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/multiplier_magic.gds $@
 
 # main job: the burst at the typical corner
 decode: all

@@ -1,0 +1,299 @@
+# Multiplier core drawn from the kit's device generators
+
+# device sizes (um)
+set core_w 10.0          ;# one finger; each core device is ng = 10
+set core_l 4.0
+set core_fingers 10
+set tail_w 2.0
+set tail_l 10.0
+set tail_units 4
+set enable_w 1.0
+set enable_l 1.0
+set res_w 0.5
+set adder_segment_l 77.13 ;# four straight segments equal one 76.7u b=3 adder half within 0.01%
+set adder_segments 4
+set load_segment_l 71.0   ;# two straight segments equal one 70.7u b=1 load within 0.02%
+set load_segments 2
+
+# placement (um)
+set unit_gap 0.6
+set bar_pitch 1.2
+set bus_pitch 1.0
+set bus_width 0.5
+set via 0.3
+set strap 0.3
+set tie_width 1.0
+
+# core row, common centroid: ABCD DCBA repeated, a dummy at each end
+set core_pattern {}
+for {set i 0} {$i < $core_fingers / 2} {incr i} {
+    lappend core_pattern M1 M2 M3 M4 M4 M3 M2 M1
+}
+set core_nets {
+    M1 {OUTN S G1} M2 {OUTN S G2} M3 {OUTP S G3} M4 {OUTP S G4}
+    DUMMY {VSS VSS VSS}
+}
+
+# resistor array in mirror order: each pair's centroid at the array's centre
+set res_order {
+    DUMMY RM1 RH1 RH3 RH5 RH7 RH8 RH6 RH4 RH2 RM2 DUMMY
+}
+set res_nets {
+    RH1 {XP G1} RH2 {YP G1} RH3 {XN G2} RH4 {YN G2}
+    RH5 {XP G3} RH6 {YN G3} RH7 {XN G4} RH8 {YP G4}
+    RM1 {VDD OUTP} RM2 {VDD OUTN}
+}
+
+# buses, from the row outwards
+set lower_buses {S OUTN OUTP T VSS}
+set upper_buses {VSS NBIAS EN G1 G2 G3 G4 XP XN YP YN VDD OUTP OUTN}
+set ports {XP XN YP YN OUTP OUTN NBIAS EN VDD VSS}
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    paint $layer
+}
+
+proc cut {layer x y} {
+    global via
+    set h [expr {$via / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc bounds {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+proc place {generator name x y args} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$generator $name {*}$args
+    return [bounds $name]
+}
+
+drc off
+load multiplier
+units microns
+box 0 0 0 0
+
+# links between the bus blocks at the left, buses end at their last tap
+set bus_start 0.0
+set x 0.5
+foreach net {OUTP OUTN VSS} {
+    dict set link_x $net $x
+    set x [expr {$x + 1.0}]
+}
+set links_end [expr {$x - 0.5}]
+set reach [dict create]
+proc reach {block net x} {
+    global reach
+    dict lappend reach "$block $net" $x
+}
+
+# transistor row: tail and enable switch, then the core
+set x [expr {$links_end + 1.5}]
+set devices {}
+for {set i 1} {$i <= $tail_units} {incr i} {
+    set b [place sg13_lv_nmos tail_$i $x 0 w $tail_w l $tail_l nf 1 m 1 botc 0 topc 1 guard 0]
+    lappend devices [list $b {T VSS NBIAS}]
+    set x [expr {[lindex $b 2] + $unit_gap}]
+}
+set b [place sg13_lv_nmos enable $x 0 w $enable_w l $enable_l nf 1 m 1 botc 0 topc 1 guard 0]
+lappend devices [list $b {S T EN}]
+set x [expr {[lindex $b 2] + $unit_gap + 2.0}]
+set index 0
+foreach role [concat DUMMY $core_pattern DUMMY] {
+    incr index
+    set name "core_[string tolower $role]_$index"
+    set b [place sg13_lv_nmos $name $x 0 w $core_w l $core_l nf 1 m 1 botc 0 topc 1 guard 0]
+    lappend devices [list $b [dict get $core_nets $role]]
+    set x [expr {[lindex $b 2] + $unit_gap}]
+}
+set row_end $x
+set row_top 0.0
+foreach device $devices {
+    set top [lindex $device 0 3]
+    if {$top > $row_top} {set row_top $top}
+}
+
+# bus heights
+set y [expr {-1.5}]
+foreach net $lower_buses {
+    dict set lower_y $net $y
+    set y [expr {$y - $bus_pitch}]
+}
+set lower_edge [expr {$y + $bus_pitch - $bus_width / 2.0}]
+set y [expr {$row_top + 1.5}]
+foreach net $upper_buses {
+    dict set upper_y $net $y
+    set y [expr {$y + $bus_pitch}]
+}
+set upper_edge [expr {$y - $bus_pitch + $bus_width / 2.0}]
+
+# resistor array
+set res_bottom [expr {$upper_edge + 1.5}]
+set x [expr {$links_end + 1.5}]
+set bars {}
+foreach role $res_order {
+    if {$role eq "DUMMY"} {
+        set segments 1
+        set length $adder_segment_l
+    } elseif {[string match RM* $role]} {
+        set segments $load_segments
+        set length $load_segment_l
+    } else {
+        set segments $adder_segments
+        set length $adder_segment_l
+    }
+    set chain {}
+    for {set s 1} {$s <= $segments} {incr s} {
+        set name "[string tolower $role]_[llength $bars]_$s"
+        set b [place rhigh $name $x $res_bottom w $res_w l $length nx 1 bar 0 guard 0]
+        lappend chain $b
+        lappend bars $name
+        set x [expr {$x + $bar_pitch}]
+    }
+    lappend resistors [list $role $chain]
+}
+set array_end $x
+
+# links between the lower and the upper buses
+dict for {net x} $link_x {
+    set y0 [dict get $lower_y $net]
+    set y1 [dict get $upper_y $net]
+    rect metal3 [expr {$x - $strap / 2.0}] [expr {$y0 - $strap / 2.0}] [expr {$x + $strap / 2.0}] [expr {$y1 + $strap / 2.0}]
+    cut via2 $x $y0
+    cut via2 $x $y1
+    reach lower $net $x
+    reach upper $net $x
+}
+
+# transistor straps: drain and source down, gate up
+set h [expr {$strap / 2.0}]
+foreach device $devices {
+    lassign [lindex $device 0] x0 y0 x1 y1
+    lassign [lindex $device 1] drain source gate
+    foreach {xs net} [list [expr {$x0 + 0.15}] $drain [expr {$x1 - 0.15}] $source] {
+        set yb [dict get $lower_y $net]
+        rect metal1 [expr {$xs - $h}] [expr {$yb - $h}] [expr {$xs + $h}] [expr {$y0 + 1.0}]
+        cut via1 $xs $yb
+        reach lower $net $xs
+    }
+    set xg [expr {($x0 + $x1) / 2.0}]
+    set yb [dict get $upper_y $gate]
+    rect metal1 [expr {$xg - $h}] [expr {$y1 - 0.2}] [expr {$xg + $h}] [expr {$yb + $h}]
+    cut via1 $xg $yb
+    reach upper $gate $xg
+}
+
+# resistor chains: segments joined at alternate ends, both terminals at the bottom
+proc pad {b end} {
+    lassign $b x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    if {$end eq "top"} {
+        return [list $x [expr {$y1 - 0.15}]]
+    }
+    return [list $x [expr {$y0 + 0.15}]]
+}
+
+proc terminal {b net} {
+    global upper_y strap
+    lassign [pad $b bottom] x y
+    set yb [dict get $upper_y $net]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - $strap / 2.0}] [expr {$yb - $strap / 2.0}] [expr {$x + $strap / 2.0}] [expr {$y + $strap / 2.0}]
+    cut via2 $x $y
+    cut via2 $x $yb
+    reach upper $net $x
+}
+
+foreach resistor $resistors {
+    lassign $resistor role chain
+    if {$role eq "DUMMY"} {
+        # both ends on VSS
+        set b [lindex $chain 0]
+        lassign [pad $b top] x yt
+        rect metal2 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
+        rect metal3 [expr {$x - $strap / 2.0}] [expr {$yt - $strap / 2.0}] [expr {$x + $strap / 2.0}] [expr {$yt + $strap / 2.0}]
+        cut via2 $x $yt
+        terminal $b VSS
+        lassign [pad $b bottom] x yb
+        rect metal3 [expr {$x - $strap / 2.0}] $yb [expr {$x + $strap / 2.0}] $yt
+        continue
+    }
+    lassign [dict get $res_nets $role] first last
+    terminal [lindex $chain 0] $first
+    terminal [lindex $chain end] $last
+    for {set s 1} {$s < [llength $chain]} {incr s} {
+        set end [expr {$s % 2 ? "top" : "bottom"}]
+        lassign [pad [lindex $chain [expr {$s - 1}]] $end] xa y
+        lassign [pad [lindex $chain $s] $end] xb y
+        rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.185}] [expr {$xb + 0.18}] [expr {$y + 0.185}]
+    }
+}
+
+# buses; ports reach the left edge for their labels
+set bus_end 0.0
+dict for {key taps} $reach {
+    lassign $key block net
+    set y [dict get [set ${block}_y] $net]
+    set x0 [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
+    if {[lsearch $ports $net] >= 0} {set x0 $bus_start}
+    set x1 [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
+    rect metal2 $x0 [expr {$y - $bus_width / 2.0}] $x1 [expr {$y + $bus_width / 2.0}]
+    if {$x1 > $bus_end} {set bus_end $x1}
+    if {$x0 < $bus_start} {set bus_start $x0}
+}
+
+# substrate tie ring on VSS (LU.b)
+set ring_x0 [expr {$bus_start - 1.5 - $tie_width}]
+set ring_x1 [expr {$bus_end + 1.0 + $tie_width}]
+set ring_y0 [expr {$lower_edge - 0.75 - $tie_width}]
+set ring_y1 [expr {$res_bottom + $adder_segment_l + 2.5 + $tie_width}]
+foreach side [list \
+        [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $tie_width}]] \
+        [list $ring_x0 [expr {$ring_y1 - $tie_width}] $ring_x1 $ring_y1] \
+        [list $ring_x0 $ring_y0 [expr {$ring_x0 + $tie_width}] $ring_y1] \
+        [list [expr {$ring_x1 - $tie_width}] $ring_y0 $ring_x1 $ring_y1]] {
+    lassign $side x0 y0 x1 y1
+    rect psd $x0 $y0 $x1 $y1
+    rect metal1 $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$x1 - 0.3}] [expr {$y1 - 0.3}]
+}
+set yv [dict get $lower_y VSS]
+foreach x [list [expr {$bus_start + 0.2}] [expr {$bus_end - 0.3}]] {
+    rect metal1 [expr {$x - $h}] [expr {$ring_y0 + 0.5}] [expr {$x + $h}] [expr {$yv + $h}]
+    cut via1 $x $yv
+}
+
+# labels on the buses' left ends
+proc tag {net y is_port} {
+    global bus_start
+    box [snap [expr {$bus_start + 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$bus_start + 0.3}]] [snap [expr {$y + 0.1}]]
+    label $net c metal2
+    if {$is_port} {
+        port make
+    }
+}
+foreach net $upper_buses {
+    if {$net ne "VSS"} {
+        tag $net [dict get $upper_y $net] [expr {[lsearch $ports $net] >= 0}]
+    }
+}
+foreach net $lower_buses {
+    if {$net ni {OUTP OUTN}} {
+        tag $net [dict get $lower_y $net] [expr {[lsearch $ports $net] >= 0}]
+    }
+}
+
+select top cell
+save multiplier
+gds write multiplier_magic.gds
+puts "multiplier: [box values]"
+quit -noprompt
