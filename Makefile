@@ -14,10 +14,11 @@ all: netlists logic layout
 
 netlists: $(NETLISTS)
 
-# bias and comparator schematics are typed out by scripts
+# bias, comparator and multiplier schematics are typed out by scripts
 schematics:
 	python3 tools/schematic/gen_bias.py xschem/bias.sch
 	python3 tools/schematic/gen_cmp.py xschem/comparator.sch
+	python3 tools/schematic/gen_multiplier.py xschem/multiplier.sch
 
 logic: build/rtl/lfwake_cal.vvp
 
@@ -43,9 +44,10 @@ decode: all
 	signoff sim signoff/lfwake.toml decode --corner tt
 	@cat build/signoff/lfwake.sim.decode/spec/decode/tt/post.log
 
-# every configuration, then the project's own tests, then what is still open
+# the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all
 	@status=0; \
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/multiplier.gds || status=1; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/dev_*.toml) continue;; esac; \
 	  signoff run -j $(JOBS) $$config || status=1; \

@@ -10,10 +10,10 @@ set tail_units 4
 set enable_w 1.0
 set enable_l 1.0
 set res_w 0.5
-set adder_segment_l 77.13 ;# four straight segments equal one 76.7u b=3 adder half within 0.01%
-set adder_segments 4
-set load_segment_l 71.0   ;# two straight segments equal one 70.7u b=1 load within 0.02%
-set load_segments 2
+set adder_segment_l 19.205 ;# 16 straight segments: 1 Mohm, as 76.7u with b = 3
+set adder_segments 16       ;# even: both ends at the bottom
+set load_segment_l 17.67    ;# 8 straight segments: 460 kohm, as 70.7u with b = 1
+set load_segments 8         ;# multiple of 4: two blocks of even length
 
 # placement (um)
 set unit_gap 0.6
@@ -34,19 +34,22 @@ set core_nets {
     DUMMY {VSS VSS VSS}
 }
 
-# resistor array in mirror order: each pair's centroid at the array's centre
-set res_order {
-    DUMMY RM1 RH1 RH3 RH5 RH7 RH8 RH6 RH4 RH2 RM2 DUMMY
-}
-set res_nets {
-    RH1 {XP G1} RH2 {YP G1} RH3 {XN G2} RH4 {YN G2}
-    RH5 {XP G3} RH6 {YN G3} RH7 {XN G4} RH8 {YP G4}
-    RM1 {VDD OUTP} RM2 {VDD OUTN}
-}
+# resistor array, blocks of {name segments first_net last_net} in mirror order: each adder
+# pair and each load about the array's centre, RM1 in two halves around RM2
+set half_load [expr {$load_segments / 2}]
+set res_blocks [list \
+    {DUMMY 1 VSS VSS} \
+    [list RH1 $adder_segments XP G1] [list RH3 $adder_segments XN G2] \
+    [list RH5 $adder_segments XP G3] [list RH7 $adder_segments XN G4] \
+    [list RM1 $half_load VDD RM1_MID] [list RM2 $load_segments VDD OUTN] \
+    [list RM1 $half_load RM1_MID OUTP] \
+    [list RH8 $adder_segments YP G4] [list RH6 $adder_segments YN G3] \
+    [list RH4 $adder_segments YN G2] [list RH2 $adder_segments YP G1] \
+    {DUMMY 1 VSS VSS}]
 
 # buses, from the row outwards
 set lower_buses {S OUTN OUTP T VSS}
-set upper_buses {VSS NBIAS EN G1 G2 G3 G4 XP XN YP YN VDD OUTP OUTN}
+set upper_buses {VSS NBIAS EN G1 G2 G3 G4 XP XN YP YN VDD OUTP OUTN RM1_MID}
 set ports {XP XN YP YN OUTP OUTN NBIAS EN VDD VSS}
 
 proc snap {value} {
@@ -139,27 +142,19 @@ set upper_edge [expr {$y - $bus_pitch + $bus_width / 2.0}]
 # resistor array
 set res_bottom [expr {$upper_edge + 1.5}]
 set x [expr {$links_end + 1.5}]
-set bars {}
-foreach role $res_order {
-    if {$role eq "DUMMY"} {
-        set segments 1
-        set length $adder_segment_l
-    } elseif {[string match RM* $role]} {
-        set segments $load_segments
-        set length $load_segment_l
-    } else {
-        set segments $adder_segments
-        set length $adder_segment_l
-    }
+set bars 0
+set resistors {}
+foreach block $res_blocks {
+    lassign $block role segments first last
+    set length [expr {[string match RM* $role] ? $load_segment_l : $adder_segment_l}]
     set chain {}
     for {set s 1} {$s <= $segments} {incr s} {
-        set name "[string tolower $role]_[llength $bars]_$s"
-        set b [place rhigh $name $x $res_bottom w $res_w l $length nx 1 bar 0 guard 0]
-        lappend chain $b
-        lappend bars $name
+        incr bars
+        set name "[string tolower $role]_$bars"
+        lappend chain [place rhigh $name $x $res_bottom w $res_w l $length nx 1 bar 0 guard 0]
         set x [expr {$x + $bar_pitch}]
     }
-    lappend resistors [list $role $chain]
+    lappend resistors [list $role $chain $first $last]
 }
 set array_end $x
 
@@ -214,7 +209,7 @@ proc terminal {b net} {
 }
 
 foreach resistor $resistors {
-    lassign $resistor role chain
+    lassign $resistor role chain first last
     if {$role eq "DUMMY"} {
         # both ends on VSS
         set b [lindex $chain 0]
@@ -227,7 +222,6 @@ foreach resistor $resistors {
         rect metal3 [expr {$x - $strap / 2.0}] $yb [expr {$x + $strap / 2.0}] $yt
         continue
     }
-    lassign [dict get $res_nets $role] first last
     terminal [lindex $chain 0] $first
     terminal [lindex $chain end] $last
     for {set s 1} {$s < [llength $chain]} {incr s} {
@@ -255,7 +249,7 @@ dict for {key taps} $reach {
 set ring_x0 [expr {$bus_start - 1.5 - $tie_width}]
 set ring_x1 [expr {$bus_end + 1.0 + $tie_width}]
 set ring_y0 [expr {$lower_edge - 0.75 - $tie_width}]
-set ring_y1 [expr {$res_bottom + $adder_segment_l + 2.5 + $tie_width}]
+set ring_y1 [expr {$res_bottom + max($adder_segment_l, $load_segment_l) + 2.5 + $tie_width}]
 foreach side [list \
         [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $tie_width}]] \
         [list $ring_x0 [expr {$ring_y1 - $tie_width}] $ring_x1 $ring_y1] \
