@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout schematics decode test unit clean
+.PHONY: all netlists logic layout pictures schematics decode test unit clean
 
 all: netlists logic layout
 
@@ -38,6 +38,11 @@ build/layout/multiplier.gds: layout/multiplier.tcl layout/rhigh_layers.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/multiplier_magic.gds $@
+
+# the layout's picture for the datasheet, committed
+pictures: build/layout/multiplier.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/multiplier_layout.png \
+	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # main job: the burst at the typical corner
 decode: all

@@ -48,6 +48,20 @@ xnr nbr nbr 0 0 sg13_lv_nmos w=2u l=10u ng=1
 vgr gr 0 0.7
 xrep gr gr gr gr rp rn nbr en vdd 0 multiplier
 
+* probes: copies of core devices M1 and M3 at their terminal voltages, since the drawn
+* core is extracted as fingers with no fixed names; the copies load nothing
+epg1 pg1 0 xmul.g1 0 1
+eps1 ps1 0 xmul.s 0 1
+epd1 pd1 0 mn 0 1
+xprobe1 pd1 pg1 ps1 0 sg13_lv_nmos w=100u l=4u ng=10
+epg3 pg3 0 xmul.g3 0 1
+epd3 pd3 0 mp 0 1
+xprobe3 pd3 pg3 ps1 0 sg13_lv_nmos w=100u l=4u ng=10
+eprg prg 0 xrep.g1 0 1
+eprs prs 0 xrep.s 0 1
+eprd prd 0 rn 0 1
+xprober prd prg prs 0 sg13_lv_nmos w=100u l=4u ng=10
+
 * probe current for the filter response
 iac mp mn dc 0 ac 1
 
@@ -79,7 +93,7 @@ let q = v(xmul.t)
 set vds_tail = $&q
 let q = v(xmul.s)
 set v_source = $&q
-let q = @n.xmul.xm1.nsg13_lv_nmos[vgs]
+let q = @n.xprobe1.nsg13_lv_nmos[vgs]
 set vgs_core = $&q
 let q = v(mp)
 set v_out = $&q
@@ -93,12 +107,12 @@ let q = v(vddd) - v(xdac.d1)
 set vsd_source = $&q
 let q = -i(vddd)*1e9
 set i_dac_cell = $&q
-let id1 = @n.xmul.xm1.nsg13_lv_nmos[ids]
-let gm1 = @n.xmul.xm1.nsg13_lv_nmos[gm]
-let gmb1 = @n.xmul.xm1.nsg13_lv_nmos[gmb]
-let id3 = @n.xmul.xm3.nsg13_lv_nmos[ids]
-let gm3 = @n.xmul.xm3.nsg13_lv_nmos[gm]
-let gmb3 = @n.xmul.xm3.nsg13_lv_nmos[gmb]
+let id1 = @n.xprobe1.nsg13_lv_nmos[ids]
+let gm1 = @n.xprobe1.nsg13_lv_nmos[gm]
+let gmb1 = @n.xprobe1.nsg13_lv_nmos[gmb]
+let id3 = @n.xprobe3.nsg13_lv_nmos[ids]
+let gm3 = @n.xprobe3.nsg13_lv_nmos[gm]
+let gmb3 = @n.xprobe3.nsg13_lv_nmos[gmb]
 
 * core operating point, EKV inversion coefficient with n = 1 + gmb/gm
 let gmut1 = gm1*$ut_uv*1e-6/id1
@@ -114,7 +128,7 @@ let q = id1/gm1*1e3
 set nut_mv = $&q
 set ic1 = $&ic1
 set ic3 = $&ic3
-let gmutw = @n.xrep.xm1.nsg13_lv_nmos[gm]*$ut_uv*1e-6/@n.xrep.xm1.nsg13_lv_nmos[ids]
+let gmutw = @n.xprober.nsg13_lv_nmos[gm]*$ut_uv*1e-6/@n.xprober.nsg13_lv_nmos[ids]
 let rho = gmut1/gmutw
 let icw = ((2/rho - 1)^2 - 1)/4
 set gmutw = $&gmutw

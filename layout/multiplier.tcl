@@ -10,14 +10,15 @@ set tail_units 4
 set enable_w 1.0
 set enable_l 1.0
 set res_w 0.5
-set adder_segment_l 19.205 ;# 16 straight segments: 1 Mohm, as 76.7u with b = 3
-set adder_segments 16       ;# even: both ends at the bottom
-set load_segment_l 17.67    ;# 8 straight segments: 460 kohm, as 70.7u with b = 1
-set load_segments 8         ;# multiple of 4: two blocks of even length
+set adder_segment_l 77.13 ;# four straight segments: 1 Mohm, as 76.7u with b = 3
+set adder_segments 4      ;# even: both ends on the left
+set load_segment_l 71.0   ;# two straight segments: 460 kohm, as 70.7u with b = 1
+set load_segments 2       ;# even
 
 # placement (um)
 set unit_gap 0.6
-set bar_pitch 1.2
+set bar_pitch 1.2          ;# between horizontal bars
+set strap_pitch 0.8        ;# between the array's vertical straps
 set bus_pitch 1.0
 set bus_width 0.5
 set via 0.3
@@ -34,22 +35,20 @@ set core_nets {
     DUMMY {VSS VSS VSS}
 }
 
-# resistor array, blocks of {name segments first_net last_net} in mirror order: each adder
-# pair and each load about the array's centre, RM1 in two halves around RM2
-set half_load [expr {$load_segments / 2}]
-set res_blocks [list \
-    {DUMMY 1 VSS VSS} \
-    [list RH1 $adder_segments XP G1] [list RH3 $adder_segments XN G2] \
-    [list RH5 $adder_segments XP G3] [list RH7 $adder_segments XN G4] \
-    [list RM1 $half_load VDD RM1_MID] [list RM2 $load_segments VDD OUTN] \
-    [list RM1 $half_load RM1_MID OUTP] \
-    [list RH8 $adder_segments YP G4] [list RH6 $adder_segments YN G3] \
-    [list RH4 $adder_segments YN G2] [list RH2 $adder_segments YP G1] \
-    {DUMMY 1 VSS VSS}]
+# resistor array: horizontal bars in three columns, blocks of {name segments first_net last_net}
+# from the bottom; each adder pair and the two loads sit point-symmetric about the array's
+# centre, and every column has a dummy bar at each end
+set res_columns [list \
+    [list {DUMMY 1 VSS VSS} [list RH5 $adder_segments XP G3] [list RH3 $adder_segments XN G2] \
+        [list RH1 $adder_segments XP G1] {DUMMY 1 VSS VSS}] \
+    [list {DUMMY 1 VSS VSS} [list RH8 $adder_segments YP G4] [list RM2 $load_segments VDD OUTN] \
+        [list RM1 $load_segments VDD OUTP] [list RH7 $adder_segments XN G4] {DUMMY 1 VSS VSS}] \
+    [list {DUMMY 1 VSS VSS} [list RH2 $adder_segments YP G1] [list RH4 $adder_segments YN G2] \
+        [list RH6 $adder_segments YN G3] {DUMMY 1 VSS VSS}]]
 
 # buses, from the row outwards
 set lower_buses {S OUTN OUTP T VSS}
-set upper_buses {VSS NBIAS EN G1 G2 G3 G4 XP XN YP YN VDD OUTP OUTN RM1_MID}
+set upper_buses {VSS NBIAS EN G1 G2 G3 G4 XP XN YP YN VDD OUTP OUTN}
 set ports {XP XN YP YN OUTP OUTN NBIAS EN VDD VSS}
 
 proc snap {value} {
@@ -140,23 +139,50 @@ foreach net $upper_buses {
 set upper_edge [expr {$y - $bus_pitch + $bus_width / 2.0}]
 
 # resistor array
+proc place_bar {name x y length} {
+    global res_w
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::rhigh $name w $res_w l $length nx 1 bar 0 guard 0
+    select cell $name
+    rotate 90
+    move to [snap $x] [snap $y]
+    return [bounds $name]
+}
+
 set res_bottom [expr {$upper_edge + 1.5}]
-set x [expr {$links_end + 1.5}]
+set x [expr {$links_end + 1.0}]
 set bars 0
 set resistors {}
-foreach block $res_blocks {
-    lassign $block role segments first last
-    set length [expr {[string match RM* $role] ? $load_segment_l : $adder_segment_l}]
-    set chain {}
-    for {set s 1} {$s <= $segments} {incr s} {
-        incr bars
-        set name "[string tolower $role]_$bars"
-        lappend chain [place rhigh $name $x $res_bottom w $res_w l $length nx 1 bar 0 guard 0]
-        set x [expr {$x + $bar_pitch}]
+set res_top $res_bottom
+foreach column $res_columns {
+    set terminals 0
+    foreach block $column {
+        incr terminals 2
     }
-    lappend resistors [list $role $chain $first $last]
+    set bars_x [expr {$x + $terminals * $strap_pitch + 0.5}]
+    set y $res_bottom
+    set straps {}
+    for {set k 0} {$k < $terminals} {incr k} {
+        lappend straps [expr {$x + $k * $strap_pitch + $strap / 2.0}]
+    }
+    set column_end $bars_x
+    foreach block $column {
+        lassign $block role segments first last
+        set length [expr {[string match RM* $role] ? $load_segment_l : $adder_segment_l}]
+        set chain {}
+        for {set s 1} {$s <= $segments} {incr s} {
+            incr bars
+            set b [place_bar "[string tolower $role]_$bars" $bars_x $y $length]
+            lappend chain $b
+            set y [expr {$y + $bar_pitch}]
+            set column_end [expr {max($column_end, [lindex $b 2])}]
+        }
+        lappend resistors [list $role $chain $first $last [lrange $straps 0 1]]
+        set straps [lrange $straps 2 end]
+    }
+    set res_top [expr {max($res_top, $y)}]
+    set x [expr {$column_end + 1.5}]
 }
-set array_end $x
 
 # links between the lower and the upper buses
 dict for {net x} $link_x {
@@ -187,48 +213,51 @@ foreach device $devices {
     reach upper $gate $xg
 }
 
-# resistor chains: segments joined at alternate ends, both terminals at the bottom
+# resistor chains: segments joined at alternate ends, both terminals on the left, each taken
+# by its own vertical strap down to its bus
 proc pad {b end} {
     lassign $b x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2.0}]
-    if {$end eq "top"} {
-        return [list $x [expr {$y1 - 0.15}]]
+    set y [expr {($y0 + $y1) / 2.0}]
+    if {$end eq "right"} {
+        return [list [expr {$x1 - 0.15}] $y]
     }
-    return [list $x [expr {$y0 + 0.15}]]
+    return [list [expr {$x0 + 0.15}] $y]
 }
 
-proc terminal {b net} {
+proc terminal {b net xs} {
     global upper_y strap
-    lassign [pad $b bottom] x y
+    lassign [pad $b left] x y
     set yb [dict get $upper_y $net]
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal3 [expr {$x - $strap / 2.0}] [expr {$yb - $strap / 2.0}] [expr {$x + $strap / 2.0}] [expr {$y + $strap / 2.0}]
-    cut via2 $x $y
-    cut via2 $x $yb
-    reach upper $net $x
+    set h [expr {$strap / 2.0}]
+    rect metal2 [expr {$xs - 0.25}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + 0.185}]
+    rect metal3 [expr {$xs - $h}] [expr {$yb - $h}] [expr {$xs + $h}] [expr {$y + $h}]
+    cut via2 $xs $y
+    cut via2 $xs $yb
+    reach upper $net $xs
 }
 
 foreach resistor $resistors {
-    lassign $resistor role chain first last
+    lassign $resistor role chain first last straps
     if {$role eq "DUMMY"} {
-        # both ends on VSS
+        # both ends on VSS, joined over the bar
         set b [lindex $chain 0]
-        lassign [pad $b top] x yt
-        rect metal2 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
-        rect metal3 [expr {$x - $strap / 2.0}] [expr {$yt - $strap / 2.0}] [expr {$x + $strap / 2.0}] [expr {$yt + $strap / 2.0}]
-        cut via2 $x $yt
-        terminal $b VSS
-        lassign [pad $b bottom] x yb
-        rect metal3 [expr {$x - $strap / 2.0}] $yb [expr {$x + $strap / 2.0}] $yt
+        lassign [pad $b left] xl y
+        lassign [pad $b right] xr y
+        rect metal2 [expr {$xr - 0.25}] [expr {$y - 0.25}] [expr {$xr + 0.25}] [expr {$y + 0.25}]
+        rect metal2 [expr {$xl - 0.25}] [expr {$y - 0.25}] [expr {$xl + 0.25}] [expr {$y + 0.25}]
+        rect metal3 [expr {$xl - $strap / 2.0}] [expr {$y - $strap / 2.0}] [expr {$xr + $strap / 2.0}] [expr {$y + $strap / 2.0}]
+        cut via2 $xr $y
+        cut via2 $xl $y
+        terminal $b VSS [lindex $straps 0]
         continue
     }
-    terminal [lindex $chain 0] $first
-    terminal [lindex $chain end] $last
+    terminal [lindex $chain 0] $first [lindex $straps 0]
+    terminal [lindex $chain end] $last [lindex $straps 1]
     for {set s 1} {$s < [llength $chain]} {incr s} {
-        set end [expr {$s % 2 ? "top" : "bottom"}]
-        lassign [pad [lindex $chain [expr {$s - 1}]] $end] xa y
-        lassign [pad [lindex $chain $s] $end] xb y
-        rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.185}] [expr {$xb + 0.18}] [expr {$y + 0.185}]
+        set end [expr {$s % 2 ? "right" : "left"}]
+        lassign [pad [lindex $chain [expr {$s - 1}]] $end] x ya
+        lassign [pad [lindex $chain $s] $end] x yb
+        rect metal2 [expr {$x - 0.18}] [expr {$ya - 0.185}] [expr {$x + 0.18}] [expr {$yb + 0.185}]
     }
 }
 
@@ -249,7 +278,7 @@ dict for {key taps} $reach {
 set ring_x0 [expr {$bus_start - 1.5 - $tie_width}]
 set ring_x1 [expr {$bus_end + 1.0 + $tie_width}]
 set ring_y0 [expr {$lower_edge - 0.75 - $tie_width}]
-set ring_y1 [expr {$res_bottom + max($adder_segment_l, $load_segment_l) + 2.5 + $tie_width}]
+set ring_y1 [expr {$res_top + 1.5 + $tie_width}]
 foreach side [list \
         [list $ring_x0 $ring_y0 $ring_x1 [expr {$ring_y0 + $tie_width}]] \
         [list $ring_x0 [expr {$ring_y1 - $tie_width}] $ring_x1 $ring_y1] \
