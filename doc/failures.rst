@@ -144,3 +144,20 @@ fell to nearly zero and DATA stayed high for about 195 us after each carrier-off
 194 nA and lower outputs. Fix: PMOS switches into OUTN driven by the complements of the bits, made
 by six minimum inverters in the cell; the isolated wells are no longer needed. The decode bench
 then reads no error at slow with the code at 14.
+
+Short resistor segments made the extracted core slow
+----------------------------------------------------
+With each adder half drawn as 16 straight segments of 19.2 um (and each load as 8), so that a row
+of vertical bars spanned the core, the extracted multiplier took 137 s at tt in the
+``multiplier`` bench against 9 s for the same schematic. Each of the 145 nodes inside the chains
+carries a few aF of extracted capacitance beside a 60 kohm segment, a time constant far below
+the time step. Fix: four segments per adder half and two per load, drawn as horizontal bars in
+three columns over the core row (14 s at tt, 15,000 um² for the cell).
+
+Squarer bench lost its device probes on the extracted core
+----------------------------------------------------------
+The ``squarer`` bench read the core's operating point as ``@n.xmul.xm1``, a device that the
+extracted core does not have: its core devices are fingers with numbered names, so the run
+stopped with "no such device". Fix: the bench copies the terminal voltages of M1 and M3 (and of
+M1 in the weak-inversion replica) onto probe devices of the same size through unity voltage
+sources, which load nothing.

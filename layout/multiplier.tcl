@@ -270,6 +270,7 @@ dict for {key taps} $reach {
     if {[lsearch $ports $net] >= 0} {set x0 $bus_start}
     set x1 [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
     rect metal2 $x0 [expr {$y - $bus_width / 2.0}] $x1 [expr {$y + $bus_width / 2.0}]
+    dict set bus_left $key $x0
     if {$x1 > $bus_end} {set bus_end $x1}
     if {$x0 < $bus_start} {set bus_start $x0}
 }
@@ -295,23 +296,25 @@ foreach x [list [expr {$bus_start + 0.2}] [expr {$bus_end - 0.3}]] {
     cut via1 $x $yv
 }
 
-# labels on the buses' left ends
-proc tag {net y is_port} {
-    global bus_start
-    box [snap [expr {$bus_start + 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$bus_start + 0.3}]] [snap [expr {$y + 0.1}]]
+# labels on the buses' left ends: ports, and inner nets for probes
+proc tag {block net} {
+    global bus_left ports
+    set x [dict get $bus_left "$block $net"]
+    set y [dict get [set ::${block}_y] $net]
+    box [snap [expr {$x + 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.3}]] [snap [expr {$y + 0.1}]]
     label $net c metal2
-    if {$is_port} {
+    if {[lsearch $ports $net] >= 0} {
         port make
     }
 }
 foreach net $upper_buses {
     if {$net ne "VSS"} {
-        tag $net [dict get $upper_y $net] [expr {[lsearch $ports $net] >= 0}]
+        tag upper $net
     }
 }
 foreach net $lower_buses {
     if {$net ni {OUTP OUTN}} {
-        tag $net [dict get $lower_y $net] [expr {[lsearch $ports $net] >= 0}]
+        tag lower $net
     }
 }
 
