@@ -8,22 +8,41 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic schematics decode overload test unit clean
+.PHONY: all netlists logic layout pictures schematics decode overload test unit clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
-# bias and comparator schematics are typed out by scripts
+# bias, comparator and multiplier schematics are typed out by scripts
 schematics:
 	python3 tools/schematic/gen_bias.py xschem/bias.sch
 	python3 tools/schematic/gen_cmp.py xschem/comparator.sch
+	python3 tools/schematic/gen_multiplier.py xschem/multiplier.sch
 
 logic: build/rtl/lfwake_cal.vvp
 
 build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s lfwake_cal_cosim $^
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/multiplier.gds
+
+# Magic leaves nSD and EXTBlock off rhigh: added afterwards
+build/layout/multiplier.gds: layout/multiplier.tcl layout/rhigh_layers.py
+	@mkdir -p $(dir $@)
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/multiplier_magic.gds $@
+
+# the layout's picture for the datasheet, committed
+pictures: build/layout/multiplier.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/multiplier_layout.png \
+	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # main job: the burst at the typical corner
 decode: all
@@ -38,9 +57,10 @@ overload: all
 	  --at amp=$(OVERLOAD_AMPLITUDES)
 	@cat build/overload/spec/table.md
 
-# every configuration, then the project's own tests, then what is still open
+# the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all
 	@status=0; \
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/multiplier.gds || status=1; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml|*/dev_*.toml) continue;; esac; \
 	  signoff run -j $(JOBS) $$config || status=1; \
