@@ -17,6 +17,7 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 
 .control
 run
+rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
 wrdata decode.dat v(data) v(ready) v(envelope)

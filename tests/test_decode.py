@@ -114,3 +114,61 @@ def test_main_fails_without_the_supply(write_wave, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert decode.main(["--start-us", "100", "--bit-us", "250", "--bits", "8"]) == 1
+
+
+
+def toggled(time, toggles, high_at_start=False):
+    level = np.full_like(time, VDD if high_at_start else 0.0)
+    for t in toggles:
+        level[time >= t] = VDD - level[time >= t]
+    return level
+
+
+# envelope on at 200 us and off at 400 us; READY at 100 us
+EDGE_TIME = np.arange(0, 600e-6, 0.1e-6)
+ENVELOPE = toggled(EDGE_TIME, [200e-6, 400e-6]) / VDD
+
+
+def extra(data_toggles, high_at_start=False, ready_at=100e-6):
+    data = toggled(EDGE_TIME, data_toggles, high_at_start)
+    return decode.extra_edges(EDGE_TIME, data, ENVELOPE, VDD / 2, ready_at)
+
+
+def test_clean_edges_are_not_extra():
+    assert extra([220e-6, 430e-6]) == 0
+
+
+@pytest.mark.parametrize("toggles", [
+    [220e-6, 221e-6, 222e-6, 430e-6],
+    [220e-6, 430e-6, 431e-6, 432e-6],
+], ids=["rising then falling", "falling then rising"])
+def test_burst_of_three_counts_two_extra(toggles):
+    assert extra(toggles) == 2
+
+
+def test_bursts_on_both_edges_add():
+    assert extra([220e-6, 221e-6, 222e-6, 430e-6, 431e-6, 432e-6, 433e-6,
+                  434e-6]) == 6
+
+
+def test_missed_transitions_count_negative():
+    assert extra([]) == -2
+
+
+def test_high_data_at_ready_counts():
+    # high at READY and its fall: two edges that the envelope does not make
+    assert extra([150e-6, 220e-6, 430e-6], high_at_start=True) == 2
+
+
+def test_edges_before_ready_are_not_counted():
+    assert extra([50e-6, 60e-6, 220e-6, 430e-6]) == 0
+
+
+def test_decode_reports_extra_edges(write_wave):
+    assert "extra_edges" in run(write_wave, burst([20e-6]))
+
+
+def test_no_ready_gives_no_edge_count(write_wave):
+    columns = burst([20e-6])
+    columns["v(ready)"] = np.zeros_like(columns["time"])
+    assert run(write_wave, columns)["extra_edges"] is None

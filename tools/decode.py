@@ -3,6 +3,7 @@
 Each half-bit is sampled at 0.9 of its length from the transmitter's timing, a bit counts as
 decoded only when both of its half-bits are right, and the valid window is the width of the
 range of sampling instants, around that point, at which every half-bit would have been right.
+DATA's edges after READY beyond the envelope's own transitions are counted as extra edges.
 """
 
 import argparse
@@ -10,6 +11,7 @@ import sys
 
 import numpy as np
 
+from edges import count_edges
 from waveform import WaveformError, bench_inputs, first_crossing, level_at, load
 
 SAMPLE_POINT = 0.9
@@ -55,6 +57,15 @@ def valid_window(time, data, sent, start, half_bit, threshold):
     return (high - low) * PHASE_STEP * half_bit
 
 
+def extra_edges(time, data, envelope, threshold, ready_at):
+    """DATA edges from READY to the end of the run minus the envelope's transitions there; a
+    high level at READY counts as an edge on either."""
+    # a picosecond short of the last point, so that rounding cannot put the window past the run
+    length = time[-1] - ready_at - 1e-12
+    return (count_edges(time, data, threshold, ready_at, length)
+            - count_edges(time, envelope, 0.5, ready_at, length))
+
+
 def decode(path, start, bit_period, bits, vdd):
     wave = load(path, ["v(data)", "v(ready)", "v(envelope)"])
     time = wave["time"]
@@ -71,6 +82,9 @@ def decode(path, start, bit_period, bits, vdd):
     errors = bit_errors(sent, got)
     if ready_at is None or ready_at > start:
         errors = bits
+    extra = None
+    if ready_at is not None:
+        extra = extra_edges(time, wave["v(data)"], wave["v(envelope)"], threshold, ready_at)
     return {
         "sent": "".join(str(b) for b in sent[0::2]),
         "received": "".join(str(b) for b in got[0::2]),
@@ -78,6 +92,7 @@ def decode(path, start, bit_period, bits, vdd):
         "bit_errors": errors,
         "window_us": valid_window(time, wave["v(data)"], sent, start, half_bit, threshold) * 1e6,
         "ready_us": -1.0 if ready_at is None else ready_at * 1e6,
+        "extra_edges": extra,
     }
 
 
@@ -98,6 +113,10 @@ def main(argv=None):
           f"(half-bits {result['received_half_bits']})")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"window_us = {result['window_us']:.2f}")
+    if result["extra_edges"] is None:
+        print("decode: READY never rose, so extra_edges is not printed", file=sys.stderr)
+    else:
+        print(f"extra_edges = {result['extra_edges']}")
     return 0
 
 

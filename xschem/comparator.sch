@@ -12,180 +12,203 @@ C {devices/iopin.sym} -200 -310 0 0 {name=l4 lab=HYST_EN}
 C {devices/iopin.sym} -200 -280 0 0 {name=l5 lab=NBIAS}
 C {devices/iopin.sym} -200 -250 0 0 {name=l6 lab=PBIAS}
 C {devices/iopin.sym} -200 -220 0 0 {name=l7 lab=EN}
-C {devices/iopin.sym} -200 -190 0 0 {name=l8 lab=ENB}
-C {devices/iopin.sym} -200 -160 0 0 {name=l9 lab=VDD}
-C {devices/iopin.sym} -200 -130 0 0 {name=l10 lab=VSS}
+C {devices/iopin.sym} -200 -190 0 0 {name=l8 lab=VDD}
+C {devices/iopin.sym} -200 -160 0 0 {name=l9 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MT l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l11 lab=TAIL}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l12 lab=DT}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l13 lab=NBIAS}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l10 lab=TAIL}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l11 lab=DT}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l12 lab=NBIAS}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l13 lab=VSS}
 T {tail, NMOS unit: I_B} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MTSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l15 lab=DT}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l16 lab=VSS}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l17 lab=EN}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l14 lab=DT}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l16 lab=EN}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l17 lab=VSS}
 T {branch switch: below 1 mV} 540 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MA l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l19 lab=D1}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l20 lab=TAIL}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l21 lab=INP}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l18 lab=D1}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l19 lab=TAIL}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l20 lab=INP}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l21 lab=VSS}
 T {pair, W/L = 20: weak inversion} 840 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=MB l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 170 0 0 {name=l23 lab=O1}
-C {devices/lab_pin.sym} 1120 230 0 0 {name=l24 lab=TAIL}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l25 lab=INN}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1120 170 0 0 {name=l22 lab=O1}
+C {devices/lab_pin.sym} 1120 230 0 0 {name=l23 lab=TAIL}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l24 lab=INN}
+C {devices/lab_pin.sym} 1120 200 0 0 {name=l25 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=ML1 l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l28 lab=D1}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l29 lab=D1}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l27 lab=D1}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l28 lab=D1}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l29 lab=VDD}
 T {mirror load, W/L = 5: V_SG leaves the pair its V_DS} 1440 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=ML2 l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 170 0 0 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=l32 lab=O1}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l33 lab=D1}
-C {devices/lab_pin.sym} 1720 200 0 0 {name=l34 lab=VDD}
+C {devices/lab_pin.sym} 1720 170 0 0 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 1720 230 0 0 {name=l31 lab=O1}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l32 lab=D1}
+C {devices/lab_pin.sym} 1720 200 0 0 {name=l33 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MS l=4u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l36 lab=O2}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l37 lab=O1}
-C {devices/lab_pin.sym} 2020 200 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l34 lab=VDD}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l35 lab=O2}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l36 lab=O1}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l37 lab=VDD}
 T {as the load: I_B / 2 at balance} 2040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=MSK1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 170 0 0 {name=l39 lab=O2}
-C {devices/lab_pin.sym} 2320 230 0 0 {name=l40 lab=SK}
-C {devices/lab_pin.sym} 2280 200 0 0 {name=l41 lab=NBIAS}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 2320 170 0 0 {name=l38 lab=O2}
+C {devices/lab_pin.sym} 2320 230 0 0 {name=l39 lab=SK}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l40 lab=NBIAS}
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l41 lab=VSS}
 T {two NMOS units in series: I_B / 2} 2340 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MSK2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l43 lab=SK}
-C {devices/lab_pin.sym} 220 490 0 0 {name=l44 lab=DS2}
-C {devices/lab_pin.sym} 180 460 0 0 {name=l45 lab=NBIAS}
-C {devices/lab_pin.sym} 220 460 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l42 lab=SK}
+C {devices/lab_pin.sym} 220 490 0 0 {name=l43 lab=DS2}
+C {devices/lab_pin.sym} 180 460 0 0 {name=l44 lab=NBIAS}
+C {devices/lab_pin.sym} 220 460 0 0 {name=l45 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 460 0 0 {name=MSSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l47 lab=DS2}
-C {devices/lab_pin.sym} 520 490 0 0 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 480 460 0 0 {name=l49 lab=EN}
-C {devices/lab_pin.sym} 520 460 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l46 lab=DS2}
+C {devices/lab_pin.sym} 520 490 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 480 460 0 0 {name=l48 lab=EN}
+C {devices/lab_pin.sym} 520 460 0 0 {name=l49 lab=VSS}
 T {branch switch} 540 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 460 0 0 {name=MOP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 820 490 0 0 {name=l52 lab=NO}
-C {devices/lab_pin.sym} 780 460 0 0 {name=l53 lab=ENB}
-C {devices/lab_pin.sym} 820 460 0 0 {name=l54 lab=VDD}
-T {NOR of O2 and ENB; ENB on top: no floating node} 840 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 460 0 0 {name=MOP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 430 0 0 {name=l55 lab=NO}
-C {devices/lab_pin.sym} 1120 490 0 0 {name=l56 lab=OUT}
-C {devices/lab_pin.sym} 1080 460 0 0 {name=l57 lab=O2}
-C {devices/lab_pin.sym} 1120 460 0 0 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 460 0 0 {name=MON1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 430 0 0 {name=l59 lab=OUT}
-C {devices/lab_pin.sym} 1420 490 0 0 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} 1380 460 0 0 {name=l61 lab=O2}
-C {devices/lab_pin.sym} 1420 460 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 460 0 0 {name=MON2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 430 0 0 {name=l63 lab=OUT}
-C {devices/lab_pin.sym} 1720 490 0 0 {name=l64 lab=VSS}
-C {devices/lab_pin.sym} 1680 460 0 0 {name=l65 lab=ENB}
-C {devices/lab_pin.sym} 1720 460 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 460 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 2020 490 0 0 {name=l68 lab=OUTB}
-C {devices/lab_pin.sym} 1980 460 0 0 {name=l69 lab=OUT}
-C {devices/lab_pin.sym} 2020 460 0 0 {name=l70 lab=VDD}
-T {OUT inverter} 2040 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 460 0 0 {name=MIN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l71 lab=OUTB}
-C {devices/lab_pin.sym} 2320 490 0 0 {name=l72 lab=VSS}
-C {devices/lab_pin.sym} 2280 460 0 0 {name=l73 lab=OUT}
-C {devices/lab_pin.sym} 2320 460 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 720 0 0 {name=MHA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 690 0 0 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 220 750 0 0 {name=l76 lab=HONB}
-C {devices/lab_pin.sym} 180 720 0 0 {name=l77 lab=EN}
-C {devices/lab_pin.sym} 220 720 0 0 {name=l78 lab=VDD}
-T {NAND of EN and HYST_EN} 240 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=MHB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 690 0 0 {name=l79 lab=VDD}
-C {devices/lab_pin.sym} 520 750 0 0 {name=l80 lab=HONB}
-C {devices/lab_pin.sym} 480 720 0 0 {name=l81 lab=HYST_EN}
-C {devices/lab_pin.sym} 520 720 0 0 {name=l82 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 690 0 0 {name=l83 lab=HONB}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l84 lab=HM}
-C {devices/lab_pin.sym} 780 720 0 0 {name=l85 lab=HYST_EN}
-C {devices/lab_pin.sym} 820 720 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=MHD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 690 0 0 {name=l87 lab=HM}
-C {devices/lab_pin.sym} 1120 750 0 0 {name=l88 lab=VSS}
-C {devices/lab_pin.sym} 1080 720 0 0 {name=l89 lab=EN}
-C {devices/lab_pin.sym} 1120 720 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=MH l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 690 0 0 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} 1420 750 0 0 {name=l92 lab=SHY}
-C {devices/lab_pin.sym} 1380 720 0 0 {name=l93 lab=PBIAS}
-C {devices/lab_pin.sym} 1420 720 0 0 {name=l94 lab=VDD}
-T {I_H about I_B / 130: 1 mV wide} 1440 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 720 0 0 {name=MHSW l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 690 0 0 {name=l95 lab=SHY}
-C {devices/lab_pin.sym} 1720 750 0 0 {name=l96 lab=HY}
-C {devices/lab_pin.sym} 1680 720 0 0 {name=l97 lab=HONB}
-C {devices/lab_pin.sym} 1720 720 0 0 {name=l98 lab=VDD}
-T {branch switch, drain side: SHY stays at VDD when off} 1740 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 720 0 0 {name=MHS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 690 0 0 {name=l99 lab=HY}
-C {devices/lab_pin.sym} 2020 750 0 0 {name=l100 lab=O1}
-C {devices/lab_pin.sym} 1980 720 0 0 {name=l101 lab=OUTB}
-C {devices/lab_pin.sym} 2020 720 0 0 {name=l102 lab=VDD}
-T {into O1 while OUT high} 2040 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 720 0 0 {name=MHS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 690 0 0 {name=l103 lab=HY}
-C {devices/lab_pin.sym} 2320 750 0 0 {name=l104 lab=D1}
-C {devices/lab_pin.sym} 2280 720 0 0 {name=l105 lab=OUT}
-C {devices/lab_pin.sym} 2320 720 0 0 {name=l106 lab=VDD}
-T {into D1 while OUT low} 2340 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 980 0 0 {name=CTAIL value=5f m=1}
-C {devices/lab_pin.sym} 200 950 0 0 {name=l107 lab=TAIL}
-C {devices/lab_pin.sym} 200 1010 0 0 {name=l108 lab=VSS}
-T {estimated wire load} 240 920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 980 0 0 {name=CDT value=2f m=1}
-C {devices/lab_pin.sym} 500 950 0 0 {name=l109 lab=DT}
-C {devices/lab_pin.sym} 500 1010 0 0 {name=l110 lab=VSS}
-C {devices/capa.sym} 800 980 0 0 {name=CD1 value=5f m=1}
-C {devices/lab_pin.sym} 800 950 0 0 {name=l111 lab=D1}
-C {devices/lab_pin.sym} 800 1010 0 0 {name=l112 lab=VSS}
-C {devices/capa.sym} 1100 980 0 0 {name=CO1 value=5f m=1}
-C {devices/lab_pin.sym} 1100 950 0 0 {name=l113 lab=O1}
-C {devices/lab_pin.sym} 1100 1010 0 0 {name=l114 lab=VSS}
-C {devices/capa.sym} 1400 980 0 0 {name=CO2 value=5f m=1}
-C {devices/lab_pin.sym} 1400 950 0 0 {name=l115 lab=O2}
-C {devices/lab_pin.sym} 1400 1010 0 0 {name=l116 lab=VSS}
-C {devices/capa.sym} 1700 980 0 0 {name=CDS2 value=2f m=1}
-C {devices/lab_pin.sym} 1700 950 0 0 {name=l117 lab=DS2}
-C {devices/lab_pin.sym} 1700 1010 0 0 {name=l118 lab=VSS}
-C {devices/capa.sym} 2000 980 0 0 {name=CSK value=2f m=1}
-C {devices/lab_pin.sym} 2000 950 0 0 {name=l119 lab=SK}
-C {devices/lab_pin.sym} 2000 1010 0 0 {name=l120 lab=VSS}
-C {devices/capa.sym} 2300 980 0 0 {name=CNO value=1f m=1}
-C {devices/lab_pin.sym} 2300 950 0 0 {name=l121 lab=NO}
-C {devices/lab_pin.sym} 2300 1010 0 0 {name=l122 lab=VSS}
-C {devices/capa.sym} 200 1240 0 0 {name=COUTB value=2f m=1}
-C {devices/lab_pin.sym} 200 1210 0 0 {name=l123 lab=OUTB}
-C {devices/lab_pin.sym} 200 1270 0 0 {name=l124 lab=VSS}
-C {devices/capa.sym} 500 1240 0 0 {name=CHONB value=2f m=1}
-C {devices/lab_pin.sym} 500 1210 0 0 {name=l125 lab=HONB}
-C {devices/lab_pin.sym} 500 1270 0 0 {name=l126 lab=VSS}
-C {devices/capa.sym} 800 1240 0 0 {name=CHM value=1f m=1}
-C {devices/lab_pin.sym} 800 1210 0 0 {name=l127 lab=HM}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l128 lab=VSS}
-C {devices/capa.sym} 1100 1240 0 0 {name=CSHY value=1f m=1}
-C {devices/lab_pin.sym} 1100 1210 0 0 {name=l129 lab=SHY}
-C {devices/lab_pin.sym} 1100 1270 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} 1400 1240 0 0 {name=CHY value=2f m=1}
-C {devices/lab_pin.sym} 1400 1210 0 0 {name=l131 lab=HY}
-C {devices/lab_pin.sym} 1400 1270 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 460 0 0 {name=MOFF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 820 490 0 0 {name=l51 lab=O2}
+C {devices/lab_pin.sym} 780 460 0 0 {name=l52 lab=EN}
+C {devices/lab_pin.sym} 820 460 0 0 {name=l53 lab=VDD}
+T {O2 high when off, so OUT low} 840 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 460 0 0 {name=MOP1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 430 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 1120 490 0 0 {name=l55 lab=XP}
+C {devices/lab_pin.sym} 1080 460 0 0 {name=l56 lab=O2}
+C {devices/lab_pin.sym} 1120 460 0 0 {name=l57 lab=VDD}
+T {Schmitt trigger: OUT snaps while O2 creeps} 1140 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 460 0 0 {name=MOP2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 430 0 0 {name=l58 lab=XP}
+C {devices/lab_pin.sym} 1420 490 0 0 {name=l59 lab=OUT}
+C {devices/lab_pin.sym} 1380 460 0 0 {name=l60 lab=O2}
+C {devices/lab_pin.sym} 1420 460 0 0 {name=l61 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MOPF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 430 0 0 {name=l62 lab=XP}
+C {devices/lab_pin.sym} 1720 490 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 1680 460 0 0 {name=l64 lab=OUT}
+C {devices/lab_pin.sym} 1720 460 0 0 {name=l65 lab=VDD}
+T {feedback: lower trip of O2} 1740 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 460 0 0 {name=MON1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l66 lab=OUT}
+C {devices/lab_pin.sym} 2020 490 0 0 {name=l67 lab=XN}
+C {devices/lab_pin.sym} 1980 460 0 0 {name=l68 lab=O2}
+C {devices/lab_pin.sym} 2020 460 0 0 {name=l69 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 460 0 0 {name=MON2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l70 lab=XN}
+C {devices/lab_pin.sym} 2320 490 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 2280 460 0 0 {name=l72 lab=O2}
+C {devices/lab_pin.sym} 2320 460 0 0 {name=l73 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MONF l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 690 0 0 {name=l74 lab=VDD}
+C {devices/lab_pin.sym} 220 750 0 0 {name=l75 lab=XN}
+C {devices/lab_pin.sym} 180 720 0 0 {name=l76 lab=OUT}
+C {devices/lab_pin.sym} 220 720 0 0 {name=l77 lab=VSS}
+T {feedback: upper trip of O2} 240 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 690 0 0 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 520 750 0 0 {name=l79 lab=OUTB}
+C {devices/lab_pin.sym} 480 720 0 0 {name=l80 lab=OUT}
+C {devices/lab_pin.sym} 520 720 0 0 {name=l81 lab=VDD}
+T {OUT inverter} 540 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MIN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 690 0 0 {name=l82 lab=OUTB}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 780 720 0 0 {name=l84 lab=OUT}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l85 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MHA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 690 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1120 750 0 0 {name=l87 lab=HONB}
+C {devices/lab_pin.sym} 1080 720 0 0 {name=l88 lab=EN}
+C {devices/lab_pin.sym} 1120 720 0 0 {name=l89 lab=VDD}
+T {NAND of EN and HYST_EN} 1140 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=MHB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 690 0 0 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 1420 750 0 0 {name=l91 lab=HONB}
+C {devices/lab_pin.sym} 1380 720 0 0 {name=l92 lab=HYST_EN}
+C {devices/lab_pin.sym} 1420 720 0 0 {name=l93 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 720 0 0 {name=MHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 690 0 0 {name=l94 lab=HONB}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l95 lab=HM}
+C {devices/lab_pin.sym} 1680 720 0 0 {name=l96 lab=HYST_EN}
+C {devices/lab_pin.sym} 1720 720 0 0 {name=l97 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MHD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 690 0 0 {name=l98 lab=HM}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1980 720 0 0 {name=l100 lab=EN}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l101 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 720 0 0 {name=MH l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l103 lab=SHY}
+C {devices/lab_pin.sym} 2280 720 0 0 {name=l104 lab=PBIAS}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l105 lab=VDD}
+T {I_H about I_B / 130: 1 mV wide} 2340 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MHSW l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 950 0 0 {name=l106 lab=SHY}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l107 lab=HY}
+C {devices/lab_pin.sym} 180 980 0 0 {name=l108 lab=HONB}
+C {devices/lab_pin.sym} 220 980 0 0 {name=l109 lab=VDD}
+T {branch switch, drain side: SHY stays at VDD when off} 240 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 980 0 0 {name=MHS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 950 0 0 {name=l110 lab=HY}
+C {devices/lab_pin.sym} 520 1010 0 0 {name=l111 lab=O1}
+C {devices/lab_pin.sym} 480 980 0 0 {name=l112 lab=OUTB}
+C {devices/lab_pin.sym} 520 980 0 0 {name=l113 lab=VDD}
+T {into O1 while OUT high} 540 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 0 0 {name=MHS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l114 lab=HY}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l115 lab=D1}
+C {devices/lab_pin.sym} 780 980 0 0 {name=l116 lab=OUT}
+C {devices/lab_pin.sym} 820 980 0 0 {name=l117 lab=VDD}
+T {into D1 while OUT low} 840 920 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1100 980 0 0 {name=CTAIL value=5f m=1}
+C {devices/lab_pin.sym} 1100 950 0 0 {name=l118 lab=TAIL}
+C {devices/lab_pin.sym} 1100 1010 0 0 {name=l119 lab=VSS}
+T {estimated wire load} 1140 920 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 980 0 0 {name=CDT value=2f m=1}
+C {devices/lab_pin.sym} 1400 950 0 0 {name=l120 lab=DT}
+C {devices/lab_pin.sym} 1400 1010 0 0 {name=l121 lab=VSS}
+C {devices/capa.sym} 1700 980 0 0 {name=CD1 value=5f m=1}
+C {devices/lab_pin.sym} 1700 950 0 0 {name=l122 lab=D1}
+C {devices/lab_pin.sym} 1700 1010 0 0 {name=l123 lab=VSS}
+C {devices/capa.sym} 2000 980 0 0 {name=CO1 value=5f m=1}
+C {devices/lab_pin.sym} 2000 950 0 0 {name=l124 lab=O1}
+C {devices/lab_pin.sym} 2000 1010 0 0 {name=l125 lab=VSS}
+C {devices/capa.sym} 2300 980 0 0 {name=CO2 value=5f m=1}
+C {devices/lab_pin.sym} 2300 950 0 0 {name=l126 lab=O2}
+C {devices/lab_pin.sym} 2300 1010 0 0 {name=l127 lab=VSS}
+C {devices/capa.sym} 200 1240 0 0 {name=CDS2 value=2f m=1}
+C {devices/lab_pin.sym} 200 1210 0 0 {name=l128 lab=DS2}
+C {devices/lab_pin.sym} 200 1270 0 0 {name=l129 lab=VSS}
+C {devices/capa.sym} 500 1240 0 0 {name=CSK value=2f m=1}
+C {devices/lab_pin.sym} 500 1210 0 0 {name=l130 lab=SK}
+C {devices/lab_pin.sym} 500 1270 0 0 {name=l131 lab=VSS}
+C {devices/capa.sym} 800 1240 0 0 {name=CXP value=2f m=1}
+C {devices/lab_pin.sym} 800 1210 0 0 {name=l132 lab=XP}
+C {devices/lab_pin.sym} 800 1270 0 0 {name=l133 lab=VSS}
+C {devices/capa.sym} 1100 1240 0 0 {name=CXN value=2f m=1}
+C {devices/lab_pin.sym} 1100 1210 0 0 {name=l134 lab=XN}
+C {devices/lab_pin.sym} 1100 1270 0 0 {name=l135 lab=VSS}
+C {devices/capa.sym} 1400 1240 0 0 {name=COUT value=2f m=1}
+C {devices/lab_pin.sym} 1400 1210 0 0 {name=l136 lab=OUT}
+C {devices/lab_pin.sym} 1400 1270 0 0 {name=l137 lab=VSS}
+C {devices/capa.sym} 1700 1240 0 0 {name=COUTB value=2f m=1}
+C {devices/lab_pin.sym} 1700 1210 0 0 {name=l138 lab=OUTB}
+C {devices/lab_pin.sym} 1700 1270 0 0 {name=l139 lab=VSS}
+C {devices/capa.sym} 2000 1240 0 0 {name=CHONB value=2f m=1}
+C {devices/lab_pin.sym} 2000 1210 0 0 {name=l140 lab=HONB}
+C {devices/lab_pin.sym} 2000 1270 0 0 {name=l141 lab=VSS}
+C {devices/capa.sym} 2300 1240 0 0 {name=CHM value=1f m=1}
+C {devices/lab_pin.sym} 2300 1210 0 0 {name=l142 lab=HM}
+C {devices/lab_pin.sym} 2300 1270 0 0 {name=l143 lab=VSS}
+C {devices/capa.sym} 200 1500 0 0 {name=CSHY value=1f m=1}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l144 lab=SHY}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l145 lab=VSS}
+C {devices/capa.sym} 500 1500 0 0 {name=CHY value=2f m=1}
+C {devices/lab_pin.sym} 500 1470 0 0 {name=l146 lab=HY}
+C {devices/lab_pin.sym} 500 1530 0 0 {name=l147 lab=VSS}

@@ -1,9 +1,8 @@
 import sys, os
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Sch
-hl = os.environ.get('HL', '100u')
 s = Sch()
-for p in 'INP INN OUT HYST_EN NBIAS PBIAS EN ENB VDD VSS'.split():
+for p in 'INP INN OUT HYST_EN NBIAS PBIAS EN VDD VSS'.split():
     s.port(p)
 P = dict(w='40u', l='2u', ng=4)
 U = dict(w='2u', l='10u', ng=1)
@@ -19,11 +18,14 @@ s.pmos('MS', 'O2', 'O1', 'VDD', 'VDD', '20u', '4u', ng=2, note='as the load: I_B
 s.nmos('MSK1', 'O2', 'NBIAS', 'SK', 'VSS', note='two NMOS units in series: I_B / 2', **U)
 s.nmos('MSK2', 'SK', 'NBIAS', 'DS2', 'VSS', **U)
 s.nmos('MSSW', 'DS2', 'EN', 'VSS', 'VSS', '1u', '0.5u', note='branch switch')
-# OUT = not O2, low when off
-s.pmos('MOP1', 'NO', 'ENB', 'VDD', 'VDD', '1u', '0.5u', note='NOR of O2 and ENB; ENB on top: no floating node')
-s.pmos('MOP2', 'OUT', 'O2', 'NO', 'VDD', '1u', '0.5u')
-s.nmos('MON1', 'OUT', 'O2', 'VSS', 'VSS', '0.3u', '1u')
-s.nmos('MON2', 'OUT', 'ENB', 'VSS', 'VSS', '0.3u', '1u')
+# OUT = not O2 through a Schmitt trigger
+s.pmos('MOFF', 'O2', 'EN', 'VDD', 'VDD', '0.5u', '0.5u', note='O2 high when off, so OUT low')
+s.pmos('MOP1', 'XP', 'O2', 'VDD', 'VDD', '1u', '0.5u', note='Schmitt trigger: OUT snaps while O2 creeps')
+s.pmos('MOP2', 'OUT', 'O2', 'XP', 'VDD', '1u', '0.5u')
+s.pmos('MOPF', 'VSS', 'OUT', 'XP', 'VDD', '0.5u', '0.5u', note='feedback: lower trip of O2')
+s.nmos('MON1', 'OUT', 'O2', 'XN', 'VSS', '0.5u', '0.5u')
+s.nmos('MON2', 'XN', 'O2', 'VSS', 'VSS', '0.5u', '0.5u')
+s.nmos('MONF', 'VDD', 'OUT', 'XN', 'VSS', '0.3u', '0.5u', note='feedback: upper trip of O2')
 s.pmos('MIP', 'OUTB', 'OUT', 'VDD', 'VDD', '0.5u', '0.5u', note='OUT inverter')
 s.nmos('MIN', 'OUTB', 'OUT', 'VSS', 'VSS', '0.15u', '2u')
 # hysteresis: I_H steered by OUT
@@ -31,10 +33,10 @@ s.pmos('MHA', 'HONB', 'EN', 'VDD', 'VDD', '0.5u', '0.5u', note='NAND of EN and H
 s.pmos('MHB', 'HONB', 'HYST_EN', 'VDD', 'VDD', '0.5u', '0.5u')
 s.nmos('MHC', 'HONB', 'HYST_EN', 'HM', 'VSS', '0.3u', '0.5u')
 s.nmos('MHD', 'HM', 'EN', 'VSS', 'VSS', '0.3u', '0.5u')
-s.pmos('MH', 'SHY', 'PBIAS', 'VDD', 'VDD', '0.15u', hl, note='I_H about I_B / 130: 1 mV wide')
+s.pmos('MH', 'SHY', 'PBIAS', 'VDD', 'VDD', '0.15u', '100u', note='I_H about I_B / 130: 1 mV wide')
 s.pmos('MHSW', 'HY', 'HONB', 'SHY', 'VDD', '0.5u', '0.5u', note='branch switch, drain side: SHY stays at VDD when off')
 s.pmos('MHS1', 'O1', 'OUTB', 'HY', 'VDD', '0.3u', '0.5u', note='into O1 while OUT high')
 s.pmos('MHS2', 'D1', 'OUT', 'HY', 'VDD', '0.3u', '0.5u', note='into D1 while OUT low')
-s.wires([('TAIL', '5f'), ('DT', '2f'), ('D1', '5f'), ('O1', '5f'), ('O2', '5f'), ('DS2', '2f'), ('SK', '2f'), ('NO', '1f'),
+s.wires([('TAIL', '5f'), ('DT', '2f'), ('D1', '5f'), ('O1', '5f'), ('O2', '5f'), ('DS2', '2f'), ('SK', '2f'), ('XP', '2f'), ('XN', '2f'), ('OUT', '2f'),
          ('OUTB', '2f'), ('HONB', '2f'), ('HM', '1f'), ('SHY', '1f'), ('HY', '2f')], 'TAIL')
 s.write(sys.argv[1])
