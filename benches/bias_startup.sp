@@ -3,15 +3,15 @@ bias start-up: enable step and supply ramps with the chain's loads
 * a: enable step with the supply up
 va vdda 0 pwl(0 0 5u {vdd})
 vena ena 0 pwl(0 0 40u 0 40.1u {vdd})
-xa vdda 0 ena enba nba pba vcma oka bias
+xa vdda 0 ena enba nba pba vcma oka vcmfa bias
 
 * b: supply ramp from zero in 10 us, EN tied to VDD
 vb vddb 0 pwl(0 0 10u {vdd})
-xb vddb 0 vddb enbb nbb pbb vcmb okb bias
+xb vddb 0 vddb enbb nbb pbb vcmb okb vcmfb bias
 
 * c: slow supply ramp, 5 ms to full VDD, EN tied to VDD
 vc vddc 0 pwl(0 0 5m {vdd})
-xc vddc 0 vddc enbc nbc pbc vcmc okc bias
+xc vddc 0 vddc enbc nbc pbc vcmc okc vcmfc bias
 
 * chain loads: unit fixtures for the mirror gates, 20 NMOS units on NBIAS and
 * 6 PMOS units on PBIAS; in a their drains are on rails of their own at the

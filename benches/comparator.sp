@@ -3,13 +3,18 @@ comparator: trip points, hysteresis, delay and current
 * supply, enable and the bias cell
 vdd vdd 0 pwl(0 0 5u {vdd})
 ven en 0 pwl(0 0 10u 0 10.1u {vdd})
-xb vdd 0 en enb nbias pbias vcm bok bias
+xb vdd 0 en enb nbias pbias vcm bok vcmf bias
 rvcm vcm 0 20meg
 cvcm vcm 0 1p
+* ENB as loaded in the receiver
+cenb enb 0 30f
 
-* inputs near VDD - 0.23 V; 500 kohm and 1 pF stand for the low-pass output
+* input level of the chain: the multiplier's outputs at rest, its gates at VCM
+xmultiplier vcm vcm vcm vcm mulp muln nbias en vdd 0 multiplier
+bcm cm 0 v=0.5*(v(mulp)+v(muln))
+
+* 500 kohm and 1 pF stand for the low-pass output
 * slow differential ramp -5 mV to +5 mV and back, then a 2 mV step
-bcm cm 0 v=v(vdd)-0.23
 vramp vd 0 pwl(0 -5m 100u -5m 1.1m 5m 2.1m -5m)
 bp sp 0 v=v(cm)+0.5*v(vd)
 bn sn 0 v=v(cm)-0.5*v(vd)
@@ -23,18 +28,18 @@ rph sp inph 500k
 rnh sn innh 500k
 cph inph 0 1p
 cnh innh 0 1p
-xh inph innh outh vdh nbias pbias en enb vdh 0 comparator
+xh inph innh outh vdh nbias pbias en vdh 0 comparator
 vdz vdz 0 {vdd}
 rpz sp inpz 500k
 rnz sn innz 500k
 cpz inpz 0 1p
 cnz innz 0 1p
-xz inpz innz outz 0 nbias pbias en enb vdz 0 comparator
+xz inpz innz outz 0 nbias pbias en vdz 0 comparator
 rpd sps inpd 500k
 rnd sns innd 500k
 cpd inpd 0 1p
 cnd innd 0 1p
-xd inpd innd outd 0 nbias pbias en enb vdd 0 comparator
+xd inpd innd outd 0 nbias pbias en vdd 0 comparator
 
 * next stage: a small kit inverter on each output
 xih1 oih outh 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -46,7 +51,7 @@ xid2 oid outd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(outh) v(outz) v(outd) v(inph) v(innh) v(inpz) v(innz) i(vdh) v(vs)
+save v(vdd) v(cm) v(outh) v(outz) v(outd) v(inph) v(innh) v(inpz) v(innz) i(vdh) v(vs)
 tran 0.2u 2.4m 0 1u uic
 * a uniform time grid: values at a time are read by index
 linearize
@@ -95,5 +100,7 @@ let i_ua = -mean(i(vdh)[floor(80u / dt),floor(99u / dt)]) * 1e6
 echo "i_ua = $&i_ua"
 let out_off_v = vecmax(v(outh)[floor(1u / dt),floor(9u / dt)])
 echo "out_off_v = $&out_off_v"
+let input_drop_v = v(vdd)[floor(99u / dt)] - v(cm)[floor(99u / dt)]
+echo "input_drop_v = $&input_drop_v"
 .endc
 .end

@@ -24,13 +24,16 @@ xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 * vcm_step at 300 K, behind the bias cell's output impedance; vcm_hold > 0 fixes it
 bvcm vcm_source 0 v = vcm_hold > 0 ? vcm_hold : v(nbias) + vcm_step*(temper + 273.15)/300.15
 rcm vcm_source vcm 100k
+* the followers' level: a third of the step above the pair V_GS
+bvcm_follower vcm_follower_source 0 v = vcm_hold > 0 ? vcm_hold : v(nbias) + vcm_step/3*(temper + 273.15)/300.15
+rcm_follower vcm_follower_source vcm_follower 300k
 
 * coil: floating source, 150 ohm loss resistance a side (Q = 20 with 7.6 mH)
 vsig signal_p signal_n dc 0 ac 1 sin(0 1m 125k)
 rcoil_p signal_p inp 150
 rcoil_n signal_n inn 150
 
-xdut inp inn outp outn vcm nbias pbias cal en enb vdd_preamp 0 preamp
+xdut inp inn outp outn vcm vcm_follower nbias pbias cal en enb vdd_preamp 0 preamp
 
 * real next stage, squaring (X = Y)
 xmultiplier outp outn outp outn product_p product_n nbias en vdd 0 multiplier

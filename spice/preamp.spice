@@ -1,10 +1,11 @@
 * LF wake-up receiver preamplifier
-.subckt preamp INP INN OUTP OUTN VCM NBIAS PBIAS CAL EN ENB VDD VSS
+.subckt preamp INP INN OUTP OUTN VCM VCM_FOLLOWER NBIAS PBIAS CAL EN ENB VDD VSS
 xinput INP INN coupled1_p coupled1_n VCM CAL VDD VSS input_coupler
 xstage1 coupled1_p coupled1_n stage1_p stage1_n NBIAS EN VDD VSS gain_stage1
 xcoupler2 stage1_p stage1_n coupled2_p coupled2_n VCM CAL VDD VSS coupler
 xstage2 coupled2_p coupled2_n stage2_p stage2_n NBIAS EN VDD VSS gain_stage2
-xcoupler3 stage2_p stage2_n coupled3_p coupled3_n VCM CAL VDD VSS coupler
+* the last coupler holds the followers lower: room for the multiplier core at 105 C
+xcoupler3 stage2_p stage2_n coupled3_p coupled3_n VCM_FOLLOWER CAL VDD VSS coupler
 xfollower coupled3_p coupled3_n OUTP OUTN PBIAS ENB VDD VSS follower
 
 * estimated wire loads between the cells
