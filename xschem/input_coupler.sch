@@ -12,13 +12,13 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=VCM}
 C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=CAL}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
-T {series capacitors} 0 -280 0 0 0.3 0.3 {}
+T {series capacitors, bottom plate on the driven side} 0 -280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CP model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -230 0 0 {name=p9 lab=INP}
-C {devices/lab_pin.sym} 0 -170 0 0 {name=p10 lab=OUTP}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=p9 lab=OUTP}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=p10 lab=INP}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CN model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=p11 lab=INN}
-C {devices/lab_pin.sym} 200 -170 0 0 {name=p12 lab=OUTN}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=p11 lab=OUTN}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=p12 lab=INN}
 T {C_c = 6.0 pF against 0.37 pF of stage input and R_b parasitic} 260 -210 0 0 0.2 0.2 {}
 T {bias resistors} 0 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -60 0 0 {name=RBP w=0.5e-6 l=3088e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

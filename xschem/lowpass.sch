@@ -11,10 +11,13 @@ C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=OUTN}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=VSS}
 T {first pole with R_M: 1/(2 pi R_eff 2 C1)} 0 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1 model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=C1A model=cap_cmim w=46.65e-6 l=46.65e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=p7 lab=INP}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=p8 lab=INN}
-T {C1 6.5 pF differential} 40 -420 0 0 0.2 0.2 {}
+T {C1 6.5 pF differential, two halves with their bottom plates on opposite sides} 40 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C1B model=cap_cmim w=46.65e-6 l=46.65e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -430 0 0 {name=p17 lab=INN}
+C {devices/lab_pin.sym} 300 -370 0 0 {name=p18 lab=INP}
 T {second section per side} 0 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=R2P w=0.5e-6 l=76.7e-6 model=rhigh body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=p9 lab=INP}
