@@ -144,3 +144,27 @@ fell to nearly zero and DATA stayed high for about 195 us after each carrier-off
 194 nA and lower outputs. Fix: PMOS switches into OUTN driven by the complements of the bits, made
 by six minimum inverters in the cell; the isolated wells are no longer needed. The decode bench
 then reads no error at slow with the code at 14.
+
+DATA chattered at each slow crossing
+------------------------------------
+At typical the decode deck counted 18 DATA edges for 12 envelope transitions, and 162 at the
+fast corner, in bursts a few nanoseconds apart (``decode`` bench). The filtered signal crosses
+the trip point at 0.03 to 0.09 mV/us, so O2 crept through the output NOR's switching level and
+CMP sat near 0.6 V, the DATA buffer's threshold, for microseconds. The hysteresis current of
+about 2 nA moves O1 too slowly to pull it through, while the gate-drain charge of the steering
+switches reaches O1 and D1 at once and with the opposite sign, so the loop through OUT, OUTB and
+O1 rang at about 20 MHz and CMP crossed the buffer's threshold several times. A probe of the
+chain at typical showed the filter outputs steady within 10 uV and the supply within 0.1 mV
+through the burst, which rules out kickback onto the filter and supply bounce. Fix: a Schmitt
+trigger between O2 and OUT, with O2 pulled high when off, so OUT snaps rail to rail and the
+steering switches' charge stays well inside its window.
+
+Multiplier core in triode at 1.08 V and 105 C
+---------------------------------------------
+The followers sat on VCM, whose PTAT step grows to about 0.5 V at 105 C, and the load drop
+I_T·R_M/2 grows to 0.32 V there, so the core's drain-source voltage fell to 17 to 48 mV at
+1.08 V and 105 C at every process (ff: gates 0.79 V, sources 0.71 V, outputs 0.76 V). The filtered
+signal fell from 7.1 to 1.3 mV and DATA stayed low (``decode``, ff, 1.08 V, 105 C), and at ss the
+search ended at code 5. Fix: the last coupler holds the followers at VCM_FOLLOWER, the pair's
+V_GS plus a third of the step, tapped from the VCM resistor. The core then keeps 0.28 to 0.35 V
+of V_DS at 1.08 V and 105 C and the tail 0.41 to 0.47 V, and at −40 C the core keeps 0.40 V.

@@ -110,105 +110,126 @@ C {devices/lab_pin.sym} 220 750 0 0 {name=l75 lab=XN}
 C {devices/lab_pin.sym} 180 720 0 0 {name=l76 lab=OUT}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l77 lab=VSS}
 T {feedback: upper trip of O2} 240 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 720 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 690 0 0 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 520 750 0 0 {name=l79 lab=OUTB}
-C {devices/lab_pin.sym} 480 720 0 0 {name=l80 lab=OUT}
-C {devices/lab_pin.sym} 520 720 0 0 {name=l81 lab=VDD}
-T {OUT inverter} 540 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MIN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 690 0 0 {name=l82 lab=OUTB}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 780 720 0 0 {name=l84 lab=OUT}
-C {devices/lab_pin.sym} 820 720 0 0 {name=l85 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 720 0 0 {name=MHA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 690 0 0 {name=l86 lab=VDD}
-C {devices/lab_pin.sym} 1120 750 0 0 {name=l87 lab=HONB}
-C {devices/lab_pin.sym} 1080 720 0 0 {name=l88 lab=EN}
-C {devices/lab_pin.sym} 1120 720 0 0 {name=l89 lab=VDD}
-T {NAND of EN and HYST_EN} 1140 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=MHB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 690 0 0 {name=l90 lab=VDD}
-C {devices/lab_pin.sym} 1420 750 0 0 {name=l91 lab=HONB}
-C {devices/lab_pin.sym} 1380 720 0 0 {name=l92 lab=HYST_EN}
-C {devices/lab_pin.sym} 1420 720 0 0 {name=l93 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 720 0 0 {name=MHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 690 0 0 {name=l94 lab=HONB}
-C {devices/lab_pin.sym} 1720 750 0 0 {name=l95 lab=HM}
-C {devices/lab_pin.sym} 1680 720 0 0 {name=l96 lab=HYST_EN}
-C {devices/lab_pin.sym} 1720 720 0 0 {name=l97 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MHD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 690 0 0 {name=l98 lab=HM}
-C {devices/lab_pin.sym} 2020 750 0 0 {name=l99 lab=VSS}
-C {devices/lab_pin.sym} 1980 720 0 0 {name=l100 lab=EN}
-C {devices/lab_pin.sym} 2020 720 0 0 {name=l101 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 720 0 0 {name=MH l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 690 0 0 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 2320 750 0 0 {name=l103 lab=SHY}
-C {devices/lab_pin.sym} 2280 720 0 0 {name=l104 lab=PBIAS}
-C {devices/lab_pin.sym} 2320 720 0 0 {name=l105 lab=VDD}
-T {I_H about I_B / 130: 1 mV wide} 2340 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MHSW l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 950 0 0 {name=l106 lab=SHY}
-C {devices/lab_pin.sym} 220 1010 0 0 {name=l107 lab=HY}
-C {devices/lab_pin.sym} 180 980 0 0 {name=l108 lab=HONB}
-C {devices/lab_pin.sym} 220 980 0 0 {name=l109 lab=VDD}
-T {branch switch, drain side: SHY stays at VDD when off} 240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 980 0 0 {name=MHS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 950 0 0 {name=l110 lab=HY}
-C {devices/lab_pin.sym} 520 1010 0 0 {name=l111 lab=O1}
-C {devices/lab_pin.sym} 480 980 0 0 {name=l112 lab=OUTB}
-C {devices/lab_pin.sym} 520 980 0 0 {name=l113 lab=VDD}
-T {into O1 while OUT high} 540 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 0 0 {name=MHS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 950 0 0 {name=l114 lab=HY}
-C {devices/lab_pin.sym} 820 1010 0 0 {name=l115 lab=D1}
-C {devices/lab_pin.sym} 780 980 0 0 {name=l116 lab=OUT}
-C {devices/lab_pin.sym} 820 980 0 0 {name=l117 lab=VDD}
-T {into D1 while OUT low} 840 920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 980 0 0 {name=CTAIL value=5f m=1}
-C {devices/lab_pin.sym} 1100 950 0 0 {name=l118 lab=TAIL}
-C {devices/lab_pin.sym} 1100 1010 0 0 {name=l119 lab=VSS}
-T {estimated wire load} 1140 920 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 980 0 0 {name=CDT value=2f m=1}
-C {devices/lab_pin.sym} 1400 950 0 0 {name=l120 lab=DT}
-C {devices/lab_pin.sym} 1400 1010 0 0 {name=l121 lab=VSS}
-C {devices/capa.sym} 1700 980 0 0 {name=CD1 value=5f m=1}
-C {devices/lab_pin.sym} 1700 950 0 0 {name=l122 lab=D1}
-C {devices/lab_pin.sym} 1700 1010 0 0 {name=l123 lab=VSS}
-C {devices/capa.sym} 2000 980 0 0 {name=CO1 value=5f m=1}
-C {devices/lab_pin.sym} 2000 950 0 0 {name=l124 lab=O1}
-C {devices/lab_pin.sym} 2000 1010 0 0 {name=l125 lab=VSS}
-C {devices/capa.sym} 2300 980 0 0 {name=CO2 value=5f m=1}
-C {devices/lab_pin.sym} 2300 950 0 0 {name=l126 lab=O2}
+C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=CSO2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 690 0 0 {name=l78 lab=O2}
+C {devices/lab_pin.sym} 500 750 0 0 {name=l79 lab=VSS}
+T {100 fF} 540 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 720 0 0 {name=CSXP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 690 0 0 {name=l80 lab=XP}
+C {devices/lab_pin.sym} 800 750 0 0 {name=l81 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 720 0 0 {name=CSXN model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 690 0 0 {name=l82 lab=XN}
+C {devices/lab_pin.sym} 1100 750 0 0 {name=l83 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 720 0 0 {name=CSOUT model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 690 0 0 {name=l84 lab=OUT}
+C {devices/lab_pin.sym} 1400 750 0 0 {name=l85 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 720 0 0 {name=MIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 690 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1720 750 0 0 {name=l87 lab=OUTB}
+C {devices/lab_pin.sym} 1680 720 0 0 {name=l88 lab=OUT}
+C {devices/lab_pin.sym} 1720 720 0 0 {name=l89 lab=VDD}
+T {OUT inverter} 1740 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=MIN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 690 0 0 {name=l90 lab=OUTB}
+C {devices/lab_pin.sym} 2020 750 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1980 720 0 0 {name=l92 lab=OUT}
+C {devices/lab_pin.sym} 2020 720 0 0 {name=l93 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 720 0 0 {name=MHA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 690 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 2320 750 0 0 {name=l95 lab=HONB}
+C {devices/lab_pin.sym} 2280 720 0 0 {name=l96 lab=EN}
+C {devices/lab_pin.sym} 2320 720 0 0 {name=l97 lab=VDD}
+T {NAND of EN and HYST_EN} 2340 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MHB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 950 0 0 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 220 1010 0 0 {name=l99 lab=HONB}
+C {devices/lab_pin.sym} 180 980 0 0 {name=l100 lab=HYST_EN}
+C {devices/lab_pin.sym} 220 980 0 0 {name=l101 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 980 0 0 {name=MHC l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 950 0 0 {name=l102 lab=HONB}
+C {devices/lab_pin.sym} 520 1010 0 0 {name=l103 lab=HM}
+C {devices/lab_pin.sym} 480 980 0 0 {name=l104 lab=HYST_EN}
+C {devices/lab_pin.sym} 520 980 0 0 {name=l105 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 980 0 0 {name=MHD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l106 lab=HM}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 780 980 0 0 {name=l108 lab=EN}
+C {devices/lab_pin.sym} 820 980 0 0 {name=l109 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 980 0 0 {name=MH l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 950 0 0 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1120 1010 0 0 {name=l111 lab=SHY}
+C {devices/lab_pin.sym} 1080 980 0 0 {name=l112 lab=PBIAS}
+C {devices/lab_pin.sym} 1120 980 0 0 {name=l113 lab=VDD}
+T {I_H about I_B / 130: 1 mV wide} 1140 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 980 0 0 {name=MHSW l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 950 0 0 {name=l114 lab=SHY}
+C {devices/lab_pin.sym} 1420 1010 0 0 {name=l115 lab=HY}
+C {devices/lab_pin.sym} 1380 980 0 0 {name=l116 lab=HONB}
+C {devices/lab_pin.sym} 1420 980 0 0 {name=l117 lab=VDD}
+T {branch switch, drain side: SHY stays at VDD when off} 1440 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 980 0 0 {name=MHS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 950 0 0 {name=l118 lab=HY}
+C {devices/lab_pin.sym} 1720 1010 0 0 {name=l119 lab=O1}
+C {devices/lab_pin.sym} 1680 980 0 0 {name=l120 lab=OUTB}
+C {devices/lab_pin.sym} 1720 980 0 0 {name=l121 lab=VDD}
+T {into O1 while OUT high} 1740 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 980 0 0 {name=MHS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 950 0 0 {name=l122 lab=HY}
+C {devices/lab_pin.sym} 2020 1010 0 0 {name=l123 lab=D1}
+C {devices/lab_pin.sym} 1980 980 0 0 {name=l124 lab=OUT}
+C {devices/lab_pin.sym} 2020 980 0 0 {name=l125 lab=VDD}
+T {into D1 while OUT low} 2040 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 980 0 0 {name=CSOUTB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 950 0 0 {name=l126 lab=OUTB}
 C {devices/lab_pin.sym} 2300 1010 0 0 {name=l127 lab=VSS}
-C {devices/capa.sym} 200 1240 0 0 {name=CDS2 value=2f m=1}
-C {devices/lab_pin.sym} 200 1210 0 0 {name=l128 lab=DS2}
+T {100 fF: the steering switches turn over in about 10 ns} 2340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1240 0 0 {name=CSHY model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1210 0 0 {name=l128 lab=HY}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l129 lab=VSS}
-C {devices/capa.sym} 500 1240 0 0 {name=CSK value=2f m=1}
-C {devices/lab_pin.sym} 500 1210 0 0 {name=l130 lab=SK}
+T {50 fF: HY holds while they do} 240 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1240 0 0 {name=CTAIL value=5f m=1}
+C {devices/lab_pin.sym} 500 1210 0 0 {name=l130 lab=TAIL}
 C {devices/lab_pin.sym} 500 1270 0 0 {name=l131 lab=VSS}
-C {devices/capa.sym} 800 1240 0 0 {name=CXP value=2f m=1}
-C {devices/lab_pin.sym} 800 1210 0 0 {name=l132 lab=XP}
+T {estimated wire load} 540 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 1240 0 0 {name=CDT value=2f m=1}
+C {devices/lab_pin.sym} 800 1210 0 0 {name=l132 lab=DT}
 C {devices/lab_pin.sym} 800 1270 0 0 {name=l133 lab=VSS}
-C {devices/capa.sym} 1100 1240 0 0 {name=CXN value=2f m=1}
-C {devices/lab_pin.sym} 1100 1210 0 0 {name=l134 lab=XN}
+C {devices/capa.sym} 1100 1240 0 0 {name=CD1 value=5f m=1}
+C {devices/lab_pin.sym} 1100 1210 0 0 {name=l134 lab=D1}
 C {devices/lab_pin.sym} 1100 1270 0 0 {name=l135 lab=VSS}
-C {devices/capa.sym} 1400 1240 0 0 {name=COUT value=2f m=1}
-C {devices/lab_pin.sym} 1400 1210 0 0 {name=l136 lab=OUT}
+C {devices/capa.sym} 1400 1240 0 0 {name=CO1 value=5f m=1}
+C {devices/lab_pin.sym} 1400 1210 0 0 {name=l136 lab=O1}
 C {devices/lab_pin.sym} 1400 1270 0 0 {name=l137 lab=VSS}
-C {devices/capa.sym} 1700 1240 0 0 {name=COUTB value=2f m=1}
-C {devices/lab_pin.sym} 1700 1210 0 0 {name=l138 lab=OUTB}
+C {devices/capa.sym} 1700 1240 0 0 {name=CO2 value=5f m=1}
+C {devices/lab_pin.sym} 1700 1210 0 0 {name=l138 lab=O2}
 C {devices/lab_pin.sym} 1700 1270 0 0 {name=l139 lab=VSS}
-C {devices/capa.sym} 2000 1240 0 0 {name=CHONB value=2f m=1}
-C {devices/lab_pin.sym} 2000 1210 0 0 {name=l140 lab=HONB}
+C {devices/capa.sym} 2000 1240 0 0 {name=CDS2 value=2f m=1}
+C {devices/lab_pin.sym} 2000 1210 0 0 {name=l140 lab=DS2}
 C {devices/lab_pin.sym} 2000 1270 0 0 {name=l141 lab=VSS}
-C {devices/capa.sym} 2300 1240 0 0 {name=CHM value=1f m=1}
-C {devices/lab_pin.sym} 2300 1210 0 0 {name=l142 lab=HM}
+C {devices/capa.sym} 2300 1240 0 0 {name=CSK value=2f m=1}
+C {devices/lab_pin.sym} 2300 1210 0 0 {name=l142 lab=SK}
 C {devices/lab_pin.sym} 2300 1270 0 0 {name=l143 lab=VSS}
-C {devices/capa.sym} 200 1500 0 0 {name=CSHY value=1f m=1}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l144 lab=SHY}
+C {devices/capa.sym} 200 1500 0 0 {name=CXP value=2f m=1}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l144 lab=XP}
 C {devices/lab_pin.sym} 200 1530 0 0 {name=l145 lab=VSS}
-C {devices/capa.sym} 500 1500 0 0 {name=CHY value=2f m=1}
-C {devices/lab_pin.sym} 500 1470 0 0 {name=l146 lab=HY}
+C {devices/capa.sym} 500 1500 0 0 {name=CXN value=2f m=1}
+C {devices/lab_pin.sym} 500 1470 0 0 {name=l146 lab=XN}
 C {devices/lab_pin.sym} 500 1530 0 0 {name=l147 lab=VSS}
+C {devices/capa.sym} 800 1500 0 0 {name=COUT value=2f m=1}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l148 lab=OUT}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l149 lab=VSS}
+C {devices/capa.sym} 1100 1500 0 0 {name=COUTB value=2f m=1}
+C {devices/lab_pin.sym} 1100 1470 0 0 {name=l150 lab=OUTB}
+C {devices/lab_pin.sym} 1100 1530 0 0 {name=l151 lab=VSS}
+C {devices/capa.sym} 1400 1500 0 0 {name=CHONB value=2f m=1}
+C {devices/lab_pin.sym} 1400 1470 0 0 {name=l152 lab=HONB}
+C {devices/lab_pin.sym} 1400 1530 0 0 {name=l153 lab=VSS}
+C {devices/capa.sym} 1700 1500 0 0 {name=CHM value=1f m=1}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l154 lab=HM}
+C {devices/lab_pin.sym} 1700 1530 0 0 {name=l155 lab=VSS}
+C {devices/capa.sym} 2000 1500 0 0 {name=CSHY value=1f m=1}
+C {devices/lab_pin.sym} 2000 1470 0 0 {name=l156 lab=SHY}
+C {devices/lab_pin.sym} 2000 1530 0 0 {name=l157 lab=VSS}
+C {devices/capa.sym} 2300 1500 0 0 {name=CHY value=2f m=1}
+C {devices/lab_pin.sym} 2300 1470 0 0 {name=l158 lab=HY}
+C {devices/lab_pin.sym} 2300 1530 0 0 {name=l159 lab=VSS}

@@ -26,6 +26,13 @@ s.pmos('MOPF', 'VSS', 'OUT', 'XP', 'VDD', '0.5u', '0.5u', note='feedback: lower 
 s.nmos('MON1', 'OUT', 'O2', 'XN', 'VSS', '0.5u', '0.5u')
 s.nmos('MON2', 'XN', 'O2', 'VSS', 'VSS', '0.5u', '0.5u')
 s.nmos('MONF', 'VDD', 'OUT', 'XN', 'VSS', '0.3u', '0.5u', note='feedback: upper trip of O2')
+# The snap must not run in picoseconds: through the gate-drain capacitance of the input devices it
+# would kick O2, and ngspice often fails to converge there. 100 fF on each node of the trigger and
+# on O2 gives edges of about 10 ns, and the same on OUTB.
+s.cmim('CSO2', 'O2', 'VSS', '8u', '8u', note='100 fF')
+s.cmim('CSXP', 'XP', 'VSS', '8u', '8u')
+s.cmim('CSXN', 'XN', 'VSS', '8u', '8u')
+s.cmim('CSOUT', 'OUT', 'VSS', '8u', '8u')
 s.pmos('MIP', 'OUTB', 'OUT', 'VDD', 'VDD', '0.5u', '0.5u', note='OUT inverter')
 s.nmos('MIN', 'OUTB', 'OUT', 'VSS', 'VSS', '0.15u', '2u')
 # hysteresis: I_H steered by OUT
@@ -37,6 +44,8 @@ s.pmos('MH', 'SHY', 'PBIAS', 'VDD', 'VDD', '0.15u', '100u', note='I_H about I_B 
 s.pmos('MHSW', 'HY', 'HONB', 'SHY', 'VDD', '0.5u', '0.5u', note='branch switch, drain side: SHY stays at VDD when off')
 s.pmos('MHS1', 'O1', 'OUTB', 'HY', 'VDD', '0.3u', '0.5u', note='into O1 while OUT high')
 s.pmos('MHS2', 'D1', 'OUT', 'HY', 'VDD', '0.3u', '0.5u', note='into D1 while OUT low')
+s.cmim('CSOUTB', 'OUTB', 'VSS', '8u', '8u', note='100 fF: the steering switches turn over in about 10 ns')
+s.cmim('CSHY', 'HY', 'VSS', '5.7u', '5.7u', note='50 fF: HY holds while they do')
 s.wires([('TAIL', '5f'), ('DT', '2f'), ('D1', '5f'), ('O1', '5f'), ('O2', '5f'), ('DS2', '2f'), ('SK', '2f'), ('XP', '2f'), ('XN', '2f'), ('OUT', '2f'),
          ('OUTB', '2f'), ('HONB', '2f'), ('HM', '1f'), ('SHY', '1f'), ('HY', '2f')], 'TAIL')
 s.write(sys.argv[1])
