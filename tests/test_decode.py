@@ -129,9 +129,9 @@ EDGE_TIME = np.arange(0, 600e-6, 0.1e-6)
 ENVELOPE = toggled(EDGE_TIME, [200e-6, 400e-6]) / VDD
 
 
-def extra(data_toggles, high_at_start=False, ready_at=100e-6):
+def extra(data_toggles, high_at_start=False, ready_at=100e-6, end=550e-6):
     data = toggled(EDGE_TIME, data_toggles, high_at_start)
-    return decode.extra_edges(EDGE_TIME, data, ENVELOPE, VDD / 2, ready_at)
+    return decode.extra_edges(EDGE_TIME, data, ENVELOPE, VDD / 2, ready_at, end)
 
 
 def test_clean_edges_are_not_extra():
@@ -162,6 +162,13 @@ def test_high_data_at_ready_counts():
 
 def test_edges_before_ready_are_not_counted():
     assert extra([50e-6, 60e-6, 220e-6, 430e-6]) == 0
+
+
+def test_edges_after_the_end_are_not_counted():
+    # the envelope's fall at 400 us lies outside a window ending at 390 us, and so does DATA's
+    assert extra([220e-6, 430e-6], end=390e-6) == 0
+    # and a DATA fall late past the end does not count as a missing edge
+    assert extra([220e-6], end=390e-6) == 0
 
 
 def test_decode_reports_extra_edges(write_wave):

@@ -3,7 +3,8 @@
 Each half-bit is sampled at 0.9 of its length from the transmitter's timing, a bit counts as
 decoded only when both of its half-bits are right, and the valid window is the width of the
 range of sampling instants, around that point, at which every half-bit would have been right.
-DATA's edges after READY beyond the envelope's own transitions are counted as extra edges.
+DATA's edges from READY to the last sampling instant beyond the envelope's own transitions are
+counted as extra edges.
 """
 
 import argparse
@@ -57,13 +58,12 @@ def valid_window(time, data, sent, start, half_bit, threshold):
     return (high - low) * PHASE_STEP * half_bit
 
 
-def extra_edges(time, data, envelope, threshold, ready_at):
-    """DATA edges from READY to the end of the run minus the envelope's transitions there; a
-    high level at READY counts as an edge on either."""
-    # a picosecond short of the last point, so that rounding cannot put the window past the run
-    length = time[-1] - ready_at - 1e-12
-    return (count_edges(time, data, threshold, ready_at, length)
-            - count_edges(time, envelope, 0.5, ready_at, length))
+def extra_edges(time, data, envelope, threshold, start, end):
+    """DATA edges minus the envelope's transitions between start and end; a high level at start
+    counts as an edge on either."""
+    length = end - start
+    return (count_edges(time, data, threshold, start, length)
+            - count_edges(time, envelope, 0.5, start, length))
 
 
 def decode(path, start, bit_period, bits, vdd):
@@ -82,9 +82,13 @@ def decode(path, start, bit_period, bits, vdd):
     errors = bit_errors(sent, got)
     if ready_at is None or ready_at > start:
         errors = bits
+    # up to the last sampling instant: the carrier's last fall is not read, and DATA may follow
+    # it after the run ends
+    last_sample = start + (count - 1 + SAMPLE_POINT) * half_bit
     extra = None
-    if ready_at is not None:
-        extra = extra_edges(time, wave["v(data)"], wave["v(envelope)"], threshold, ready_at)
+    if ready_at is not None and ready_at < last_sample:
+        extra = extra_edges(time, wave["v(data)"], wave["v(envelope)"], threshold, ready_at,
+                            last_sample)
     return {
         "sent": "".join(str(b) for b in sent[0::2]),
         "received": "".join(str(b) for b in got[0::2]),
