@@ -12,7 +12,8 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 + 2726u 0 2975u 0 2976u 1 3100u 1 3101u 0)
 
 .option method=gear
-.save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
+.save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.gatep) v(xdut.xmultiplier.s)
++ v(xdut.xmultiplier.t) v(xdut.mulp) v(xdut.muln) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 0.2u 3200u 0 0.2u uic
 
 .control
@@ -32,5 +33,14 @@ let ready_us = ready_at*1e6
 echo "trim_code = $&trim_code"
 echo "pin_mv = $&pin_mv"
 echo "ready_us = $&ready_us"
+
+* multiplier headroom after calibration, no carrier
+meas tran multiplier_gate_v find v(xdut.gatep) at=1050u
+meas tran multiplier_source_v find v(xdut.xmultiplier.s) at=1050u
+meas tran multiplier_tail_v find v(xdut.xmultiplier.t) at=1050u
+let out_cm = 0.5*(v(xdut.mulp) + v(xdut.muln))
+meas tran multiplier_out_v find out_cm at=1050u
+let core_vds_v = multiplier_out_v - multiplier_source_v
+echo "core_vds_v = $&core_vds_v"
 .endc
 .end

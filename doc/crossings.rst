@@ -1,0 +1,297 @@
+Crossings of the specification's ranges
+=======================================
+
+The locked corners combine process, supply, temperature and passives in three ways (tt at 1.2 V
+and 27 C; ss at 1.08 V and −40 C with wcs passives; ff at 1.32 V and 105 C with bcs passives).
+The specification's ranges allow other combinations, and ``make crossings`` runs the shortest
+bench of each block (``bias_startup``, ``gain``, ``squarer``, ``comparator``) and then the
+``decode`` deck once at each of them. The supply and temperature crossings are the locked slow
+and fast corners with ``at`` (passives as in that corner). ``at`` sets deck parameters only, so
+the passives' crossings run on four corners of a throw-away configuration that the target writes
+(``signoff/dev_crossings.toml``). Every figure is from the schematic.
+
+Two design versions appear below. "Before" is the schematic with the comparator's NOR output and
+the followers on VCM; those decode runs were made with the same deck and ``signoff sim`` before
+the fixes. "After" is this version: the comparator's Schmitt trigger, the followers on
+VCM_FOLLOWER, and extra edges counted by the decode script up to the last sampling instant.
+
+Decode
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 30 10 26
+
+   * - Crossing
+     - Version
+     - Figures
+     - Met
+     - Run
+   * - ff, 1.08 V, 105 C, bcs
+     - before
+     - 8 bit errors, READY 768 us, code 14; core V_DS 47 mV, filtered signal 1.3 mV
+     - no
+     - decode, fast with vdd = 1.08
+   * - ff, 1.08 V, 105 C, bcs
+     - after
+     - 0 bit errors, extra edges 0, READY 768 us, code 14, window 81.3 us, 49,941 time points
+     - yes
+     - ``make crossings`` (ff_hot_1v08)
+   * - ss, 1.08 V, 105 C, wcs
+     - before
+     - 8 bit errors, code 5, 207,000 time points
+     - no
+     - decode, slow with temp = 105
+   * - ss, 1.08 V, 105 C, wcs
+     - after
+     - 0 bit errors, extra edges 0, code 14, window 99.4 us, 49,422 time points
+     - yes
+     - ``make crossings`` (ss_hot_1v08)
+   * - ff, −40 C, 1.32 V, bcs
+     - before
+     - 0 bit errors, 42 DATA edges for 12 envelope transitions, window 59 us
+     - no (edges)
+     - decode, fast with temp = −40
+   * - ff, −40 C, 1.32 V, bcs
+     - after
+     - 0 bit errors, extra edges 0, code 14, window 61.9 us
+     - yes
+     - ``make crossings`` (ff_cold_1v32)
+   * - ss, −40 C, 1.32 V, wcs
+     - before
+     - 0 bit errors, window 59 us
+     - yes
+     - decode, slow with vdd = 1.32
+   * - ss, −40 C, 1.32 V, wcs
+     - after
+     - 0 bit errors, extra edges 0, READY 798 us, code 14, window 62.5 us
+     - yes
+     - ``make crossings`` (ss_cold_1v32)
+   * - tt, 1.2 V, 27 C, wcs
+     - before
+     - 0 bit errors, window 78 us
+     - yes
+     - decode, tt_wcs
+   * - tt, 1.2 V, 27 C, wcs
+     - after
+     - 0 bit errors, extra edges 0, code 14, window 81.9 us
+     - yes
+     - ``make crossings`` (tt_wcs)
+   * - tt, 1.2 V, 27 C, bcs
+     - before
+     - 0 bit errors, window 93 us
+     - yes
+     - decode, tt_bcs
+   * - tt, 1.2 V, 27 C, bcs
+     - after
+     - 0 bit errors, extra edges 0, code 14, window 96.3 us
+     - yes
+     - ``make crossings`` (tt_bcs)
+   * - ss, 1.08 V, −40 C, bcs
+     - before
+     - 0 bit errors, window 88 us
+     - yes
+     - decode, slow_bcs
+   * - ss, 1.08 V, −40 C, bcs
+     - after
+     - 0 bit errors, extra edges 0, code 14, window 89.4 us
+     - yes
+     - ``make crossings`` (slow_bcs)
+   * - ff, 1.32 V, 105 C, wcs
+     - after
+     - READY never rises (BIAS_OK stays low), 8 bit errors, no edge count
+     - no
+     - ``make crossings`` (fast_wcs)
+
+Blocks, after
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 36 10 16
+
+   * - Crossing
+     - Block
+     - Figures
+     - Met
+     - Run
+   * - ss, −40 C, 1.32 V, wcs
+     - bias_startup
+     - start-up 19.0 us, I_B 127 nA, I_B·R_B/(U_T ln 8) 1.17
+     - yes
+     - ``make crossings`` (ss_cold_1v32)
+   * - ss, −40 C, 1.32 V, wcs
+     - gain
+     - gain at the gates 29.8, preamplifier 2.07 uA
+     - printed
+     - ``make crossings`` (ss_cold_1v32)
+   * - ss, −40 C, 1.32 V, wcs
+     - squarer
+     - a = 23.84 uV/mV² against 25.27, core V_DS 0.565 V
+     - printed
+     - ``make crossings`` (ss_cold_1v32)
+   * - ss, −40 C, 1.32 V, wcs
+     - comparator
+     - offset 0.55 mV, hysteresis 1.04 mV, delay 6.2 us, input 0.164 V below VDD
+     - printed
+     - ``make crossings`` (ss_cold_1v32)
+   * - ss, 1.08 V, 105 C, wcs
+     - bias_startup
+     - start-up 14.4 us, I_B 317 nA, I_B·R_B/(U_T ln 8) 1.29
+     - yes
+     - ``make crossings`` (ss_hot_1v08)
+   * - ss, 1.08 V, 105 C, wcs
+     - gain
+     - gain at the gates 24.1, preamplifier 4.94 uA
+     - printed
+     - ``make crossings`` (ss_hot_1v08)
+   * - ss, 1.08 V, 105 C, wcs
+     - squarer
+     - a = 9.69 uV/mV² against 10.05, core V_DS 0.162 V
+     - printed
+     - ``make crossings`` (ss_hot_1v08)
+   * - ss, 1.08 V, 105 C, wcs
+     - comparator
+     - offset 0.17 mV, hysteresis 1.33 mV, delay 4.0 us, input 0.319 V below VDD
+     - printed
+     - ``make crossings`` (ss_hot_1v08)
+   * - ff, 1.08 V, 105 C, bcs
+     - bias_startup
+     - start-up 10.4 us, I_B 524 nA, I_B·R_B/(U_T ln 8) 1.30
+     - yes
+     - ``make crossings`` (ff_hot_1v08)
+   * - ff, 1.08 V, 105 C, bcs
+     - gain
+     - gain at the gates 22.7, preamplifier 8.30 uA
+     - printed
+     - ``make crossings`` (ff_hot_1v08)
+   * - ff, 1.08 V, 105 C, bcs
+     - squarer
+     - a = 6.89 uV/mV² against 7.14, core V_DS 0.219 V
+     - printed
+     - ``make crossings`` (ff_hot_1v08)
+   * - ff, 1.08 V, 105 C, bcs
+     - comparator
+     - offset 0.13 mV, hysteresis 1.60 mV, delay 3.0 us, input 0.317 V below VDD
+     - printed
+     - ``make crossings`` (ff_hot_1v08)
+   * - ff, −40 C, 1.32 V, bcs
+     - bias_startup
+     - start-up 13.2 us, I_B 218 nA, I_B·R_B/(U_T ln 8) 1.21
+     - yes
+     - ``make crossings`` (ff_cold_1v32)
+   * - ff, −40 C, 1.32 V, bcs
+     - gain
+     - gain at the gates 30.0, preamplifier 3.54 uA
+     - printed
+     - ``make crossings`` (ff_cold_1v32)
+   * - ff, −40 C, 1.32 V, bcs
+     - squarer
+     - a = 16.14 uV/mV² against 17.10, core V_DS 0.603 V
+     - printed
+     - ``make crossings`` (ff_cold_1v32)
+   * - ff, −40 C, 1.32 V, bcs
+     - comparator
+     - offset 0.21 mV, hysteresis 1.43 mV, delay 4.0 us, input 0.175 V below VDD
+     - printed
+     - ``make crossings`` (ff_cold_1v32)
+   * - tt, 1.2 V, 27 C, wcs
+     - bias_startup
+     - start-up 15.4 us, I_B 201 nA, I_B·R_B/(U_T ln 8) 1.24
+     - yes
+     - ``make crossings`` (tt_wcs)
+   * - tt, 1.2 V, 27 C, wcs
+     - gain
+     - gain at the gates 29.3, preamplifier 3.24 uA
+     - printed
+     - ``make crossings`` (tt_wcs)
+   * - tt, 1.2 V, 27 C, wcs
+     - squarer
+     - a = 15.63 uV/mV² against 16.32, core V_DS 0.324 V
+     - printed
+     - ``make crossings`` (tt_wcs)
+   * - tt, 1.2 V, 27 C, wcs
+     - comparator
+     - offset 0.27 mV, hysteresis 1.35 mV, delay 4.8 us, input 0.239 V below VDD
+     - printed
+     - ``make crossings`` (tt_wcs)
+   * - tt, 1.2 V, 27 C, bcs
+     - bias_startup
+     - start-up 13.2 us, I_B 334 nA, I_B·R_B/(U_T ln 8) 1.23
+     - yes
+     - ``make crossings`` (tt_bcs)
+   * - tt, 1.2 V, 27 C, bcs
+     - gain
+     - gain at the gates 27.7, preamplifier 5.37 uA
+     - printed
+     - ``make crossings`` (tt_bcs)
+   * - tt, 1.2 V, 27 C, bcs
+     - squarer
+     - a = 10.57 uV/mV² against 11.04, core V_DS 0.445 V
+     - printed
+     - ``make crossings`` (tt_bcs)
+   * - tt, 1.2 V, 27 C, bcs
+     - comparator
+     - offset 0.22 mV, hysteresis 1.27 mV, delay 3.4 us, input 0.236 V below VDD
+     - printed
+     - ``make crossings`` (tt_bcs)
+   * - ss, 1.08 V, −40 C, bcs
+     - bias_startup
+     - start-up 16.8 us, I_B 212 nA, I_B·R_B/(U_T ln 8) 1.17
+     - yes
+     - ``make crossings`` (slow_bcs)
+   * - ss, 1.08 V, −40 C, bcs
+     - gain
+     - gain at the gates 27.1, preamplifier 3.43 uA
+     - printed
+     - ``make crossings`` (slow_bcs)
+   * - ss, 1.08 V, −40 C, bcs
+     - squarer
+     - a = 14.95 uV/mV² against 15.85, core V_DS 0.436 V
+     - printed
+     - ``make crossings`` (slow_bcs)
+   * - ss, 1.08 V, −40 C, bcs
+     - comparator
+     - offset 0.76 mV, hysteresis 1.11 mV, delay 5.2 us, input 0.165 V below VDD
+     - printed
+     - ``make crossings`` (slow_bcs)
+   * - ff, 1.32 V, 105 C, wcs
+     - bias_startup
+     - ngspice stopped at 2155 us (timestep too small)
+     - no
+     - ``make crossings`` (fast_wcs)
+   * - ff, 1.32 V, 105 C, wcs
+     - gain
+     - gain at the gates 29.0, preamplifier 5.06 uA
+     - printed
+     - ``make crossings`` (fast_wcs)
+   * - ff, 1.32 V, 105 C, wcs
+     - squarer
+     - a = 10.70 uV/mV² against 11.09, core V_DS 0.323 V
+     - printed
+     - ``make crossings`` (fast_wcs)
+   * - ff, 1.32 V, 105 C, wcs
+     - comparator
+     - offset 0.27 mV, hysteresis 1.73 mV, delay 4.8 us, input 0.332 V below VDD
+     - printed
+     - ``make crossings`` (fast_wcs)
+
+The squarer bench holds its gates at 0.7 V from a fixture, so its core V_DS is not the
+receiver's; the receiver's own levels are printed by the decode deck (``core_vds_v`` and the
+multiplier's gate, source, tail and output levels after calibration). The comparator bench takes
+its input level from a multiplier at rest, as the receiver does, so at ss and −40 C its input
+sits only 0.16 V below VDD; the input pair's V_DS is then about 50 mV and the systematic offset
+rises to 0.55 to 0.88 mV, which the trim search removes. At ff, 1.32 V, 105 C with wcs passives
+the bias bench stopped in its third case (supply ramp, ngspice "timestep too small"), after the
+first two had started in 11.4 us.
+
+Rows and open cases
+-------------------
+
+The crossings that failed on the first schematic and can be written with ``at`` are rows of
+``signoff/lfwake.toml``: ``decode_fast_hot_low_supply`` and ``extra_edges_fast_hot_low_supply``
+(fast with vdd = 1.08), ``decode_slow_hot`` and ``extra_edges_slow_hot`` (slow with temp = 105)
+and ``extra_edges_fast_cold`` (fast with temp = −40). The passives' crossings cannot be written
+with ``at``, which sets only deck parameters, and a corner added to the configuration would run
+every row there. The ff, 1.32 V, 105 C crossing with wcs passives, where BIAS_OK never rises, is
+therefore recorded here and not held by a row.
