@@ -103,6 +103,9 @@ Decode
      - no
      - ``make crossings`` (fast_wcs)
 
+The decode deck was also run at tt with 1.08 V, with 105 C and with −40 C (0 bit errors and no
+extra edge in each, windows 95.6, 108.8 and 68.8 us, core V_DS 0.39, 0.42 and 0.57 V).
+
 Blocks, after
 -------------
 
@@ -280,7 +283,7 @@ The squarer bench holds its gates at 0.7 V from a fixture, so its core V_DS is n
 receiver's; the receiver's own levels are printed by the decode deck (``core_vds_v`` and the
 multiplier's gate, source, tail and output levels after calibration). The comparator bench takes
 its input level from a multiplier at rest, as the receiver does, so at ss and −40 C its input
-sits only 0.16 V below VDD; the input pair's V_DS is then about 50 mV and the systematic offset
+sits only 0.16 V below VDD; the input pair's V_DS is then 50 to 70 mV and the systematic offset
 rises to 0.55 to 0.88 mV, which the trim search removes. At ff, 1.32 V, 105 C with wcs passives
 the bias bench stopped in its third case (supply ramp, ngspice "timestep too small"), after the
 first two had started in 11.4 us.

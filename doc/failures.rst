@@ -157,7 +157,10 @@ O1 rang at about 20 MHz and CMP crossed the buffer's threshold several times. A 
 chain at typical showed the filter outputs steady within 10 uV and the supply within 0.1 mV
 through the burst, which rules out kickback onto the filter and supply bounce. Fix: a Schmitt
 trigger between O2 and OUT, with O2 pulled high when off, so OUT snaps rail to rail and the
-steering switches' charge stays well inside its window.
+steering switches' charge stays well inside its window. With only wire loads on its nodes the
+trigger snapped in picoseconds, and ngspice stopped with "timestep too small" in 10 of 27
+comparator-bench runs over the crossings (against 4 of 27 for the NOR output). 100 fF on O2, on
+the trigger's nodes and on OUTB, and 50 fF on HY, slow the snap to about 10 ns and leave 3 of 27.
 
 Multiplier core in triode at 1.08 V and 105 C
 ---------------------------------------------
