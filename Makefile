@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pictures schematics decode overload test unit clean
+.PHONY: all netlists logic layout pictures schematics decode overload crossings test unit clean
 
 all: netlists logic layout
 
@@ -56,6 +56,27 @@ overload: all
 	-signoff sim -j $(JOBS) --out build/overload signoff/lfwake.toml decode --corner tt,slow,fast \
 	  --at amp=$(OVERLOAD_AMPLITUDES)
 	@cat build/overload/spec/table.md
+
+# each block's shortest bench and the decode deck at the crossings of the specification's
+# ranges, outside CI; the passives' crossings need corners of their own, so a throw-away
+# configuration adds them
+CROSSINGS := build/signoff/crossings
+CROSSING_BENCHES := bias_startup gain squarer comparator decode
+CROSSING_CONFIG := signoff/dev_crossings.toml
+CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 3
+crossings: all
+	cp signoff/lfwake.toml $(CROSSING_CONFIG)
+	for corner in tt:tt:1.2:27:wcs tt:tt:1.2:27:bcs slow:ss:1.08:-40:bcs fast:ff:1.32:105:wcs; do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  printf '\n[[corner]]\nname = "%s_%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nhbt = "%s"\n' \
+	    $$1 $$5 $$2 $$3 $$4 $$5 $$5 $$5 >> $(CROSSING_CONFIG); \
+	done
+	-$(CROSSING_SIM) --corner tt_wcs,tt_bcs,slow_bcs,fast_wcs --out $(CROSSINGS)/passives
+	-$(CROSSING_SIM) --corner slow --at vdd=1.32 --out $(CROSSINGS)/ss_cold_1v32
+	-$(CROSSING_SIM) --corner slow --at temp=105 --out $(CROSSINGS)/ss_hot_1v08
+	-$(CROSSING_SIM) --corner fast --at vdd=1.08 --out $(CROSSINGS)/ff_hot_1v08
+	-$(CROSSING_SIM) --corner fast --at temp=-40 --out $(CROSSINGS)/ff_cold_1v32
+	-@cat $(CROSSINGS)/*/spec/table.md
 
 # the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all

@@ -3,6 +3,8 @@
 Each half-bit is sampled at 0.9 of its length from the transmitter's timing, a bit counts as
 decoded only when both of its half-bits are right, and the valid window is the width of the
 range of sampling instants, around that point, at which every half-bit would have been right.
+DATA's edges from READY to the last sampling instant beyond the envelope's own transitions are
+counted as extra edges.
 """
 
 import argparse
@@ -10,6 +12,7 @@ import sys
 
 import numpy as np
 
+from edges import count_edges
 from waveform import WaveformError, bench_inputs, first_crossing, level_at, load
 
 SAMPLE_POINT = 0.9
@@ -55,6 +58,14 @@ def valid_window(time, data, sent, start, half_bit, threshold):
     return (high - low) * PHASE_STEP * half_bit
 
 
+def extra_edges(time, data, envelope, threshold, start, end):
+    """DATA edges minus the envelope's transitions between start and end; a high level at start
+    counts as an edge on either."""
+    length = end - start
+    return (count_edges(time, data, threshold, start, length)
+            - count_edges(time, envelope, 0.5, start, length))
+
+
 def decode(path, start, bit_period, bits, vdd):
     wave = load(path, ["v(data)", "v(ready)", "v(envelope)"])
     time = wave["time"]
@@ -71,6 +82,13 @@ def decode(path, start, bit_period, bits, vdd):
     errors = bit_errors(sent, got)
     if ready_at is None or ready_at > start:
         errors = bits
+    # up to the last sampling instant: the carrier's last fall is not read, and DATA may follow
+    # it after the run ends
+    last_sample = start + (count - 1 + SAMPLE_POINT) * half_bit
+    extra = None
+    if ready_at is not None and ready_at < last_sample:
+        extra = extra_edges(time, wave["v(data)"], wave["v(envelope)"], threshold, ready_at,
+                            last_sample)
     return {
         "sent": "".join(str(b) for b in sent[0::2]),
         "received": "".join(str(b) for b in got[0::2]),
@@ -78,6 +96,7 @@ def decode(path, start, bit_period, bits, vdd):
         "bit_errors": errors,
         "window_us": valid_window(time, wave["v(data)"], sent, start, half_bit, threshold) * 1e6,
         "ready_us": -1.0 if ready_at is None else ready_at * 1e6,
+        "extra_edges": extra,
     }
 
 
@@ -98,6 +117,10 @@ def main(argv=None):
           f"(half-bits {result['received_half_bits']})")
     print(f"bit_errors = {result['bit_errors']}")
     print(f"window_us = {result['window_us']:.2f}")
+    if result["extra_edges"] is None:
+        print("decode: READY never rose, so extra_edges is not printed", file=sys.stderr)
+    else:
+        print(f"extra_edges = {result['extra_edges']}")
     return 0
 
 
