@@ -45,9 +45,10 @@ pictures: build/layout/multiplier.gds
 	  --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # main job: the burst at the typical corner
+# the crossing rows run the same deck elsewhere, so the typical point is named in full
 decode: all
-	signoff sim signoff/lfwake.toml decode --corner tt
-	@cat build/signoff/lfwake.sim.decode/spec/decode/tt/post.log
+	signoff sim --out build/decode signoff/lfwake.toml decode --corner tt --at amp=1m --at vdd=1.2 --at temp=27
+	@cat build/decode/spec/decode/*/post.log
 
 # input range, outside CI: the burst at 2 to 100 mV peak at the three corners; bit errors are
 # results here, so only a missing table fails the target
