@@ -106,3 +106,75 @@ Second review
      - A second configuration of kind analog for the multiplier cell with its own limits file;
        the receiver uses the extracted multiplier only from a layout that passes it.
      - Not built yet: the layout and its configuration stand in the pending list.
+
+Review of the first landed schematic
+------------------------------------
+
+The landed receiver was run with the decode deck at crossings of the specification's ranges, with
+a probe of the chain's levels and with the waveforms of the CI run, and its netlists were read by
+one reviewer. The cases and their state on this version follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - T1
+     - ff at 1.08 V and 105 C is deaf: the multiplier core sits at V_DS = 47 mV (gates 0.79 V,
+       outputs 0.76 V), the filtered signal is 1.3 mV and all 8 bits are lost. At ss, 1.08 V,
+       105 C the search ends at code 5 with 8 bit errors.
+     - serious
+     - The followers are biased from VCM_FOLLOWER, the stage-1 pair's V_GS plus a third of
+       VCM's PTAT step, tapped from the VCM resistor. The core keeps 0.28 to 0.35 V and the tail
+       0.41 to 0.47 V at 1.08 V and 105 C (headroom table in the README).
+     - Rows decode_fast_hot_low_supply, extra_edges_fast_hot_low_supply, decode_slow_hot and
+       extra_edges_slow_hot; ``make crossings``. State: fixed, 0 bit errors and code 14 at both
+       crossings (doc/crossings.rst).
+   * - T2
+     - ff, 1.32 V, 105 C with wcs passives: BIAS_OK never rises, so no search runs and the
+       couplers stay shorted.
+     - serious
+     - T2_FIX
+     - T2_STATE
+   * - T3
+     - DATA chatters: 18 edges for 12 envelope transitions at tt and 162 at fast, in bursts a
+       few ns apart. The sampled decode hid it, and the fast threshold run needed four times the
+       time points.
+     - serious
+     - The comparator's output NOR crept through its switching point while the steering
+       switches' gate-drain charge fed OUT back into O1 against the hysteresis current. A
+       Schmitt trigger now sits between O2 and OUT, with capacitors that slow its snap to about
+       10 ns.
+     - Row extra_edges at every corner and extra_edges_fast_cold (ff, 1.32 V, −40 C). State:
+       fixed, 0 extra edges at tt, slow, fast and at every crossing run.
+   * - T4
+     - A supply dip with EN high: the start-up latch and BIAS_OK's delay are set only, so
+       BIAS_OK returns at once with no kick and no delay, and the search may run on a collapsed
+       bias.
+     - serious
+     - T4_FIX
+     - T4_STATE
+   * - T5
+     - The logic's outputs reach VDD-domain gates from buffers on VDDD; 0.1 V between the rails
+       multiplies their leakage.
+     - minor
+     - T5_FIX
+     - T5_STATE
+   * - T6
+     - Input range of 1 to 2 mV: each off half-bit after carrier ends late by τ·ln(A/A_th) with
+       the tank's τ = 51 us, so a strong carrier swallows the off half-bits.
+     - serious
+     - A slice that follows the signal. It comes after the specification is built, so no change
+       is made here.
+     - ``make overload`` and the row decode_10mv, which stands in the pending list. State:
+       open; the input range is given in the README.
+   * - T7
+     - The trim unit is PTAT while a V_T offset is not, so in trim units the offset goes as 1/T
+       and a code found cold drifts when the part heats.
+     - moderate
+     - To be measured by the model's frozen-code record.
+     - Not built yet: the model stands in the pending list.
