@@ -6,14 +6,14 @@ Threshold after a 5 ms supply ramp with EN high
 vsupply supply 0 pwl(0 0 5m {vdd})
 ben en_drive 0 v={v(supply)}
 vbypass bypass_drive 0 0
-* holds of 0.4 and 0.8 mV for five tank time constants, off, then a ramp to 1 mV in 1 ms
-venvelope envelope 0 pwl(0 0 5500u 0 5501u 0.4 5900u 0.4 5901u 0.8 6300u 0.8 6301u 0
-+ 6600u 0 7600u 1 7601u 0)
+* holds of 0.4 and 0.8 mV for six tank time constants, off for five, then a ramp to 1 mV in 0.8 ms
+venvelope envelope 0 pwl(0 0 5000u 0 5001u 0.4 5300u 0.4 5301u 0.8 5600u 0.8 5601u 0
++ 5850u 0 6650u 1 6651u 0)
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.bias_ok)
 + v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
-.tran 0.2u 7650u 0 0.5u uic
+.tran 1u 6680u 0 0.5u uic
 
 .control
 run
@@ -24,7 +24,7 @@ let half_supply = vecmax(v(supply))/2
 meas tran bias_ok_at when v(xdut.bias_ok)=$&half_supply rise=1
 meas tran bias_ok_supply find v(supply) at=bias_ok_at
 let code = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
-meas tran code_found find code at=7000u
+meas tran code_found find code at=4990u
 let trim_code = floor(code_found/vecmax(v(supply)) + 0.5)
 echo "trim_code = $&trim_code"
 echo "bias_ok_vdd = $&bias_ok_supply"

@@ -7,6 +7,7 @@ for p in 'VDD VSS EN ENB NBIAS PBIAS VCM BIAS_OK'.split():
     s.port(p)
 C = dict(w='100u', l='2u', ng=10)
 U = dict(w='2u', l='10u', ng=1)
+RH_SEGMENTS = 7
 # enable inverter
 s.pmos('MENP', 'ENB', 'EN', 'VDD', 'VDD', '1u', '0.5u', note='ENB inverter')
 s.nmos('MENN1', 'ENB', 'EN', 'SEN', 'VSS', '0.15u', '10u', note='stack of two: 1.3 nA off at 105 C')
@@ -29,13 +30,12 @@ s.nmos('MC3', 'DC3', 'VCM', 'DN3', 'VSS', '22.5u', '1u', ng=2, note='cascode, as
 s.pmos('MSW5', 'DC3', 'ENB', 'PBIAS', 'PBIAS', '1u', '0.5u', note='branch switch, n-well on its source: passes at slow')
 s.pmos('MP3', 'PBIAS', 'PBIAS', 'VDD', 'VDD', note='PBIAS unit, diode', **U)
 s.pmos('MOFFP', 'PBIAS', 'EN', 'VDD', 'VDD', '0.5u', '1u', note='PBIAS to VDD when off')
-# start-up
-s.pmos('MDSW', 'SDET', 'ENB', 'VDD', 'VDD', '1u', '0.5u', note='branch switch')
-s.pmos('MDET', 'RUN', 'PBIAS', 'SDET', 'VDD', note='run detector, PMOS unit', **U)
-s.nmos('MRST', 'RUN', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='RUN low when off')
-s.nmos('MHOLD', 'RUN', 'NBIAS', 'SHD', 'VSS', '2u', '40u', note='hold, I_B / 4: RUN rises only once PBIAS carries I_B')
-s.nmos('MHDSW', 'SHD', 'KICK', 'VSS', 'VSS', '0.15u', '0.5u', note='hold off once running')
-s.cmim('CRUN', 'RUN', 'VSS', '11.5u', '11.5u', note='200 fF: RUN stays low on a supply ramp')
+# start-up: KICK while the core carries less than a fixed weak current, so a core lost in a dip restarts
+s.pmos('MDWP', 'DEAD', 'ENB', 'VDD', 'VDD', '0.15u', '100u', note='weak pull-up, 45 to 60 nA: dead below a fifth of I_B')
+s.nmos('MDWN', 'DEAD', 'NBIAS', 'VSS', 'VSS', note='core copy, NMOS unit', **U)
+s.nmos('MDWR', 'DEAD', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='DEAD low when off')
+s.pmos('MRNP', 'RUN', 'DEAD', 'VDD', 'VDD', '0.5u', '0.5u', note='RUN = not DEAD')
+s.nmos('MRNN', 'RUN', 'DEAD', 'VSS', 'VSS', '0.15u', '0.5u')
 s.pmos('MKGP1', 'SKG', 'RUN', 'VDD', 'VDD', '0.5u', '0.5u', note='KICK = not (RUN or ENB)')
 s.pmos('MKGP2', 'KICK', 'ENB', 'SKG', 'VDD', '0.5u', '0.5u')
 s.nmos('MKGN1', 'KICK', 'RUN', 'VSS', 'VSS', '0.15u', '0.5u')
@@ -48,29 +48,38 @@ s.pmos('MCMSW', 'VCM', 'ENB', 'DCM', 'VDD', '1u', '0.5u', note='branch switch, d
 s.res('RCM', 'VCM', 'WCM', '0.5u', E('RCM_L', '112u'), b=3, note='VCM step, PTAT')
 s.nmos('MCMD', 'WCM', 'WCM', 'VSS', 'VSS', '22.5u', '1u', ng=2, note='replica of the stage-1 pair: W/L 90 at 1 uA')
 s.nmos('MCMOFF', 'VCM', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='VCM to VSS when off')
-# headroom: replica stack fed by I_B / 5, its current against 0.83 of that
+# headroom: replica of a follower and its PBIAS source at I_B / 5, its current against 0.83 of that
 s.pmos('MHSW', 'SH', 'ENB', 'VDD', 'VDD', '0.5u', '1u', note='branch switch')
-s.pmos('MHP', 'HT', 'PBIAS', 'SH', 'VDD', '2u', '50u', note='I_B / 5 into the stack')
-s.res('RH', 'HT', 'HN', '0.5u', E('RH_L', '80u'), b=29, note='R_H: about 0.38 V at I_B / 5')
-s.nmos('MHN', 'HN', 'HN', 'VSS', 'VSS', '2u', '50u', note='V_GS replica: unit density')
+s.pmos('MHP', 'HT', 'PBIAS', 'SH', 'VDD', '2u', '50u', note='I_B / 5: density of the follower source units')
+s.res('RH', 'HT', 'HF', '0.5u', '80u', b=RH_SEGMENTS, note='margin for the multiplier load drop')
+s.pmos('MHF', 'HN', 'VCM', 'HF', 'HF', '2u', '2u', note='follower replica at VCM: density of the follower')
+s.nmos('MHN', 'HN', 'HN', 'VSS', 'VSS', '2u', '50u', note='stack current, diode')
 s.nmos('MHK', 'QH', 'HN', 'VSS', 'VSS', '2u', '50u', note='copy of the stack current')
 s.pmos('MQSW', 'SQ', 'ENB', 'VDD', 'VDD', '0.5u', '1u', note='branch switch')
 s.pmos('MQP', 'QH', 'PBIAS', 'SQ', 'VDD', '2u', '60u', note='0.83 of I_B / 5: QH low once MHP saturates')
-# settling delay after the kick
+# settling delay, restarted by the kick, by a lack of headroom and when off
 s.pmos('MDLSW', 'SDL', 'ENB', 'VDD', 'VDD', '1u', '0.5u', note='branch switch')
 s.pmos('MDLP', 'DLY', 'PBIAS', 'SDL', 'VDD', '0.5u', '40u', note='I_B / 16 into C_DL: 25 us at tt')
 s.cmim('CDL', 'DLY', 'VSS', '18u', '18u', note='C_DL, 0.5 pF')
-s.nmos('MDLR', 'DLY', 'KICK', 'VSS', 'VSS', '0.5u', '0.5u', note='DLY low while kicking')
-s.nmos('MDLO', 'DLY', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='DLY low when off')
-s.pmos('MDIP', 'DLYB', 'DLY', 'VDD', 'VDD', '0.5u', '0.5u', note='DLY inverter')
-s.nmos('MDIN1', 'DLYB', 'DLY', 'SDI', 'VSS', '0.15u', '10u', note='stack of two: high when off')
-s.nmos('MDIN2', 'SDI', 'DLY', 'VSS', 'VSS', '0.15u', '10u')
+s.pmos('MRGP1', 'SRG1', 'KICK', 'VDD', 'VDD', '0.5u', '0.5u', note='GO = not (KICK or QH or ENB)')
+s.pmos('MRGP2', 'SRG2', 'QH', 'SRG1', 'VDD', '0.5u', '0.5u')
+s.pmos('MRGP3', 'GO', 'ENB', 'SRG2', 'VDD', '0.5u', '0.5u')
+s.nmos('MRGN1', 'GO', 'KICK', 'VSS', 'VSS', '0.15u', '0.5u')
+s.nmos('MRGN2', 'GO', 'QH', 'VSS', 'VSS', '0.15u', '0.5u')
+s.nmos('MRGN3', 'GO', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u')
+s.pmos('MRIP', 'DLR', 'GO', 'VDD', 'VDD', '0.5u', '0.5u', note='DLR = not GO')
+s.nmos('MRIN', 'DLR', 'GO', 'VSS', 'VSS', '0.15u', '0.5u')
+s.nmos('MDLR1', 'DLY', 'DLR', 'SDR', 'VSS', '0.15u', '1u', note='stack of two: little leakage at ff and 105 C')
+s.nmos('MDLR2', 'SDR', 'DLR', 'VSS', 'VSS', '0.15u', '1u')
+s.pmos('MDIP', 'DLYB', 'DLY', 'VDD', 'VDD', '0.15u', '2u', note='DLY inverter, switching near mid-supply')
+s.nmos('MDIN1', 'DLYB', 'DLY', 'SDI', 'VSS', '0.15u', '4u', note='stack of two: high when off')
+s.nmos('MDIN2', 'SDI', 'DLY', 'VSS', 'VSS', '0.15u', '4u')
 # BIAS_OK = DLY and not QH
 s.pmos('MNRP1', 'NRM', 'QH', 'VDD', 'VDD', '0.5u', '0.5u', note='NOR of QH and DLYB')
 s.pmos('MNRP2', 'BIAS_OK', 'DLYB', 'NRM', 'VDD', '0.5u', '0.5u')
 s.nmos('MNRN1', 'BIAS_OK', 'QH', 'VSS', 'VSS', '0.15u', '0.5u')
 s.nmos('MNRN2', 'BIAS_OK', 'DLYB', 'VSS', 'VSS', '0.15u', '0.5u')
 # wire loads
-s.wires([('ENB', '50f'), ('SRB', '5f'), ('DP2', '5f'), ('DN2', '2f'), ('DN3', '2f'), ('DC2', '2f'), ('DC3', '2f'), ('SEN', '1f'), ('SDET', '2f'), ('RUN', '2f'), ('SKG', '1f'), ('KICK', '2f'), ('SKICK', '2f'),
-         ('DCM', '2f'), ('WCM', '5f'), ('SH', '2f'), ('HT', '5f'), ('HN', '10f'), ('SHD', '1f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')], 'SRB')
+s.wires([('ENB', '50f'), ('SRB', '5f'), ('DP2', '5f'), ('DN2', '2f'), ('DN3', '2f'), ('DC2', '2f'), ('DC3', '2f'), ('SEN', '1f'), ('DEAD', '2f'), ('RUN', '2f'), ('SKG', '1f'), ('KICK', '2f'), ('SKICK', '2f'),
+         ('DCM', '2f'), ('WCM', '5f'), ('SH', '2f'), ('HT', '5f'), ('HF', '5f'), ('HN', '10f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('SRG1', '1f'), ('SRG2', '1f'), ('GO', '2f'), ('DLR', '2f'), ('SDR', '1f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')], 'SRB')
 s.write(sys.argv[1])
