@@ -5,8 +5,9 @@
 // comparator offset, three clock cycles a bit so that the low-pass settles and the comparator
 // answer passes a two-flop synchroniser before it is used. The threshold step is then applied,
 // the short released, and READY with the hysteresis follows once that transient has settled.
-// While EN is low every output is held low, the level at which the analog gates they drive, on
-// the analog supply, draw nothing whichever of the two supplies is the higher.
+// In reset, and so while EN is low, every output is low: the analog gates they drive, on the
+// analog supply, then draw nothing whichever of the two supplies is the higher. CAL and the
+// mid-scale code follow on the first clock edge after the reset is released.
 module lfwake_cal (
     input  logic       clk,
     input  logic       en,
@@ -30,16 +31,6 @@ module lfwake_cal (
     SETTLE,
     DONE
   } state_t;
-
-  logic [4:0] trim_q;
-  logic cal_q, thr_en_q, hyst_en_q, ready_q;
-
-  // power-down levels
-  assign trim    = en ? trim_q : '0;
-  assign cal     = en & cal_q;
-  assign thr_en  = en & thr_en_q;
-  assign hyst_en = en & hyst_en_q;
-  assign ready   = en & ready_q;
 
   // reset release synchroniser
   logic arst_n;
@@ -71,57 +62,59 @@ module lfwake_cal (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= WAIT;
-      count     <= '0;
-      phase     <= '0;
-      bit_mask  <= MID_SCALE;
-      trim_q    <= MID_SCALE;
-      cal_q     <= 1'b1;
-      thr_en_q  <= 1'b0;
-      hyst_en_q <= 1'b0;
-      ready_q   <= 1'b0;
+      state    <= WAIT;
+      count    <= '0;
+      phase    <= '0;
+      bit_mask <= MID_SCALE;
+      trim     <= '0;
+      cal      <= 1'b0;
+      thr_en   <= 1'b0;
+      hyst_en  <= 1'b0;
+      ready    <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
+          trim <= MID_SCALE;
+          cal  <= 1'b1;
           if (count == 3'(WAIT_CYCLES - 1)) begin
-            count     <= '0;
-            phase     <= '0;
+            count <= '0;
+            phase <= '0;
             if (cal_bypass) begin
-              state     <= SETTLE;
-              thr_en_q  <= 1'b1;
-              cal_q     <= 1'b0;
+              state  <= SETTLE;
+              thr_en <= 1'b1;
+              cal    <= 1'b0;
             end else begin
-              state     <= SEARCH;
-              trim_q    <= bit_mask;
+              state <= SEARCH;
+              trim  <= bit_mask;
             end
           end else begin
-            count     <= count + 3'd1;
+            count <= count + 3'd1;
           end
         end
 
         // trial at phase 0, comparator sampled at phase 2, decision on the next edge
         SEARCH: begin
           if (phase == 2'd2) begin
-            phase     <= '0;
-            bit_mask  <= bit_mask >> 1;
-            trim_q    <= (cmp_sampled ? trim_q : trim_q & ~bit_mask) | (bit_mask >> 1);
+            phase    <= '0;
+            bit_mask <= bit_mask >> 1;
+            trim     <= (cmp_sampled ? trim : trim & ~bit_mask) | (bit_mask >> 1);
             if (bit_mask[0]) begin
-              state     <= SETTLE;
-              thr_en_q  <= 1'b1;
-              cal_q     <= 1'b0;
+              state  <= SETTLE;
+              thr_en <= 1'b1;
+              cal    <= 1'b0;
             end
           end else begin
-            phase     <= phase + 2'd1;
+            phase <= phase + 2'd1;
           end
         end
 
         SETTLE: begin
           if (count == 3'(SETTLE_CYCLES - 1)) begin
-            state     <= DONE;
-            ready_q   <= 1'b1;
-            hyst_en_q <= 1'b1;
+            state   <= DONE;
+            ready   <= 1'b1;
+            hyst_en <= 1'b1;
           end else begin
-            count     <= count + 3'd1;
+            count <= count + 3'd1;
           end
         end
 

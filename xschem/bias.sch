@@ -258,7 +258,7 @@ T {I_B / 5: density of the follower source units} 840 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1100 1500 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=7 m=1}
 C {devices/lab_pin.sym} 1100 1470 0 0 {name=l177 lab=HT}
 C {devices/lab_pin.sym} 1100 1530 0 0 {name=l178 lab=HF}
-T {margin for the multiplier load drop} 1140 1440 0 0 0.2 0.2 {}
+T {R_H, about 0.1 V at I_B / 5: margin for the multiplier's load drop} 1140 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MHF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1470 0 0 {name=l179 lab=HF}
 C {devices/lab_pin.sym} 1420 1530 0 0 {name=l180 lab=HN}

@@ -7,7 +7,6 @@ for p in 'VDD VSS EN ENB NBIAS PBIAS VCM BIAS_OK'.split():
     s.port(p)
 C = dict(w='100u', l='2u', ng=10)
 U = dict(w='2u', l='10u', ng=1)
-RH_SEGMENTS = 7
 # enable inverter
 s.pmos('MENP', 'ENB', 'EN', 'VDD', 'VDD', '1u', '0.5u', note='ENB inverter')
 s.nmos('MENN1', 'ENB', 'EN', 'SEN', 'VSS', '0.15u', '10u', note='stack of two: 1.3 nA off at 105 C')
@@ -51,7 +50,7 @@ s.nmos('MCMOFF', 'VCM', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='VCM to VSS w
 # headroom: replica of a follower and its PBIAS source at I_B / 5, its current against 0.83 of that
 s.pmos('MHSW', 'SH', 'ENB', 'VDD', 'VDD', '0.5u', '1u', note='branch switch')
 s.pmos('MHP', 'HT', 'PBIAS', 'SH', 'VDD', '2u', '50u', note='I_B / 5: density of the follower source units')
-s.res('RH', 'HT', 'HF', '0.5u', '80u', b=RH_SEGMENTS, note='margin for the multiplier load drop')
+s.res('RH', 'HT', 'HF', '0.5u', '80u', b=7, note="R_H, about 0.1 V at I_B / 5: margin for the multiplier's load drop")
 s.pmos('MHF', 'HN', 'VCM', 'HF', 'HF', '2u', '2u', note='follower replica at VCM: density of the follower')
 s.nmos('MHN', 'HN', 'HN', 'VSS', 'VSS', '2u', '50u', note='stack current, diode')
 s.nmos('MHK', 'QH', 'HN', 'VSS', 'VSS', '2u', '50u', note='copy of the stack current')
