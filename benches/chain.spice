@@ -1,5 +1,6 @@
 * Whole-chain fixture: the receiver, its coil, clock and loads. The deck drives the nodes
-* supply, en_drive, bypass_drive and envelope, and sets .param amp (pin amplitude).
+* supply, en_drive, bypass_drive and envelope, and sets .param amp (pin amplitude); it may drive
+* digital_offset, VDDD minus VDD, which is otherwise zero.
 
 .include spice/preamp.spice
 .include spice/lfwake.spice
@@ -9,7 +10,9 @@
 
 * supply through its source resistance, analog and logic metered apart
 vmeter_analog supply supply_analog 0
-vmeter_digital supply supply_digital 0
+vmeter_digital supply_offset supply_digital 0
+boffset_digital supply_offset supply v=v(digital_offset)
+roffset_digital digital_offset 0 1g
 rsupply supply_analog vdd_pin 10
 rsupply_digital supply_digital vddd_pin 10
 cdecouple vdd_pin 0 100p

@@ -21,7 +21,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata threshold.dat v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(data) v(ready)
 let half_supply = vecmax(v(supply))/2
-meas tran bias_ok_at when v(xdut.bias_ok)=$&half_supply rise=1
+* the last rise: a BIAS_OK pulse far below the range, while the core starts, only resets the logic
+meas tran bias_ok_at when v(xdut.bias_ok)=$&half_supply rise=last
 meas tran bias_ok_supply find v(supply) at=bias_ok_at
 let code = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
 meas tran code_found find code at=4990u
