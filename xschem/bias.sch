@@ -19,13 +19,13 @@ C {devices/lab_pin.sym} 220 230 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=VDD}
 T {ENB inverter} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l13 lab=ENB}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l14 lab=SEN}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l16 lab=VSS}
-T {stack of two: 1.3 nA off at 105 C} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of two: holds ENB against the switches' gate coupling, little leakage at 105 C} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l17 lab=SEN}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l19 lab=EN}
