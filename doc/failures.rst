@@ -144,3 +144,61 @@ fell to nearly zero and DATA stayed high for about 195 us after each carrier-off
 194 nA and lower outputs. Fix: PMOS switches into OUTN driven by the complements of the bits, made
 by six minimum inverters in the cell; the isolated wells are no longer needed. The decode bench
 then reads no error at slow with the code at 14.
+
+Bias start-up and BIAS_OK did not restart after a supply dip
+-------------------------------------------------------------
+The start-up latch was set only: once RUN had risen, the hold that could pull it down was switched
+off, and the settling delay was reset only by the kick and by EN. With EN high and VDD dipping to
+0.6 V for 100 us, the core stayed dead at the slow corner (3.6 nA instead of 127 nA) with BIAS_OK
+high, and at tt BIAS_OK was back at once with no kick and no delay. The headroom replica (R_H and an
+NMOS V_GS fed by I_B/5) read good headroom at 0.6 V, because its need fell with the sagging core
+current. Fix: a live detector, a weak PMOS of 45 to 60 nA against an NMOS unit copy of the core
+through a cascode at VCM, holds the kick on while the core loop carries less than about a fifth of
+I_B, and its node has 0.5 pF so that the loop settles at low supply instead of hunting; the
+settling delay is reset by the kick, by a lack of headroom and when off; the replica is a follower
+at VCM with its PBIAS source at I_B/5 and a 0.1 V margin. BIAS_OK now falls in the dip at every
+corner and comes back 7 to 38 us after the supply does (bias cell alone), and the ``brownout``
+bench reads READY again within the 1 ms limit.
+
+Wrong trim code after a slow supply ramp
+----------------------------------------
+On a 5 ms ramp with EN high the kick lasted until RUN rose, at 0.78 V at tt and 0.93 V at slow,
+and pumped VCM to near VDD; BIAS_OK followed the end of the kick at 0.79 V while VCM was still
+relaxing and the replica, whose need scaled with the kicked current, already read good headroom
+from 0.5 V. The search then ran on a drifting common mode and a starved comparator, and one of two
+mismatch samples found code 3 with DATA held high (``ramp_threshold`` bench). Fix: the replica
+above, which sees the real VCM, so that BIAS_OK's last rise on the ramp is at 0.93 V at tt,
+0.81 V at slow and 0.99 V at fast (``bias_startup`` bench, bias_ok_vdd_v). A short BIAS_OK pulse
+remains near 0.55 V while the core starts, before the replica has current; it only resets the
+logic again.
+
+No BIAS_OK at ff, 1.32 V, 105 C with wcs resistors
+---------------------------------------------------
+The settling delay charged 0.5 pF with I_B/16, 20 nA with wcs resistors, against the leakage of
+the 0.5u/0.5u reset NMOS, about 14 nA at 105 C; DLY stalled at 0.95 V, and the DLY inverter (a
+0.5u/0.5u PMOS against two 0.15u/10u NMOS) needed DLY within a few hundred millivolts of VDD.
+BIAS_OK never rose, no search ran and the couplers stayed shorted. With bcs resistors I_B/16 is
+33 nA and DLY reached the trip. Fix: the delay is reset through a stack of two 0.15u/1u NMOS, and
+the inverter switches near mid-supply (0.15u/2u PMOS, two 0.15u/4u NMOS); BIAS_OK rises 27 us after
+EN at that crossing (``bias_startup`` bench).
+
+A weakly held ENB stopped the transient
+---------------------------------------
+With the new start-up, ngspice stopped with a time step too small at ENB on the start-up and dip
+benches: ENB was held low only by two 0.15u/10u NMOS in series, and the gate coupling of the branch
+switches moved it at each fast edge of the start-up. Fix: the stack is two 0.15u/1u NMOS, which
+adds 3 nA to the bias cell's 26 nA with EN low at fast.
+
+Half-step nulled by the search
+------------------------------
+The trim DAC's half-step unit was on during the search, so the search nulled it with the offset
+and the residue stayed one-sided. Fix: it is switched with THR_EN, as the threshold step is, and
+dumped to VSS before.
+
+Time reversal in the co-simulated logic
+---------------------------------------
+Holding the logic's outputs low with EN through gates after the registers made output events
+whenever EN and the clock sat at the bridges' switching level, with VDD at 0.6 V in a dip or
+during the first 10 us ramp, and ngspice stopped with a time reversal in the Icarus shim. Fix:
+the outputs are registers whose reset value is low; CAL and the mid-scale code are set on the
+first clock edge after the reset is released.

@@ -9,7 +9,7 @@ C = dict(w='100u', l='2u', ng=10)
 U = dict(w='2u', l='10u', ng=1)
 # enable inverter
 s.pmos('MENP', 'ENB', 'EN', 'VDD', 'VDD', '1u', '0.5u', note='ENB inverter')
-s.nmos('MENN1', 'ENB', 'EN', 'SEN', 'VSS', '0.15u', '1u', note='stack of two: holds ENB against the switches\' gate coupling, little leakage at 105 C')
+s.nmos('MENN1', 'ENB', 'EN', 'SEN', 'VSS', '0.15u', '1u', note="stack of two: holds ENB against the switches' gate coupling, little leakage at 105 C")
 s.nmos('MENN2', 'SEN', 'EN', 'VSS', 'VSS', '0.15u', '1u')
 # core
 s.pmos('MP1', 'PG', 'PG', 'VDD', 'VDD', note='core diode, W/L = 50: inversion coefficient 0.02', **C)
