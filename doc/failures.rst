@@ -184,10 +184,12 @@ EN at that crossing (``bias_startup`` bench).
 
 A weakly held ENB stopped the transient
 ---------------------------------------
-With the new start-up, ngspice stopped with a time step too small at ENB on the start-up and dip
-benches: ENB was held low only by two 0.15u/10u NMOS in series, and the gate coupling of the branch
-switches moved it at each fast edge of the start-up. Fix: the stack is two 0.15u/1u NMOS, which
-adds 3 nA to the bias cell's 26 nA with EN low at fast.
+With the new start-up, ngspice stopped with a time step too small at ENB, or with no node named,
+on the start-up, dip and ready benches at slow: ENB was held low only by two 0.15u/10u NMOS in
+series, and the gates that follow DEAD and GO were pulled down by 0.15u/4u stacks, so at -40 C and
+0.7 to 0.8 V of supply these nodes crossed their thresholds on picoamperes. Fix: the three stacks
+are two 0.5u/0.5u NMOS, and every chain deck with the start-up adds 1 Tohm from each node to
+ground (rshunt).
 
 Half-step nulled by the search
 ------------------------------

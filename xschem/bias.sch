@@ -19,13 +19,13 @@ C {devices/lab_pin.sym} 220 230 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=VDD}
 T {ENB inverter} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l13 lab=ENB}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l14 lab=SEN}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l16 lab=VSS}
 T {stack of two: holds ENB against the switches' gate coupling, little leakage at 105 C} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l17 lab=SEN}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l19 lab=EN}
@@ -193,13 +193,13 @@ C {devices/lab_pin.sym} 2320 1010 0 0 {name=l130 lab=RUN}
 C {devices/lab_pin.sym} 2280 980 0 0 {name=l131 lab=DEAD}
 C {devices/lab_pin.sym} 2320 980 0 0 {name=l132 lab=VDD}
 T {RUN = not DEAD} 2340 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1240 0 0 {name=MRNN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1240 0 0 {name=MRNN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1210 0 0 {name=l133 lab=RUN}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l134 lab=SRN}
 C {devices/lab_pin.sym} 180 1240 0 0 {name=l135 lab=DEAD}
 C {devices/lab_pin.sym} 220 1240 0 0 {name=l136 lab=VSS}
-T {stack of two: RUN is high when off} 240 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1240 0 0 {name=MRNN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of two: RUN is high when off; not starved at slow and low supply} 240 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1240 0 0 {name=MRNN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1210 0 0 {name=l137 lab=SRN}
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l138 lab=VSS}
 C {devices/lab_pin.sym} 480 1240 0 0 {name=l139 lab=DEAD}
@@ -364,13 +364,13 @@ C {devices/lab_pin.sym} 2020 2050 0 0 {name=l248 lab=DLR}
 C {devices/lab_pin.sym} 1980 2020 0 0 {name=l249 lab=GO}
 C {devices/lab_pin.sym} 2020 2020 0 0 {name=l250 lab=VDD}
 T {DLR = not GO} 2040 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2020 0 0 {name=MRIN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2020 0 0 {name=MRIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1990 0 0 {name=l251 lab=DLR}
 C {devices/lab_pin.sym} 2320 2050 0 0 {name=l252 lab=SRI}
 C {devices/lab_pin.sym} 2280 2020 0 0 {name=l253 lab=GO}
 C {devices/lab_pin.sym} 2320 2020 0 0 {name=l254 lab=VSS}
 T {stack of two: DLR is high when off} 2340 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2280 0 0 {name=MRIN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2280 0 0 {name=MRIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 2250 0 0 {name=l255 lab=SRI}
 C {devices/lab_pin.sym} 220 2310 0 0 {name=l256 lab=VSS}
 C {devices/lab_pin.sym} 180 2280 0 0 {name=l257 lab=GO}
