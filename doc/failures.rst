@@ -168,9 +168,11 @@ relaxing and the replica, whose need scaled with the kicked current, already rea
 from 0.5 V. The search then ran on a drifting common mode and a starved comparator, and one of two
 mismatch samples found code 3 with DATA held high (``ramp_threshold`` bench). Fix: the replica
 above, which sees the real VCM, so that BIAS_OK's last rise on the ramp is at 0.93 V at tt,
-0.81 V at slow and 0.99 V at fast (``bias_startup`` bench, bias_ok_vdd_v). A short BIAS_OK pulse
-remains near 0.55 V while the core starts, before the replica has current; it only resets the
-logic again.
+0.81 V at slow and 0.99 V at fast (``bias_startup`` bench, bias_ok_vdd_v), and four of five
+mismatch samples at tt read 0.443 to 0.469 mV. Still open: a short BIAS_OK pulse from 0.53 to
+0.67 V at tt, while PBIAS carries no current and the replica reads headroom it does not have; in
+the fifth sample the logic's outputs fall with it at 0.66 V and ngspice stops with a time
+reversal in the co-simulation.
 
 No BIAS_OK at ff, 1.32 V, 105 C with wcs resistors
 ---------------------------------------------------
@@ -189,7 +191,8 @@ on the start-up, dip and ready benches at slow: ENB was held low only by two 0.1
 series, and the gates that follow DEAD and GO were pulled down by 0.15u/4u stacks, so at -40 C and
 0.7 to 0.8 V of supply these nodes crossed their thresholds on picoamperes. Fix: the three stacks
 are two 0.5u/0.5u NMOS, and every chain deck with the start-up adds 1 Tohm from each node to
-ground (rshunt).
+ground (rshunt). Still open: the ``ready`` bench at slow stops 18 us after the EN pulse, while
+QH, driven by currents of I_B/5, crosses the gates' threshold slowly.
 
 Half-step nulled by the search
 ------------------------------
@@ -203,4 +206,5 @@ Holding the logic's outputs low with EN through gates after the registers made o
 whenever EN and the clock sat at the bridges' switching level, with VDD at 0.6 V in a dip or
 during the first 10 us ramp, and ngspice stopped with a time reversal in the Icarus shim. Fix:
 the outputs are registers whose reset value is low; CAL and the mid-scale code are set on the
-first clock edge after the reset is released.
+first clock edge after the reset is released. The outputs still fall asynchronously when a BIAS_OK
+pulse ends at low supply (see the slow ramp above).
