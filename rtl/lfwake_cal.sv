@@ -5,6 +5,9 @@
 // comparator offset, three clock cycles a bit so that the low-pass settles and the comparator
 // answer passes a two-flop synchroniser before it is used. The threshold step is then applied,
 // the short released, and READY with the hysteresis follows once that transient has settled.
+// In reset, and so while EN is low, every output is low: the analog gates they drive, on the
+// analog supply, then draw nothing whichever of the two supplies is the higher. CAL and the
+// mid-scale code follow on the first clock edge after the reset is released.
 module lfwake_cal (
     input  logic       clk,
     input  logic       en,
@@ -63,14 +66,16 @@ module lfwake_cal (
       count    <= '0;
       phase    <= '0;
       bit_mask <= MID_SCALE;
-      trim     <= MID_SCALE;
-      cal      <= 1'b1;
+      trim     <= '0;
+      cal      <= 1'b0;
       thr_en   <= 1'b0;
       hyst_en  <= 1'b0;
       ready    <= 1'b0;
     end else begin
       case (state)
         WAIT: begin
+          trim <= MID_SCALE;
+          cal  <= 1'b1;
           if (count == 3'(WAIT_CYCLES - 1)) begin
             count <= '0;
             phase <= '0;
