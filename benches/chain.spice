@@ -1,12 +1,13 @@
-* Whole-chain fixture: the receiver, its coil, clock and loads. The deck drives the nodes
-* supply, en_drive, bypass_drive and envelope, and sets .param amp (pin amplitude); it may drive
-* digital_offset, VDDD minus VDD, which is otherwise zero.
+* Receiver with its coil, clock, supplies and loads
 
 .include spice/preamp.spice
 .include spice/lfwake.spice
 .include benches/coil.spice
 
 .model lfwake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lfwake_cal.vvp"]
+
+* Every deck drives supply from zero with a ramp, so no operating point hides a latch state.
+* Decks drive supply, en_drive, bypass_drive and envelope and may drive digital_offset (VDDD - VDD).
 
 * supply through its source resistance, analog and logic metered apart
 vmeter_analog supply supply_analog 0

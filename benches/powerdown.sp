@@ -2,7 +2,6 @@ Powerdown: analog current with EN low, VDDD equal to VDD, 0.1 V above and 0.1 V 
 .param amp=1m
 .include benches/chain.spice
 
-* supply ramp from zero, so no operating point hides a latch state
 vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 0
 vbypass bypass_drive 0 0

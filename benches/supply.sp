@@ -2,7 +2,6 @@ Supply: analog current after calibration, no carrier
 .param amp=1m
 .include benches/chain.spice
 
-* supply ramp from zero, so no operating point hides a latch state
 vsupply supply 0 pwl(0 0 10u {vdd})
 ven en_drive 0 pwl(0 0 20u 0 20.1u {vdd})
 vbypass bypass_drive 0 0

@@ -56,7 +56,8 @@ rising edge from 0 to unknown and another from unknown to 1. Fix: one switching 
 Bias resistor with bends
 ------------------------
 The rhigh ``l`` parameter is the length of one segment, so two bends tripled R_B and I_B came
-out at 98 nA (``bias_startup`` bench, tt). Fix: 29 um a segment.
+out at 98 nA (``bias_startup`` bench, tt). Fix: R_B is three segments of 26.8 um (l = 26.8u with
+b = 2), sized from the simulated current.
 
 Drain-induced barrier lowering in the K = 8 device
 --------------------------------------------------
@@ -118,8 +119,10 @@ Trim DAC steering
 An NMOS steering switch into OUTN with its bulk on VSS sat at V_S = 0.95 V and starved the
 16 group (6.6 of 11.9 nA at tt, ``squarer`` bench). Fix: the switches sit in an isolated p-well
 tied to OUTN. With all-PMOS steering and seven inverters, the off thin-oxide NMOS of the inverters
-leaked 9.7 nA with EN low at fast. Fix: the bits drive complementary switches directly, so only the
-EN inverter is left (1.7 nA with EN low at fast).
+leaked 9.7 nA with EN low at fast. Fix: the bits drove complementary switches directly, so only the
+EN inverter was left (1.7 nA with EN low at fast). That version starved at the slow corner in the
+whole chain, and the cell now has six bit inverters again (see the trim DAC starved at the slow
+corner, below).
 
 Trim DAC as PMOS sources
 ------------------------

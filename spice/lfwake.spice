@@ -1,6 +1,4 @@
 * LF wake-up receiver, top cell
-* The calibration logic runs in Icarus through d_cosim; the deck defines its model lfwake_logic
-* (the path of the compiled logic is the project's), and kit buffers sit on both sides of the bridges.
 
 .subckt lfwake VDD VDDD VSS INP INN EN CLK CAL_BYPASS DATA READY
 
@@ -40,7 +38,7 @@ aadc [BYPASS_D CMP_D BIAS_OK_D EN_D CLK_D] [bypass_b cmp_b bias_ok_b en_b clk_b]
 * one switching level: an unknown band between two levels reads as a second clock edge in the logic
 .model lfwake_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 
-* calibration logic
+* calibration logic; the deck defines lfwake_logic, since the compiled logic's path is the project's
 acalibration [bypass_b cmp_b bias_ok_b en_b clk_b]
 + [ready_b hyst_b thr_b cal_b trim4_b trim3_b trim2_b trim1_b trim0_b] lfwake_logic
 

@@ -1,7 +1,6 @@
 import sys, os
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sch import Sch
-E = os.environ.get
 s = Sch()
 for p in 'VDD VSS EN ENB NBIAS PBIAS VCM BIAS_OK'.split():
     s.port(p)
@@ -15,7 +14,7 @@ s.nmos('MENN2', 'SEN', 'EN', 'VSS', 'VSS', '0.5u', '0.5u')
 s.pmos('MP1', 'PG', 'PG', 'VDD', 'VDD', note='core diode, W/L = 50: inversion coefficient 0.02', **C)
 for i in range(8):
     s.pmos('MP2_%d' % i, 'DP2', 'PG', 'SRB', 'SRB', note='degenerated, 1 of K = 8; n-well on its source' if i == 0 else None, **C)
-s.res('RB', 'VDD', 'SRB', '0.5u', E('RB_L', '26.8u'), b=2, note='R_B: n U_T ln 8 / 250 nA')
+s.res('RB', 'VDD', 'SRB', '0.5u', '26.8u', b=2, note='R_B: n U_T ln 8 / 250 nA')
 s.pmos('MSW2', 'NBIAS', 'ENB', 'DP2', 'VDD', '1u', '1u', note='branch switch, drain side')
 s.nmos('MN1', 'NBIAS', 'NBIAS', 'VSS', 'VSS', note='NBIAS unit, diode', **U)
 s.nmos('MN2', 'DN2', 'NBIAS', 'VSS', 'VSS', note='NMOS unit, copy into PG', **U)
