@@ -10,8 +10,7 @@ vbypass bypass_drive 0 0
 venvelope envelope 0 pwl(0u 0 1960u 0 1961u 1 2085u 1 2086u 0 2335u 0 2336u 1 2585u 1 2586u 0
 + 2710u 0 2711u 1 2835u 1 2836u 0 2960u 0)
 
-* 1 Tohm from every node: the start-up's stacked switches leave nodes with no DC path
-.option method=gear rshunt=1e12
+.option method=gear
 .save v(supply) v(data) v(ready) v(envelope) v(xdut.bias_ok)
 .tran 0.2u 2980u 0 0.5u uic
 

@@ -10,8 +10,7 @@ vbypass bypass_drive 0 0
 venvelope envelope 0 pwl(0 0 5000u 0 5001u 0.4 5300u 0.4 5301u 0.8 5600u 0.8 5601u 0
 + 5850u 0 6650u 1 6651u 0)
 
-* 1 Tohm from every node: the start-up's stacked switches leave nodes with no DC path
-.option method=gear rshunt=1e12
+.option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.bias_ok)
 + v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 1u 6680u 0 0.5u uic

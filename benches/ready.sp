@@ -10,8 +10,7 @@ ben en_drive 0 v={v(supply)*v(en_gate)}
 vbypass bypass_drive 0 0
 venvelope envelope 0 0
 
-* 1 Tohm from every node: the start-up's stacked switches leave nodes with no DC path
-.option method=gear rshunt=1e12
+.option method=gear
 .save v(supply) v(ready) v(data) v(xdut.bias_ok)
 .tran 0.2u 3950u 0 0.5u uic
 

@@ -282,16 +282,16 @@ C {devices/lab_pin.sym} 2320 1530 0 0 {name=l191 lab=HT}
 C {devices/lab_pin.sym} 2280 1500 0 0 {name=l192 lab=PBIAS}
 C {devices/lab_pin.sym} 2320 1500 0 0 {name=l193 lab=VDD}
 T {I_B / 5: density of the follower source units} 2340 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 1760 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=7 m=1}
+C {sg13g2_pr/rhigh.sym} 200 1760 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=17 m=1}
 C {devices/lab_pin.sym} 200 1730 0 0 {name=l194 lab=HT}
 C {devices/lab_pin.sym} 200 1790 0 0 {name=l195 lab=HF}
-T {R_H, about 0.1 V at I_B / 5: margin for the multiplier's load drop} 240 1700 0 0 0.2 0.2 {}
+T {R_H, about 10 R_M: at 0.83 I_B / 5 it drops what R_M drops at I_T / 2} 240 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1760 0 0 {name=MHF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1730 0 0 {name=l196 lab=HF}
 C {devices/lab_pin.sym} 520 1790 0 0 {name=l197 lab=HN}
-C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=VCM}
+C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=VCM_FOLLOWER}
 C {devices/lab_pin.sym} 520 1760 0 0 {name=l199 lab=HF}
-T {follower replica at VCM: density of the follower} 540 1700 0 0 0.2 0.2 {}
+T {follower replica on VCM_FOLLOWER: density of the follower} 540 1700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1760 0 0 {name=MHN l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1730 0 0 {name=l200 lab=HN}
 C {devices/lab_pin.sym} 820 1790 0 0 {name=l201 lab=VSS}

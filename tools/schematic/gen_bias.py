@@ -55,8 +55,8 @@ s.nmos('MCMOFF', 'VCM', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='VCM to VSS w
 # headroom: replica of a follower and its PBIAS source at I_B / 5, its current against 0.83 of that
 s.pmos('MHSW', 'SH', 'ENB', 'VDD', 'VDD', '0.5u', '1u', note='branch switch')
 s.pmos('MHP', 'HT', 'PBIAS', 'SH', 'VDD', '2u', '50u', note='I_B / 5: density of the follower source units')
-s.res('RH', 'HT', 'HF', '0.5u', '80u', b=7, note="R_H, about 0.1 V at I_B / 5: margin for the multiplier's load drop")
-s.pmos('MHF', 'HN', 'VCM', 'HF', 'HF', '2u', '2u', note='follower replica at VCM: density of the follower')
+s.res('RH', 'HT', 'HF', '0.5u', '80u', b=17, note="R_H, about 10 R_M: at 0.83 I_B / 5 it drops what R_M drops at I_T / 2")
+s.pmos('MHF', 'HN', 'VCM_FOLLOWER', 'HF', 'HF', '2u', '2u', note='follower replica on VCM_FOLLOWER: density of the follower')
 s.nmos('MHN', 'HN', 'HN', 'VSS', 'VSS', '2u', '50u', note='stack current, diode')
 s.nmos('MHK', 'QH', 'HN', 'VSS', 'VSS', '2u', '50u', note='copy of the stack current')
 s.pmos('MQSW', 'SQ', 'ENB', 'VDD', 'VDD', '0.5u', '1u', note='branch switch')
