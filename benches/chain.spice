@@ -4,11 +4,6 @@
 .include spice/lfwake.spice
 .include benches/coil.spice
 
-* 1 Tohm from every node: the bias cell's stacked switches leave nodes with no DC path, and
-* ngspice stopped at the enable edge without it; 100 iterations a time point carry the search
-* after a supply dip past a time step too small
-.option rshunt=1e12 itl4=100
-
 .model lfwake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lfwake_cal.vvp"]
 
 * Every deck drives supply from zero with a ramp, so no operating point hides a latch state.

@@ -49,9 +49,7 @@ xiz2 oiz outz vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xid1 oid outd 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xid2 oid outd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* 1 Tohm from every node: the bias cell's stacked switches leave nodes with no DC path. Gear
-* integration stopped at the enable edge with a time step too small, trapezoidal does not.
-.option method=trap reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 .control
 save v(vdd) v(cm) v(outh) v(outz) v(outd) v(inph) v(innh) v(inpz) v(innz) i(vdh) v(vs)
 tran 0.2u 2.4m 0 1u uic

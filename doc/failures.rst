@@ -192,54 +192,37 @@ search ended at code 5. Fix: the last coupler holds the followers at VCM_FOLLOWE
 V_GS plus a third of the step, tapped from the VCM resistor. The core then keeps 0.28 to 0.35 V
 of V_DS at 1.08 V and 105 C and the tail 0.41 to 0.47 V, and at −40 C the core keeps 0.40 V.
 
-Bias start-up and BIAS_OK did not restart after a supply dip
--------------------------------------------------------------
-The start-up latch was set only: once RUN had risen, the hold that could pull it down was switched
-off, and the settling delay was reset only by the kick and by EN. With EN high and VDD dipping to
-0.6 V for 100 us, the core stayed dead at the slow corner (3.6 nA instead of 127 nA) with BIAS_OK
-high, and at tt BIAS_OK was back at once with no kick and no delay. The headroom replica (R_H and an
-NMOS V_GS fed by I_B/5) read good headroom at 0.6 V, because its need fell with the sagging core
-current. Fix: a live detector, a weak PMOS of 45 to 60 nA against an NMOS unit copy of the core
-through a cascode at VCM, holds the kick on while the core loop carries less than about a fifth of
-I_B, and its node has 0.5 pF so that the loop settles at low supply instead of hunting; the
-settling delay is reset by the kick, by a lack of headroom and when off; the replica is a follower
-at VCM with its PBIAS source at I_B/5 and a 0.1 V margin. BIAS_OK now falls in the dip at every
-corner and comes back 7 to 38 us after the supply does (bias cell alone), and the ``brownout``
-bench reads READY again within the 1 ms limit.
+Bias start-up and BIAS_OK do not restart after a supply dip (open)
+-----------------------------------------------------------------
+The start-up latch is set only: once RUN has risen, the hold that could pull it down is switched
+off, and the settling delay is reset only by the kick and by EN. With EN high and VDD dipping to
+0.6 V for 100 us, the core stays dead at the slow corner (3.6 nA instead of 127 nA) with BIAS_OK
+high, and at tt BIAS_OK is back at once with no kick and no delay (bias cell alone). The headroom
+replica reads good headroom at 0.6 V, because its need falls with the sagging core current.
 
-Wrong trim code after a slow supply ramp
-----------------------------------------
-On a 5 ms ramp with EN high the kick lasted until RUN rose, at 0.78 V at tt and 0.93 V at slow,
-and pumped VCM to near VDD; BIAS_OK followed the end of the kick at 0.79 V while VCM was still
-relaxing and the replica, whose need scaled with the kicked current, already read good headroom
-from 0.5 V. The search then ran on a drifting common mode and a starved comparator, and one of two
-mismatch samples found code 3 with DATA held high (``ramp_threshold`` bench). Fix: the replica
-above, which sees the real VCM, so that BIAS_OK's last rise on the ramp is at 0.93 V at tt,
-0.81 V at slow and 0.99 V at fast (``bias_startup`` bench, bias_ok_vdd_v), and four of five
-mismatch samples at tt read 0.443 to 0.469 mV. Still open: a short BIAS_OK pulse from 0.53 to
-0.67 V at tt, while PBIAS carries no current and the replica reads headroom it does not have; in
-the fifth sample the logic's outputs fall with it at 0.66 V and ngspice stops with a time
-reversal in the co-simulation.
+We built and ran a live start-up on a branch of its own: a weak PMOS of 45 to 60 nA against an
+NMOS unit copy of the core, through a cascode at VCM, held the kick on while the core loop carried
+less than a fifth of I_B; the settling delay was reset by the kick, by a lack of headroom and when
+off; and the replica became a follower with its PBIAS source at I_B/5. On that branch the
+``brownout`` bench read READY again 733, 763 and 733 us after the supply's return at tt, slow and
+fast, with no bit error. Merged with the rest of the receiver it did not hold. ngspice stopped with
+a time step too small at the slow corner in the ``ready``, ``brownout`` and ``ramp_threshold``
+benches, at the enable edge, after the EN pulse and on the slow ramp, with weakly driven nodes
+(ENB, QH, the gates after DEAD) crossing their thresholds on picoamperes. On a 5 ms ramp BIAS_OK
+also rose at 0.53 to 0.67 V while PBIAS carried no current, because the replica then reads
+headroom it does not have. The receiver therefore keeps the set-only start-up, and the brown-out
+and slow-ramp rows stand in the pending list.
 
 No BIAS_OK at ff, 1.32 V, 105 C with wcs resistors
 ---------------------------------------------------
 The settling delay charged 0.5 pF with I_B/16, 20 nA with wcs resistors, against the leakage of
-the 0.5u/0.5u reset NMOS, about 14 nA at 105 C; DLY stalled at 0.95 V, and the DLY inverter (a
-0.5u/0.5u PMOS against two 0.15u/10u NMOS) needed DLY within a few hundred millivolts of VDD.
-BIAS_OK never rose, no search ran and the couplers stayed shorted. With bcs resistors I_B/16 is
-33 nA and DLY reached the trip. Fix: the delay is reset through a stack of two 0.15u/1u NMOS, and
-the inverter switches near mid-supply (0.15u/2u PMOS, two 0.15u/4u NMOS); BIAS_OK rises 27 us after
-EN at that crossing (``bias_startup`` bench).
-
-A weakly held ENB stopped the transient
----------------------------------------
-With the new start-up, ngspice stopped with a time step too small at ENB, or with no node named,
-on the start-up, dip and ready benches at slow: ENB was held low only by two 0.15u/10u NMOS in
-series, and the gates that follow DEAD and GO were pulled down by 0.15u/4u stacks, so at -40 C and
-0.7 to 0.8 V of supply these nodes crossed their thresholds on picoamperes. Fix: the three stacks
-are two 0.5u/0.5u NMOS, and every chain deck with the start-up adds 1 Tohm from each node to
-ground (rshunt). Still open: the ``ready`` bench at slow stops 18 us after the EN pulse, while
-QH, driven by currents of I_B/5, crosses the gates' threshold slowly.
+the 0.5u/0.5u reset NMOS at 105 C; DLY stalled below the trip of the DLY inverter (a 0.5u/0.5u
+PMOS against two 0.15u/10u NMOS), which needed DLY within a few hundred millivolts of VDD. BIAS_OK
+never rose, no search ran and the couplers stayed shorted. With bcs resistors I_B/16 is 33 nA and
+DLY reached the trip. Fix: the delay is reset through a stack of two 0.15u/1u NMOS, and the
+inverter switches near mid-supply (0.15u/2u PMOS, two 0.15u/4u NMOS). BIAS_OK now rises 28 us
+after EN at that crossing and 17.6, 35.8 and 12.4 us after EN at tt, slow and fast
+(``bias_startup`` bench, schematic).
 
 Half-step nulled by the search
 ------------------------------
@@ -253,5 +236,5 @@ Holding the logic's outputs low with EN through gates after the registers made o
 whenever EN and the clock sat at the bridges' switching level, with VDD at 0.6 V in a dip or
 during the first 10 us ramp, and ngspice stopped with a time reversal in the Icarus shim. Fix:
 the outputs are registers whose reset value is low; CAL and the mid-scale code are set on the
-first clock edge after the reset is released. The outputs still fall asynchronously when a BIAS_OK
-pulse ends at low supply (see the slow ramp above).
+first clock edge after the reset is released. The outputs still fall asynchronously when a short BIAS_OK
+pulse ends at low supply.

@@ -179,3 +179,22 @@ def test_no_ready_gives_no_edge_count(write_wave):
     columns = burst([20e-6])
     columns["v(ready)"] = np.zeros_like(columns["time"])
     assert run(write_wave, columns)["extra_edges"] is None
+
+
+def test_restart_counts_from_the_last_ready(write_wave):
+    # READY rises, falls in a dip and rises again before the burst; DATA toggles while it is low
+    columns = burst([20e-6])
+    time = columns["time"]
+    columns["v(ready)"] = np.where((time > 20e-6) & (time < 40e-6) | (time > 80e-6), VDD, 0.0)
+    columns["v(data)"] = np.where((time > 50e-6) & (time < 60e-6), VDD, columns["v(data)"])
+    result = run(write_wave, columns)
+    assert result["ready_us"] == pytest.approx(80, abs=1)
+    assert result["extra_edges"] == run(write_wave, burst([20e-6]))["extra_edges"]
+    assert result["bit_errors"] == 0
+
+
+def test_ready_after_the_burst_start_is_not_taken_as_a_restart(write_wave):
+    columns = burst([20e-6])
+    time = columns["time"]
+    columns["v(ready)"] = np.where((time > 20e-6) & (time < 40e-6) | (time > 150e-6), VDD, 0.0)
+    assert run(write_wave, columns)["ready_us"] == pytest.approx(20, abs=1)

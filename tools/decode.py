@@ -66,6 +66,18 @@ def extra_edges(time, data, envelope, threshold, start, end):
             - count_edges(time, envelope, 0.5, start, length))
 
 
+def ready_time(time, ready, threshold, start):
+    """READY's last rise before start, so that a restart (a supply dip) counts from its own
+    READY; else its first rise, or None."""
+    rise = first_crossing(time, ready, threshold)
+    while rise is not None and rise < start:
+        later = first_crossing(time, ready, threshold, after=rise)
+        if later is None or later > start:
+            break
+        rise = later
+    return rise
+
+
 def decode(path, start, bit_period, bits, vdd):
     wave = load(path, ["v(data)", "v(ready)", "v(envelope)"])
     time = wave["time"]
@@ -74,7 +86,7 @@ def decode(path, start, bit_period, bits, vdd):
     if time[-1] < start + count * half_bit:
         raise WaveformError("the run ends before the burst does")
     threshold = vdd / 2
-    ready_at = first_crossing(time, wave["v(ready)"], threshold)
+    ready_at = ready_time(time, wave["v(ready)"], threshold, start)
     sent = sent_half_bits(time, wave["v(envelope)"], start, half_bit, count)
     if not np.all(sent[0::2] != sent[1::2]):
         raise WaveformError("the envelope is not a Manchester pattern at this timing")

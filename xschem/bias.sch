@@ -19,13 +19,13 @@ C {devices/lab_pin.sym} 220 230 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l12 lab=VDD}
 T {ENB inverter} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MENN1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l13 lab=ENB}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l14 lab=SEN}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l15 lab=EN}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l16 lab=VSS}
-T {stack of two: holds ENB against the switches' gate coupling, little leakage at 105 C} 540 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of two: 1.3 nA off at 105 C} 540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MENN2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l17 lab=SEN}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l19 lab=EN}
@@ -153,385 +153,299 @@ C {devices/lab_pin.sym} 220 1010 0 0 {name=l104 lab=PBIAS}
 C {devices/lab_pin.sym} 180 980 0 0 {name=l105 lab=EN}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l106 lab=VDD}
 T {PBIAS to VDD when off} 240 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 980 0 0 {name=MDWSW l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 980 0 0 {name=MDSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 950 0 0 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 520 1010 0 0 {name=l108 lab=SDW}
+C {devices/lab_pin.sym} 520 1010 0 0 {name=l108 lab=SDET}
 C {devices/lab_pin.sym} 480 980 0 0 {name=l109 lab=ENB}
 C {devices/lab_pin.sym} 520 980 0 0 {name=l110 lab=VDD}
-T {branch switch: the long gate stays off ENB} 540 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 0 0 {name=MDWP l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 950 0 0 {name=l111 lab=SDW}
-C {devices/lab_pin.sym} 820 1010 0 0 {name=l112 lab=DEAD}
-C {devices/lab_pin.sym} 780 980 0 0 {name=l113 lab=VSS}
+T {branch switch} 540 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 980 0 0 {name=MDET l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l111 lab=SDET}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l112 lab=RUN}
+C {devices/lab_pin.sym} 780 980 0 0 {name=l113 lab=PBIAS}
 C {devices/lab_pin.sym} 820 980 0 0 {name=l114 lab=VDD}
-T {weak pull-up, 45 to 60 nA: dead below a fifth of I_B} 840 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 980 0 0 {name=MDWC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 950 0 0 {name=l115 lab=DEAD}
-C {devices/lab_pin.sym} 1120 1010 0 0 {name=l116 lab=SDWN}
-C {devices/lab_pin.sym} 1080 980 0 0 {name=l117 lab=VCM}
+T {run detector, PMOS unit} 840 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 980 0 0 {name=MRST l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 950 0 0 {name=l115 lab=RUN}
+C {devices/lab_pin.sym} 1120 1010 0 0 {name=l116 lab=VSS}
+C {devices/lab_pin.sym} 1080 980 0 0 {name=l117 lab=ENB}
 C {devices/lab_pin.sym} 1120 980 0 0 {name=l118 lab=VSS}
-T {cascode at VCM: the loop closes only once VCM is up, as through MC2} 1140 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 980 0 0 {name=MDWN l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 950 0 0 {name=l119 lab=SDWN}
-C {devices/lab_pin.sym} 1420 1010 0 0 {name=l120 lab=VSS}
+T {RUN low when off} 1140 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 980 0 0 {name=MHOLD l=40u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 950 0 0 {name=l119 lab=RUN}
+C {devices/lab_pin.sym} 1420 1010 0 0 {name=l120 lab=SHD}
 C {devices/lab_pin.sym} 1380 980 0 0 {name=l121 lab=NBIAS}
 C {devices/lab_pin.sym} 1420 980 0 0 {name=l122 lab=VSS}
-T {core copy, NMOS unit} 1440 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 980 0 0 {name=MDWR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 950 0 0 {name=l123 lab=DEAD}
+T {hold, I_B / 4: RUN rises only once PBIAS carries I_B} 1440 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 980 0 0 {name=MHDSW l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 950 0 0 {name=l123 lab=SHD}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l124 lab=VSS}
-C {devices/lab_pin.sym} 1680 980 0 0 {name=l125 lab=ENB}
+C {devices/lab_pin.sym} 1680 980 0 0 {name=l125 lab=KICK}
 C {devices/lab_pin.sym} 1720 980 0 0 {name=l126 lab=VSS}
-T {DEAD low when off} 1740 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=CDEAD model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 950 0 0 {name=l127 lab=DEAD}
+T {hold off once running} 1740 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 980 0 0 {name=CRUN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 950 0 0 {name=l127 lab=RUN}
 C {devices/lab_pin.sym} 2000 1010 0 0 {name=l128 lab=VSS}
-T {0.5 pF: the start-up loop settles, not hunts, at low supply} 2040 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 980 0 0 {name=MRNP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {200 fF: RUN stays low on a supply ramp} 2040 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 980 0 0 {name=MKGP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 950 0 0 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 2320 1010 0 0 {name=l130 lab=RUN}
-C {devices/lab_pin.sym} 2280 980 0 0 {name=l131 lab=DEAD}
+C {devices/lab_pin.sym} 2320 1010 0 0 {name=l130 lab=SKG}
+C {devices/lab_pin.sym} 2280 980 0 0 {name=l131 lab=RUN}
 C {devices/lab_pin.sym} 2320 980 0 0 {name=l132 lab=VDD}
-T {RUN = not DEAD} 2340 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1240 0 0 {name=MRNN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1210 0 0 {name=l133 lab=RUN}
-C {devices/lab_pin.sym} 220 1270 0 0 {name=l134 lab=SRN}
-C {devices/lab_pin.sym} 180 1240 0 0 {name=l135 lab=DEAD}
-C {devices/lab_pin.sym} 220 1240 0 0 {name=l136 lab=VSS}
-T {stack of two: RUN is high when off; not starved at slow and low supply} 240 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1240 0 0 {name=MRNN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1210 0 0 {name=l137 lab=SRN}
+T {KICK = not (RUN or ENB)} 2340 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1240 0 0 {name=MKGP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1210 0 0 {name=l133 lab=SKG}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l134 lab=KICK}
+C {devices/lab_pin.sym} 180 1240 0 0 {name=l135 lab=ENB}
+C {devices/lab_pin.sym} 220 1240 0 0 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1240 0 0 {name=MKGN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1210 0 0 {name=l137 lab=KICK}
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l138 lab=VSS}
-C {devices/lab_pin.sym} 480 1240 0 0 {name=l139 lab=DEAD}
+C {devices/lab_pin.sym} 480 1240 0 0 {name=l139 lab=RUN}
 C {devices/lab_pin.sym} 520 1240 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1240 0 0 {name=MKGP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1210 0 0 {name=l141 lab=VDD}
-C {devices/lab_pin.sym} 820 1270 0 0 {name=l142 lab=SKG}
-C {devices/lab_pin.sym} 780 1240 0 0 {name=l143 lab=RUN}
-C {devices/lab_pin.sym} 820 1240 0 0 {name=l144 lab=VDD}
-T {KICK = not (RUN or ENB)} 840 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1240 0 0 {name=MKGP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1210 0 0 {name=l145 lab=SKG}
-C {devices/lab_pin.sym} 1120 1270 0 0 {name=l146 lab=KICK}
-C {devices/lab_pin.sym} 1080 1240 0 0 {name=l147 lab=ENB}
-C {devices/lab_pin.sym} 1120 1240 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MKGN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1210 0 0 {name=l149 lab=KICK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1240 0 0 {name=MKGN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1210 0 0 {name=l141 lab=KICK}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 780 1240 0 0 {name=l143 lab=ENB}
+C {devices/lab_pin.sym} 820 1240 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1240 0 0 {name=MKSW l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1210 0 0 {name=l145 lab=PG}
+C {devices/lab_pin.sym} 1120 1270 0 0 {name=l146 lab=SKICK}
+C {devices/lab_pin.sym} 1080 1240 0 0 {name=l147 lab=EN}
+C {devices/lab_pin.sym} 1120 1240 0 0 {name=l148 lab=VSS}
+T {kick switch} 1140 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=MKICK l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1210 0 0 {name=l149 lab=SKICK}
 C {devices/lab_pin.sym} 1420 1270 0 0 {name=l150 lab=VSS}
-C {devices/lab_pin.sym} 1380 1240 0 0 {name=l151 lab=RUN}
+C {devices/lab_pin.sym} 1380 1240 0 0 {name=l151 lab=KICK}
 C {devices/lab_pin.sym} 1420 1240 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1240 0 0 {name=MKGN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1210 0 0 {name=l153 lab=KICK}
-C {devices/lab_pin.sym} 1720 1270 0 0 {name=l154 lab=VSS}
-C {devices/lab_pin.sym} 1680 1240 0 0 {name=l155 lab=ENB}
-C {devices/lab_pin.sym} 1720 1240 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1240 0 0 {name=MKSW l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1210 0 0 {name=l157 lab=PG}
-C {devices/lab_pin.sym} 2020 1270 0 0 {name=l158 lab=SKICK}
-C {devices/lab_pin.sym} 1980 1240 0 0 {name=l159 lab=EN}
-C {devices/lab_pin.sym} 2020 1240 0 0 {name=l160 lab=VSS}
-T {kick switch} 2040 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1240 0 0 {name=MKICK l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1210 0 0 {name=l161 lab=SKICK}
-C {devices/lab_pin.sym} 2320 1270 0 0 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} 2280 1240 0 0 {name=l163 lab=DEAD}
-C {devices/lab_pin.sym} 2320 1240 0 0 {name=l164 lab=VSS}
-T {kick, about 1 uA, fading as the loop takes over} 2340 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MCM l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1470 0 0 {name=l165 lab=VDD}
-C {devices/lab_pin.sym} 220 1530 0 0 {name=l166 lab=DCM}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l167 lab=PG}
-C {devices/lab_pin.sym} 220 1500 0 0 {name=l168 lab=VDD}
-T {core copy: VCM up with the kick} 240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1500 0 0 {name=MCMSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l169 lab=DCM}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l170 lab=VCM}
-C {devices/lab_pin.sym} 480 1500 0 0 {name=l171 lab=ENB}
-C {devices/lab_pin.sym} 520 1500 0 0 {name=l172 lab=VDD}
-T {branch switch, drain side: no junction bias when off} 540 1440 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -200 -160 0 0 {name=l173 lab=VCM_FOLLOWER}
-C {sg13g2_pr/rhigh.sym} 800 1500 0 0 {name=RCM1 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=1 m=1}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l174 lab=VCM}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l175 lab=VCM_FOLLOWER}
-T {VCM step, PTAT: two thirds of it} 840 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1100 1500 0 0 {name=RCM2 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1100 1470 0 0 {name=l176 lab=VCM_FOLLOWER}
-C {devices/lab_pin.sym} 1100 1530 0 0 {name=l177 lab=WCM}
-T {follower input: the pair V_GS plus a third of the step} 1140 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MCMD l=1u w=22.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1470 0 0 {name=l178 lab=WCM}
-C {devices/lab_pin.sym} 1420 1530 0 0 {name=l179 lab=VSS}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l180 lab=WCM}
-C {devices/lab_pin.sym} 1420 1500 0 0 {name=l181 lab=VSS}
-T {replica of the stage-1 pair: W/L 90 at 1 uA} 1440 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1500 0 0 {name=MCMOFF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1470 0 0 {name=l182 lab=VCM}
-C {devices/lab_pin.sym} 1720 1530 0 0 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 1680 1500 0 0 {name=l184 lab=ENB}
-C {devices/lab_pin.sym} 1720 1500 0 0 {name=l185 lab=VSS}
-T {VCM to VSS when off} 1740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MHSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1470 0 0 {name=l186 lab=VDD}
-C {devices/lab_pin.sym} 2020 1530 0 0 {name=l187 lab=SH}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l188 lab=ENB}
-C {devices/lab_pin.sym} 2020 1500 0 0 {name=l189 lab=VDD}
-T {branch switch} 2040 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1500 0 0 {name=MHP l=50u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1470 0 0 {name=l190 lab=SH}
-C {devices/lab_pin.sym} 2320 1530 0 0 {name=l191 lab=HT}
-C {devices/lab_pin.sym} 2280 1500 0 0 {name=l192 lab=PBIAS}
-C {devices/lab_pin.sym} 2320 1500 0 0 {name=l193 lab=VDD}
-T {I_B / 5: density of the follower source units} 2340 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 1760 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=17 m=1}
-C {devices/lab_pin.sym} 200 1730 0 0 {name=l194 lab=HT}
-C {devices/lab_pin.sym} 200 1790 0 0 {name=l195 lab=HF}
-T {R_H, about 10 R_M: at 0.83 I_B / 5 it drops what R_M drops at I_T / 2} 240 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1760 0 0 {name=MHF l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1730 0 0 {name=l196 lab=HF}
-C {devices/lab_pin.sym} 520 1790 0 0 {name=l197 lab=HN}
-C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=VCM_FOLLOWER}
-C {devices/lab_pin.sym} 520 1760 0 0 {name=l199 lab=HF}
-T {follower replica on VCM_FOLLOWER: density of the follower} 540 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1760 0 0 {name=MHN l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1730 0 0 {name=l200 lab=HN}
-C {devices/lab_pin.sym} 820 1790 0 0 {name=l201 lab=VSS}
-C {devices/lab_pin.sym} 780 1760 0 0 {name=l202 lab=HN}
-C {devices/lab_pin.sym} 820 1760 0 0 {name=l203 lab=VSS}
-T {stack current, diode} 840 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1760 0 0 {name=MHK l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1730 0 0 {name=l204 lab=QH}
-C {devices/lab_pin.sym} 1120 1790 0 0 {name=l205 lab=VSS}
-C {devices/lab_pin.sym} 1080 1760 0 0 {name=l206 lab=HN}
-C {devices/lab_pin.sym} 1120 1760 0 0 {name=l207 lab=VSS}
-T {copy of the stack current} 1140 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1760 0 0 {name=MQSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1730 0 0 {name=l208 lab=VDD}
-C {devices/lab_pin.sym} 1420 1790 0 0 {name=l209 lab=SQ}
-C {devices/lab_pin.sym} 1380 1760 0 0 {name=l210 lab=ENB}
-C {devices/lab_pin.sym} 1420 1760 0 0 {name=l211 lab=VDD}
-T {branch switch} 1440 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1760 0 0 {name=MQP l=60u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1730 0 0 {name=l212 lab=SQ}
-C {devices/lab_pin.sym} 1720 1790 0 0 {name=l213 lab=QH}
-C {devices/lab_pin.sym} 1680 1760 0 0 {name=l214 lab=PBIAS}
-C {devices/lab_pin.sym} 1720 1760 0 0 {name=l215 lab=VDD}
-T {0.83 of I_B / 5: QH low once MHP saturates} 1740 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1760 0 0 {name=MDLSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1730 0 0 {name=l216 lab=VDD}
-C {devices/lab_pin.sym} 2020 1790 0 0 {name=l217 lab=SDL}
-C {devices/lab_pin.sym} 1980 1760 0 0 {name=l218 lab=ENB}
-C {devices/lab_pin.sym} 2020 1760 0 0 {name=l219 lab=VDD}
-T {branch switch} 2040 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1760 0 0 {name=MDLP l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1730 0 0 {name=l220 lab=SDL}
-C {devices/lab_pin.sym} 2320 1790 0 0 {name=l221 lab=DLY}
-C {devices/lab_pin.sym} 2280 1760 0 0 {name=l222 lab=PBIAS}
-C {devices/lab_pin.sym} 2320 1760 0 0 {name=l223 lab=VDD}
-T {I_B / 16 into C_DL: 25 us at tt} 2340 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 2020 0 0 {name=CDL model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 1990 0 0 {name=l224 lab=DLY}
-C {devices/lab_pin.sym} 200 2050 0 0 {name=l225 lab=VSS}
-T {C_DL, 0.5 pF} 240 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 2020 0 0 {name=MRGP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1990 0 0 {name=l226 lab=VDD}
-C {devices/lab_pin.sym} 520 2050 0 0 {name=l227 lab=SRG1}
-C {devices/lab_pin.sym} 480 2020 0 0 {name=l228 lab=KICK}
-C {devices/lab_pin.sym} 520 2020 0 0 {name=l229 lab=VDD}
-T {GO = not (KICK or QH or ENB)} 540 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2020 0 0 {name=MRGP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1990 0 0 {name=l230 lab=SRG1}
-C {devices/lab_pin.sym} 820 2050 0 0 {name=l231 lab=SRG2}
-C {devices/lab_pin.sym} 780 2020 0 0 {name=l232 lab=QH}
-C {devices/lab_pin.sym} 820 2020 0 0 {name=l233 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2020 0 0 {name=MRGP3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1990 0 0 {name=l234 lab=SRG2}
-C {devices/lab_pin.sym} 1120 2050 0 0 {name=l235 lab=GO}
-C {devices/lab_pin.sym} 1080 2020 0 0 {name=l236 lab=ENB}
+T {kick, about 1 uA} 1440 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1240 0 0 {name=MCM l=2u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1210 0 0 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1720 1270 0 0 {name=l154 lab=DCM}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l155 lab=PG}
+C {devices/lab_pin.sym} 1720 1240 0 0 {name=l156 lab=VDD}
+T {core copy: VCM up with the kick} 1740 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1240 0 0 {name=MCMSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1210 0 0 {name=l157 lab=DCM}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=l158 lab=VCM}
+C {devices/lab_pin.sym} 1980 1240 0 0 {name=l159 lab=ENB}
+C {devices/lab_pin.sym} 2020 1240 0 0 {name=l160 lab=VDD}
+T {branch switch, drain side: no junction bias when off} 2040 1180 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -160 0 0 {name=l161 lab=VCM_FOLLOWER}
+C {sg13g2_pr/rhigh.sym} 2300 1240 0 0 {name=RCM1 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {devices/lab_pin.sym} 2300 1210 0 0 {name=l162 lab=VCM}
+C {devices/lab_pin.sym} 2300 1270 0 0 {name=l163 lab=VCM_FOLLOWER}
+T {VCM step, PTAT: two thirds of it} 2340 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 1500 0 0 {name=RCM2 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 200 1470 0 0 {name=l164 lab=VCM_FOLLOWER}
+C {devices/lab_pin.sym} 200 1530 0 0 {name=l165 lab=WCM}
+T {follower input: the pair V_GS plus a third of the step} 240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=MCMD l=1u w=22.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l166 lab=WCM}
+C {devices/lab_pin.sym} 520 1530 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l168 lab=WCM}
+C {devices/lab_pin.sym} 520 1500 0 0 {name=l169 lab=VSS}
+T {replica of the stage-1 pair: W/L 90 at 1 uA} 540 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MCMOFF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l170 lab=VCM}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l171 lab=VSS}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l172 lab=ENB}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l173 lab=VSS}
+T {VCM to VSS when off} 840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1500 0 0 {name=MHSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1470 0 0 {name=l174 lab=VDD}
+C {devices/lab_pin.sym} 1120 1530 0 0 {name=l175 lab=SH}
+C {devices/lab_pin.sym} 1080 1500 0 0 {name=l176 lab=ENB}
+C {devices/lab_pin.sym} 1120 1500 0 0 {name=l177 lab=VDD}
+T {branch switch} 1140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MHP l=50u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 0 {name=l178 lab=SH}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l179 lab=HT}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l180 lab=PBIAS}
+C {devices/lab_pin.sym} 1420 1500 0 0 {name=l181 lab=VDD}
+T {I_B / 5 into the stack} 1440 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1700 1500 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=29 m=1}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l182 lab=HT}
+C {devices/lab_pin.sym} 1700 1530 0 0 {name=l183 lab=HN}
+T {R_H: about 0.38 V at I_B / 5} 1740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MHN l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l184 lab=HN}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l186 lab=HN}
+C {devices/lab_pin.sym} 2020 1500 0 0 {name=l187 lab=VSS}
+T {V_GS replica: unit density} 2040 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=MHK l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1470 0 0 {name=l188 lab=QH}
+C {devices/lab_pin.sym} 2320 1530 0 0 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 2280 1500 0 0 {name=l190 lab=HN}
+C {devices/lab_pin.sym} 2320 1500 0 0 {name=l191 lab=VSS}
+T {copy of the stack current} 2340 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1760 0 0 {name=MQSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1730 0 0 {name=l192 lab=VDD}
+C {devices/lab_pin.sym} 220 1790 0 0 {name=l193 lab=SQ}
+C {devices/lab_pin.sym} 180 1760 0 0 {name=l194 lab=ENB}
+C {devices/lab_pin.sym} 220 1760 0 0 {name=l195 lab=VDD}
+T {branch switch} 240 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1760 0 0 {name=MQP l=60u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1730 0 0 {name=l196 lab=SQ}
+C {devices/lab_pin.sym} 520 1790 0 0 {name=l197 lab=QH}
+C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=PBIAS}
+C {devices/lab_pin.sym} 520 1760 0 0 {name=l199 lab=VDD}
+T {0.83 of I_B / 5: QH low once MHP saturates} 540 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1760 0 0 {name=MDLSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1730 0 0 {name=l200 lab=VDD}
+C {devices/lab_pin.sym} 820 1790 0 0 {name=l201 lab=SDL}
+C {devices/lab_pin.sym} 780 1760 0 0 {name=l202 lab=ENB}
+C {devices/lab_pin.sym} 820 1760 0 0 {name=l203 lab=VDD}
+T {branch switch} 840 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1760 0 0 {name=MDLP l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1730 0 0 {name=l204 lab=SDL}
+C {devices/lab_pin.sym} 1120 1790 0 0 {name=l205 lab=DLY}
+C {devices/lab_pin.sym} 1080 1760 0 0 {name=l206 lab=PBIAS}
+C {devices/lab_pin.sym} 1120 1760 0 0 {name=l207 lab=VDD}
+T {I_B / 16 into C_DL: 25 us at tt} 1140 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1760 0 0 {name=CDL model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1730 0 0 {name=l208 lab=DLY}
+C {devices/lab_pin.sym} 1400 1790 0 0 {name=l209 lab=VSS}
+T {C_DL, 0.5 pF} 1440 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1760 0 0 {name=MDLR1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1730 0 0 {name=l210 lab=DLY}
+C {devices/lab_pin.sym} 1720 1790 0 0 {name=l211 lab=SDR}
+C {devices/lab_pin.sym} 1680 1760 0 0 {name=l212 lab=KICK}
+C {devices/lab_pin.sym} 1720 1760 0 0 {name=l213 lab=VSS}
+T {DLY low while kicking; stack of two: I_B / 16 is 20 nA at ff, 105 C, wcs} 1740 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1760 0 0 {name=MDLR2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1730 0 0 {name=l214 lab=SDR}
+C {devices/lab_pin.sym} 2020 1790 0 0 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 1980 1760 0 0 {name=l216 lab=KICK}
+C {devices/lab_pin.sym} 2020 1760 0 0 {name=l217 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1760 0 0 {name=MDLO l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1730 0 0 {name=l218 lab=DLY}
+C {devices/lab_pin.sym} 2320 1790 0 0 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 2280 1760 0 0 {name=l220 lab=ENB}
+C {devices/lab_pin.sym} 2320 1760 0 0 {name=l221 lab=VSS}
+T {DLY low when off} 2340 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2020 0 0 {name=MDIP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1990 0 0 {name=l222 lab=VDD}
+C {devices/lab_pin.sym} 220 2050 0 0 {name=l223 lab=DLYB}
+C {devices/lab_pin.sym} 180 2020 0 0 {name=l224 lab=DLY}
+C {devices/lab_pin.sym} 220 2020 0 0 {name=l225 lab=VDD}
+T {DLY inverter, switching near mid-supply} 240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2020 0 0 {name=MDIN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1990 0 0 {name=l226 lab=DLYB}
+C {devices/lab_pin.sym} 520 2050 0 0 {name=l227 lab=SDI}
+C {devices/lab_pin.sym} 480 2020 0 0 {name=l228 lab=DLY}
+C {devices/lab_pin.sym} 520 2020 0 0 {name=l229 lab=VSS}
+T {stack of two: high when off} 540 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2020 0 0 {name=MDIN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1990 0 0 {name=l230 lab=SDI}
+C {devices/lab_pin.sym} 820 2050 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 780 2020 0 0 {name=l232 lab=DLY}
+C {devices/lab_pin.sym} 820 2020 0 0 {name=l233 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2020 0 0 {name=MNRP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1990 0 0 {name=l234 lab=VDD}
+C {devices/lab_pin.sym} 1120 2050 0 0 {name=l235 lab=NRM}
+C {devices/lab_pin.sym} 1080 2020 0 0 {name=l236 lab=QH}
 C {devices/lab_pin.sym} 1120 2020 0 0 {name=l237 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2020 0 0 {name=MRGN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1990 0 0 {name=l238 lab=GO}
-C {devices/lab_pin.sym} 1420 2050 0 0 {name=l239 lab=VSS}
-C {devices/lab_pin.sym} 1380 2020 0 0 {name=l240 lab=KICK}
-C {devices/lab_pin.sym} 1420 2020 0 0 {name=l241 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MRGN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1990 0 0 {name=l242 lab=GO}
+T {NOR of QH and DLYB} 1140 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2020 0 0 {name=MNRP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1990 0 0 {name=l238 lab=NRM}
+C {devices/lab_pin.sym} 1420 2050 0 0 {name=l239 lab=BIAS_OK}
+C {devices/lab_pin.sym} 1380 2020 0 0 {name=l240 lab=DLYB}
+C {devices/lab_pin.sym} 1420 2020 0 0 {name=l241 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MNRN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1990 0 0 {name=l242 lab=BIAS_OK}
 C {devices/lab_pin.sym} 1720 2050 0 0 {name=l243 lab=VSS}
 C {devices/lab_pin.sym} 1680 2020 0 0 {name=l244 lab=QH}
 C {devices/lab_pin.sym} 1720 2020 0 0 {name=l245 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2020 0 0 {name=MRGN3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1990 0 0 {name=l246 lab=GO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2020 0 0 {name=MNRN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1990 0 0 {name=l246 lab=BIAS_OK}
 C {devices/lab_pin.sym} 2020 2050 0 0 {name=l247 lab=VSS}
-C {devices/lab_pin.sym} 1980 2020 0 0 {name=l248 lab=ENB}
+C {devices/lab_pin.sym} 1980 2020 0 0 {name=l248 lab=DLYB}
 C {devices/lab_pin.sym} 2020 2020 0 0 {name=l249 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2020 0 0 {name=MRIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1990 0 0 {name=l250 lab=VDD}
-C {devices/lab_pin.sym} 2320 2050 0 0 {name=l251 lab=DLR}
-C {devices/lab_pin.sym} 2280 2020 0 0 {name=l252 lab=GO}
-C {devices/lab_pin.sym} 2320 2020 0 0 {name=l253 lab=VDD}
-T {DLR = not GO} 2340 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2280 0 0 {name=MRIN1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 2250 0 0 {name=l254 lab=DLR}
-C {devices/lab_pin.sym} 220 2310 0 0 {name=l255 lab=SRI}
-C {devices/lab_pin.sym} 180 2280 0 0 {name=l256 lab=GO}
-C {devices/lab_pin.sym} 220 2280 0 0 {name=l257 lab=VSS}
-T {stack of two: DLR is high when off} 240 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2280 0 0 {name=MRIN2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 2250 0 0 {name=l258 lab=SRI}
-C {devices/lab_pin.sym} 520 2310 0 0 {name=l259 lab=VSS}
-C {devices/lab_pin.sym} 480 2280 0 0 {name=l260 lab=GO}
-C {devices/lab_pin.sym} 520 2280 0 0 {name=l261 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2280 0 0 {name=MDLR1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2250 0 0 {name=l262 lab=DLY}
-C {devices/lab_pin.sym} 820 2310 0 0 {name=l263 lab=SDR}
-C {devices/lab_pin.sym} 780 2280 0 0 {name=l264 lab=DLR}
-C {devices/lab_pin.sym} 820 2280 0 0 {name=l265 lab=VSS}
-T {stack of two: little leakage at ff and 105 C} 840 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2280 0 0 {name=MDLR2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 2250 0 0 {name=l266 lab=SDR}
-C {devices/lab_pin.sym} 1120 2310 0 0 {name=l267 lab=VSS}
-C {devices/lab_pin.sym} 1080 2280 0 0 {name=l268 lab=DLR}
-C {devices/lab_pin.sym} 1120 2280 0 0 {name=l269 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2280 0 0 {name=MDIP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 2250 0 0 {name=l270 lab=VDD}
-C {devices/lab_pin.sym} 1420 2310 0 0 {name=l271 lab=DLYB}
-C {devices/lab_pin.sym} 1380 2280 0 0 {name=l272 lab=DLY}
-C {devices/lab_pin.sym} 1420 2280 0 0 {name=l273 lab=VDD}
-T {DLY inverter, switching near mid-supply} 1440 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2280 0 0 {name=MDIN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 2250 0 0 {name=l274 lab=DLYB}
-C {devices/lab_pin.sym} 1720 2310 0 0 {name=l275 lab=SDI}
-C {devices/lab_pin.sym} 1680 2280 0 0 {name=l276 lab=DLY}
-C {devices/lab_pin.sym} 1720 2280 0 0 {name=l277 lab=VSS}
-T {stack of two: high when off} 1740 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2280 0 0 {name=MDIN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2250 0 0 {name=l278 lab=SDI}
-C {devices/lab_pin.sym} 2020 2310 0 0 {name=l279 lab=VSS}
-C {devices/lab_pin.sym} 1980 2280 0 0 {name=l280 lab=DLY}
-C {devices/lab_pin.sym} 2020 2280 0 0 {name=l281 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2280 0 0 {name=MNRP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 2250 0 0 {name=l282 lab=VDD}
-C {devices/lab_pin.sym} 2320 2310 0 0 {name=l283 lab=NRM}
-C {devices/lab_pin.sym} 2280 2280 0 0 {name=l284 lab=QH}
-C {devices/lab_pin.sym} 2320 2280 0 0 {name=l285 lab=VDD}
-T {NOR of QH and DLYB} 2340 2220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2540 0 0 {name=MNRP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 2510 0 0 {name=l286 lab=NRM}
-C {devices/lab_pin.sym} 220 2570 0 0 {name=l287 lab=BIAS_OK}
-C {devices/lab_pin.sym} 180 2540 0 0 {name=l288 lab=DLYB}
-C {devices/lab_pin.sym} 220 2540 0 0 {name=l289 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2540 0 0 {name=MNRN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 2510 0 0 {name=l290 lab=BIAS_OK}
-C {devices/lab_pin.sym} 520 2570 0 0 {name=l291 lab=VSS}
-C {devices/lab_pin.sym} 480 2540 0 0 {name=l292 lab=QH}
-C {devices/lab_pin.sym} 520 2540 0 0 {name=l293 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2540 0 0 {name=MNRN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 2510 0 0 {name=l294 lab=BIAS_OK}
-C {devices/lab_pin.sym} 820 2570 0 0 {name=l295 lab=VSS}
-C {devices/lab_pin.sym} 780 2540 0 0 {name=l296 lab=DLYB}
-C {devices/lab_pin.sym} 820 2540 0 0 {name=l297 lab=VSS}
-C {devices/capa.sym} 1100 2540 0 0 {name=CENB value=50f m=1}
-C {devices/lab_pin.sym} 1100 2510 0 0 {name=l298 lab=ENB}
-C {devices/lab_pin.sym} 1100 2570 0 0 {name=l299 lab=VSS}
-C {devices/capa.sym} 1400 2540 0 0 {name=CSRB value=5f m=1}
-C {devices/lab_pin.sym} 1400 2510 0 0 {name=l300 lab=SRB}
-C {devices/lab_pin.sym} 1400 2570 0 0 {name=l301 lab=VSS}
-T {estimated wire load} 1440 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 2540 0 0 {name=CDP2 value=5f m=1}
-C {devices/lab_pin.sym} 1700 2510 0 0 {name=l302 lab=DP2}
-C {devices/lab_pin.sym} 1700 2570 0 0 {name=l303 lab=VSS}
-C {devices/capa.sym} 2000 2540 0 0 {name=CDN2 value=2f m=1}
-C {devices/lab_pin.sym} 2000 2510 0 0 {name=l304 lab=DN2}
-C {devices/lab_pin.sym} 2000 2570 0 0 {name=l305 lab=VSS}
-C {devices/capa.sym} 2300 2540 0 0 {name=CDN3 value=2f m=1}
-C {devices/lab_pin.sym} 2300 2510 0 0 {name=l306 lab=DN3}
-C {devices/lab_pin.sym} 2300 2570 0 0 {name=l307 lab=VSS}
-C {devices/capa.sym} 200 2800 0 0 {name=CDC2 value=2f m=1}
-C {devices/lab_pin.sym} 200 2770 0 0 {name=l308 lab=DC2}
-C {devices/lab_pin.sym} 200 2830 0 0 {name=l309 lab=VSS}
-C {devices/capa.sym} 500 2800 0 0 {name=CDC3 value=2f m=1}
-C {devices/lab_pin.sym} 500 2770 0 0 {name=l310 lab=DC3}
-C {devices/lab_pin.sym} 500 2830 0 0 {name=l311 lab=VSS}
-C {devices/capa.sym} 800 2800 0 0 {name=CSEN value=1f m=1}
-C {devices/lab_pin.sym} 800 2770 0 0 {name=l312 lab=SEN}
-C {devices/lab_pin.sym} 800 2830 0 0 {name=l313 lab=VSS}
-C {devices/capa.sym} 1100 2800 0 0 {name=CSDW value=1f m=1}
-C {devices/lab_pin.sym} 1100 2770 0 0 {name=l314 lab=SDW}
-C {devices/lab_pin.sym} 1100 2830 0 0 {name=l315 lab=VSS}
-C {devices/capa.sym} 1400 2800 0 0 {name=CSDWN value=1f m=1}
-C {devices/lab_pin.sym} 1400 2770 0 0 {name=l316 lab=SDWN}
-C {devices/lab_pin.sym} 1400 2830 0 0 {name=l317 lab=VSS}
-C {devices/capa.sym} 1700 2800 0 0 {name=CSRN value=1f m=1}
-C {devices/lab_pin.sym} 1700 2770 0 0 {name=l318 lab=SRN}
-C {devices/lab_pin.sym} 1700 2830 0 0 {name=l319 lab=VSS}
-C {devices/capa.sym} 2000 2800 0 0 {name=CRUN value=2f m=1}
-C {devices/lab_pin.sym} 2000 2770 0 0 {name=l320 lab=RUN}
-C {devices/lab_pin.sym} 2000 2830 0 0 {name=l321 lab=VSS}
-C {devices/capa.sym} 2300 2800 0 0 {name=CSKG value=1f m=1}
-C {devices/lab_pin.sym} 2300 2770 0 0 {name=l322 lab=SKG}
-C {devices/lab_pin.sym} 2300 2830 0 0 {name=l323 lab=VSS}
-C {devices/capa.sym} 200 3060 0 0 {name=CKICK value=2f m=1}
-C {devices/lab_pin.sym} 200 3030 0 0 {name=l324 lab=KICK}
-C {devices/lab_pin.sym} 200 3090 0 0 {name=l325 lab=VSS}
-C {devices/capa.sym} 500 3060 0 0 {name=CSKICK value=2f m=1}
-C {devices/lab_pin.sym} 500 3030 0 0 {name=l326 lab=SKICK}
-C {devices/lab_pin.sym} 500 3090 0 0 {name=l327 lab=VSS}
-C {devices/capa.sym} 800 3060 0 0 {name=CDCM value=2f m=1}
-C {devices/lab_pin.sym} 800 3030 0 0 {name=l328 lab=DCM}
-C {devices/lab_pin.sym} 800 3090 0 0 {name=l329 lab=VSS}
-C {devices/capa.sym} 1100 3060 0 0 {name=CWCM value=5f m=1}
-C {devices/lab_pin.sym} 1100 3030 0 0 {name=l330 lab=WCM}
-C {devices/lab_pin.sym} 1100 3090 0 0 {name=l331 lab=VSS}
-C {devices/capa.sym} 1400 3060 0 0 {name=CVCM_FOLLOWER value=5f m=1}
-C {devices/lab_pin.sym} 1400 3030 0 0 {name=l332 lab=VCM_FOLLOWER}
-C {devices/lab_pin.sym} 1400 3090 0 0 {name=l333 lab=VSS}
-C {devices/capa.sym} 1700 3060 0 0 {name=CSH value=2f m=1}
-C {devices/lab_pin.sym} 1700 3030 0 0 {name=l334 lab=SH}
-C {devices/lab_pin.sym} 1700 3090 0 0 {name=l335 lab=VSS}
-C {devices/capa.sym} 2000 3060 0 0 {name=CHT value=5f m=1}
-C {devices/lab_pin.sym} 2000 3030 0 0 {name=l336 lab=HT}
-C {devices/lab_pin.sym} 2000 3090 0 0 {name=l337 lab=VSS}
-C {devices/capa.sym} 2300 3060 0 0 {name=CHF value=5f m=1}
-C {devices/lab_pin.sym} 2300 3030 0 0 {name=l338 lab=HF}
-C {devices/lab_pin.sym} 2300 3090 0 0 {name=l339 lab=VSS}
-C {devices/capa.sym} 200 3320 0 0 {name=CHN value=10f m=1}
-C {devices/lab_pin.sym} 200 3290 0 0 {name=l340 lab=HN}
-C {devices/lab_pin.sym} 200 3350 0 0 {name=l341 lab=VSS}
-C {devices/capa.sym} 500 3320 0 0 {name=CSQ value=2f m=1}
-C {devices/lab_pin.sym} 500 3290 0 0 {name=l342 lab=SQ}
-C {devices/lab_pin.sym} 500 3350 0 0 {name=l343 lab=VSS}
-C {devices/capa.sym} 800 3320 0 0 {name=CQH value=2f m=1}
-C {devices/lab_pin.sym} 800 3290 0 0 {name=l344 lab=QH}
-C {devices/lab_pin.sym} 800 3350 0 0 {name=l345 lab=VSS}
-C {devices/capa.sym} 1100 3320 0 0 {name=CSDL value=2f m=1}
-C {devices/lab_pin.sym} 1100 3290 0 0 {name=l346 lab=SDL}
-C {devices/lab_pin.sym} 1100 3350 0 0 {name=l347 lab=VSS}
-C {devices/capa.sym} 1400 3320 0 0 {name=CSRG1 value=1f m=1}
-C {devices/lab_pin.sym} 1400 3290 0 0 {name=l348 lab=SRG1}
-C {devices/lab_pin.sym} 1400 3350 0 0 {name=l349 lab=VSS}
-C {devices/capa.sym} 1700 3320 0 0 {name=CSRG2 value=1f m=1}
-C {devices/lab_pin.sym} 1700 3290 0 0 {name=l350 lab=SRG2}
-C {devices/lab_pin.sym} 1700 3350 0 0 {name=l351 lab=VSS}
-C {devices/capa.sym} 2000 3320 0 0 {name=CGO value=2f m=1}
-C {devices/lab_pin.sym} 2000 3290 0 0 {name=l352 lab=GO}
-C {devices/lab_pin.sym} 2000 3350 0 0 {name=l353 lab=VSS}
-C {devices/capa.sym} 2300 3320 0 0 {name=CSRI value=1f m=1}
-C {devices/lab_pin.sym} 2300 3290 0 0 {name=l354 lab=SRI}
-C {devices/lab_pin.sym} 2300 3350 0 0 {name=l355 lab=VSS}
-C {devices/capa.sym} 200 3580 0 0 {name=CDLR value=2f m=1}
-C {devices/lab_pin.sym} 200 3550 0 0 {name=l356 lab=DLR}
-C {devices/lab_pin.sym} 200 3610 0 0 {name=l357 lab=VSS}
-C {devices/capa.sym} 500 3580 0 0 {name=CSDR value=1f m=1}
-C {devices/lab_pin.sym} 500 3550 0 0 {name=l358 lab=SDR}
-C {devices/lab_pin.sym} 500 3610 0 0 {name=l359 lab=VSS}
-C {devices/capa.sym} 800 3580 0 0 {name=CDLY value=2f m=1}
-C {devices/lab_pin.sym} 800 3550 0 0 {name=l360 lab=DLY}
-C {devices/lab_pin.sym} 800 3610 0 0 {name=l361 lab=VSS}
-C {devices/capa.sym} 1100 3580 0 0 {name=CSDI value=1f m=1}
-C {devices/lab_pin.sym} 1100 3550 0 0 {name=l362 lab=SDI}
-C {devices/lab_pin.sym} 1100 3610 0 0 {name=l363 lab=VSS}
-C {devices/capa.sym} 1400 3580 0 0 {name=CDLYB value=2f m=1}
-C {devices/lab_pin.sym} 1400 3550 0 0 {name=l364 lab=DLYB}
-C {devices/lab_pin.sym} 1400 3610 0 0 {name=l365 lab=VSS}
-C {devices/capa.sym} 1700 3580 0 0 {name=CNRM value=1f m=1}
-C {devices/lab_pin.sym} 1700 3550 0 0 {name=l366 lab=NRM}
-C {devices/lab_pin.sym} 1700 3610 0 0 {name=l367 lab=VSS}
+C {devices/capa.sym} 2300 2020 0 0 {name=CENB value=50f m=1}
+C {devices/lab_pin.sym} 2300 1990 0 0 {name=l250 lab=ENB}
+C {devices/lab_pin.sym} 2300 2050 0 0 {name=l251 lab=VSS}
+C {devices/capa.sym} 200 2280 0 0 {name=CSRB value=5f m=1}
+C {devices/lab_pin.sym} 200 2250 0 0 {name=l252 lab=SRB}
+C {devices/lab_pin.sym} 200 2310 0 0 {name=l253 lab=VSS}
+T {estimated wire load} 240 2220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 2280 0 0 {name=CDP2 value=5f m=1}
+C {devices/lab_pin.sym} 500 2250 0 0 {name=l254 lab=DP2}
+C {devices/lab_pin.sym} 500 2310 0 0 {name=l255 lab=VSS}
+C {devices/capa.sym} 800 2280 0 0 {name=CDN2 value=2f m=1}
+C {devices/lab_pin.sym} 800 2250 0 0 {name=l256 lab=DN2}
+C {devices/lab_pin.sym} 800 2310 0 0 {name=l257 lab=VSS}
+C {devices/capa.sym} 1100 2280 0 0 {name=CDN3 value=2f m=1}
+C {devices/lab_pin.sym} 1100 2250 0 0 {name=l258 lab=DN3}
+C {devices/lab_pin.sym} 1100 2310 0 0 {name=l259 lab=VSS}
+C {devices/capa.sym} 1400 2280 0 0 {name=CDC2 value=2f m=1}
+C {devices/lab_pin.sym} 1400 2250 0 0 {name=l260 lab=DC2}
+C {devices/lab_pin.sym} 1400 2310 0 0 {name=l261 lab=VSS}
+C {devices/capa.sym} 1700 2280 0 0 {name=CDC3 value=2f m=1}
+C {devices/lab_pin.sym} 1700 2250 0 0 {name=l262 lab=DC3}
+C {devices/lab_pin.sym} 1700 2310 0 0 {name=l263 lab=VSS}
+C {devices/capa.sym} 2000 2280 0 0 {name=CSEN value=1f m=1}
+C {devices/lab_pin.sym} 2000 2250 0 0 {name=l264 lab=SEN}
+C {devices/lab_pin.sym} 2000 2310 0 0 {name=l265 lab=VSS}
+C {devices/capa.sym} 2300 2280 0 0 {name=CSDET value=2f m=1}
+C {devices/lab_pin.sym} 2300 2250 0 0 {name=l266 lab=SDET}
+C {devices/lab_pin.sym} 2300 2310 0 0 {name=l267 lab=VSS}
+C {devices/capa.sym} 200 2540 0 0 {name=CRUN value=2f m=1}
+C {devices/lab_pin.sym} 200 2510 0 0 {name=l268 lab=RUN}
+C {devices/lab_pin.sym} 200 2570 0 0 {name=l269 lab=VSS}
+C {devices/capa.sym} 500 2540 0 0 {name=CSKG value=1f m=1}
+C {devices/lab_pin.sym} 500 2510 0 0 {name=l270 lab=SKG}
+C {devices/lab_pin.sym} 500 2570 0 0 {name=l271 lab=VSS}
+C {devices/capa.sym} 800 2540 0 0 {name=CKICK value=2f m=1}
+C {devices/lab_pin.sym} 800 2510 0 0 {name=l272 lab=KICK}
+C {devices/lab_pin.sym} 800 2570 0 0 {name=l273 lab=VSS}
+C {devices/capa.sym} 1100 2540 0 0 {name=CSKICK value=2f m=1}
+C {devices/lab_pin.sym} 1100 2510 0 0 {name=l274 lab=SKICK}
+C {devices/lab_pin.sym} 1100 2570 0 0 {name=l275 lab=VSS}
+C {devices/capa.sym} 1400 2540 0 0 {name=CDCM value=2f m=1}
+C {devices/lab_pin.sym} 1400 2510 0 0 {name=l276 lab=DCM}
+C {devices/lab_pin.sym} 1400 2570 0 0 {name=l277 lab=VSS}
+C {devices/capa.sym} 1700 2540 0 0 {name=CWCM value=5f m=1}
+C {devices/lab_pin.sym} 1700 2510 0 0 {name=l278 lab=WCM}
+C {devices/lab_pin.sym} 1700 2570 0 0 {name=l279 lab=VSS}
+C {devices/capa.sym} 2000 2540 0 0 {name=CVCM_FOLLOWER value=5f m=1}
+C {devices/lab_pin.sym} 2000 2510 0 0 {name=l280 lab=VCM_FOLLOWER}
+C {devices/lab_pin.sym} 2000 2570 0 0 {name=l281 lab=VSS}
+C {devices/capa.sym} 2300 2540 0 0 {name=CSH value=2f m=1}
+C {devices/lab_pin.sym} 2300 2510 0 0 {name=l282 lab=SH}
+C {devices/lab_pin.sym} 2300 2570 0 0 {name=l283 lab=VSS}
+C {devices/capa.sym} 200 2800 0 0 {name=CHT value=5f m=1}
+C {devices/lab_pin.sym} 200 2770 0 0 {name=l284 lab=HT}
+C {devices/lab_pin.sym} 200 2830 0 0 {name=l285 lab=VSS}
+C {devices/capa.sym} 500 2800 0 0 {name=CHN value=10f m=1}
+C {devices/lab_pin.sym} 500 2770 0 0 {name=l286 lab=HN}
+C {devices/lab_pin.sym} 500 2830 0 0 {name=l287 lab=VSS}
+C {devices/capa.sym} 800 2800 0 0 {name=CSHD value=1f m=1}
+C {devices/lab_pin.sym} 800 2770 0 0 {name=l288 lab=SHD}
+C {devices/lab_pin.sym} 800 2830 0 0 {name=l289 lab=VSS}
+C {devices/capa.sym} 1100 2800 0 0 {name=CSQ value=2f m=1}
+C {devices/lab_pin.sym} 1100 2770 0 0 {name=l290 lab=SQ}
+C {devices/lab_pin.sym} 1100 2830 0 0 {name=l291 lab=VSS}
+C {devices/capa.sym} 1400 2800 0 0 {name=CQH value=2f m=1}
+C {devices/lab_pin.sym} 1400 2770 0 0 {name=l292 lab=QH}
+C {devices/lab_pin.sym} 1400 2830 0 0 {name=l293 lab=VSS}
+C {devices/capa.sym} 1700 2800 0 0 {name=CSDL value=2f m=1}
+C {devices/lab_pin.sym} 1700 2770 0 0 {name=l294 lab=SDL}
+C {devices/lab_pin.sym} 1700 2830 0 0 {name=l295 lab=VSS}
+C {devices/capa.sym} 2000 2800 0 0 {name=CSDR value=1f m=1}
+C {devices/lab_pin.sym} 2000 2770 0 0 {name=l296 lab=SDR}
+C {devices/lab_pin.sym} 2000 2830 0 0 {name=l297 lab=VSS}
+C {devices/capa.sym} 2300 2800 0 0 {name=CDLY value=2f m=1}
+C {devices/lab_pin.sym} 2300 2770 0 0 {name=l298 lab=DLY}
+C {devices/lab_pin.sym} 2300 2830 0 0 {name=l299 lab=VSS}
+C {devices/capa.sym} 200 3060 0 0 {name=CSDI value=1f m=1}
+C {devices/lab_pin.sym} 200 3030 0 0 {name=l300 lab=SDI}
+C {devices/lab_pin.sym} 200 3090 0 0 {name=l301 lab=VSS}
+C {devices/capa.sym} 500 3060 0 0 {name=CDLYB value=2f m=1}
+C {devices/lab_pin.sym} 500 3030 0 0 {name=l302 lab=DLYB}
+C {devices/lab_pin.sym} 500 3090 0 0 {name=l303 lab=VSS}
+C {devices/capa.sym} 800 3060 0 0 {name=CNRM value=1f m=1}
+C {devices/lab_pin.sym} 800 3030 0 0 {name=l304 lab=NRM}
+C {devices/lab_pin.sym} 800 3090 0 0 {name=l305 lab=VSS}
