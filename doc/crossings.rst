@@ -298,3 +298,53 @@ and ``extra_edges_fast_cold`` (fast with temp = −40). The passives' crossings 
 with ``at``, which sets only deck parameters, and a corner added to the configuration would run
 every row there. The ff, 1.32 V, 105 C crossing with wcs passives, where BIAS_OK never rises, is
 therefore recorded here and not held by a row.
+
+The fix for that crossing came after the table above. The bias cell's settling delay is now reset
+through a stack of two 0.15u/1u NMOS and its inverter switches near mid-supply. At ff, 1.32 V,
+105 C with wcs passives the ``bias_startup`` bench then reads a start-up of 11.4 us with BIAS_OK
+28 us after EN, the ``ready`` bench 750 us (its worst of the 10 us ramp, the 500 us ramp, the EN
+step and the EN pulse), and the ``decode`` deck code 15, 0 bit errors, no extra edge and a window
+of 101 us (schematic, ``signoff sim`` on a throw-away configuration with that corner). It stands
+in the pending list under a key of its own, because it cannot be a row.
+
+Input range
+-----------
+
+``make overload`` decodes the burst at 2, 3, 10, 30 and 100 mV peak at tt, slow and fast. On the
+first landed schematic (before the comparator's Schmitt trigger and the followers' new bias) it
+gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - 2 mV
+     - 3 mV
+     - 10 mV
+     - 30 mV
+     - 100 mV
+   * - tt
+     - 5
+     - 5
+     - 5
+     - 8
+     - 8
+   * - slow
+     - 5
+     - 5
+     - 5
+     - 8
+     - 8
+   * - fast
+     - 0
+     - 0
+     - 5
+     - 5
+     - 8
+
+The figures are bit errors of the 8-bit pattern. The largest amplitude that decodes without error
+is therefore 1 mV at tt and slow (the decode row) and 3 mV at fast. Each off half-bit after the
+carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us, so a strong carrier swallows the off
+half-bits. The row decode_10mv holds the 10 mV case at tt and stands in the pending list until a
+slice that follows the signal is built.

@@ -98,14 +98,20 @@ Second review
      - serious
      - BIAS_OK also requires a replica branch that sees the comparator's and multiplier's
        headroom.
-     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: open. BIAS_OK has the replica, but on a 5 ms ramp it trips at 0.79 V at tt and one of two mismatch samples finds code 3 with DATA held high (row threshold_slow_ramp, in the pending list).
+     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: open. BIAS_OK has the replica, but on a 5 ms ramp it rises at 0.79 V at tt, 0.94 V at slow and
+       0.64 V at fast (``bias_startup`` bench). The live start-up of T4, with a follower replica,
+       read 0.443 to 0.469 mV in four of five mismatch samples at tt on its own branch and is not
+       merged. Rows threshold_slow_ramp (5 samples at tt) and threshold_slow_ramp_corners (slow,
+       fast), in the pending list.
    * - S2
      - No configuration checks the drawn multiplier for DRC and LVS, so a layout with a spacing
        error or a missing dummy connection still simulates correctly after extraction.
      - serious
      - A second configuration of kind analog for the multiplier cell with its own limits file;
        the receiver uses the extracted multiplier only from a layout that passes it.
-     - Not built yet: the layout and its configuration stand in the pending list.
+     - signoff/multiplier.toml: zero DRC errors, LVS match, the extracted netlist and the rows
+       multiplier_conversion and multiplier_offset; the planted layout fault (an adder's end on
+       the wrong gate) must fail lvs. State: fixed.
 
 Review of the first landed schematic
 ------------------------------------
@@ -138,8 +144,13 @@ one reviewer. The cases and their state on this version follow.
      - ff, 1.32 V, 105 C with wcs passives: BIAS_OK never rises, so no search runs and the
        couplers stay shorted.
      - serious
-     - T2_FIX
-     - T2_STATE
+     - The settling delay charged 0.5 pF with I_B/16 (20 nA with wcs resistors) against the
+       leakage of its 0.5u/0.5u reset NMOS at 105 C and stalled below its inverter's trip. The
+       reset is now a stack of two 0.15u/1u NMOS and the inverter switches near mid-supply.
+     - ``make crossings`` and the runs recorded in doc/crossings.rst: BIAS_OK 28 us after EN,
+       READY 768 us, 0 bit errors at that crossing. The passives' corner cannot be a row of the
+       configuration (a row's ``at`` sets deck parameters only), so it stands in the pending
+       list with a reason starting 'tool:'. State: fixed.
    * - T3
      - DATA chatters: 18 edges for 12 envelope transitions at tt and 162 at fast, in bursts a
        few ns apart. The sampled decode hid it, and the fast threshold run needed four times the
@@ -156,14 +167,22 @@ one reviewer. The cases and their state on this version follow.
        BIAS_OK returns at once with no kick and no delay, and the search may run on a collapsed
        bias.
      - serious
-     - T4_FIX
-     - T4_STATE
+     - A live start-up (a weak PMOS against a unit copy of the core holds the kick while the
+       core carries less than a fifth of I_B), a settling delay reset by the kick, by a lack of
+       headroom and when off, and a follower replica, were built and recovered in 733 to 763 us
+       on their own branch. Merged into the receiver they stopped ngspice at the slow corner and
+       let BIAS_OK rise at 0.53 to 0.67 V on a slow ramp, so they were not kept.
+     - Rows brownout and brownout_decode (``brownout`` bench, every corner). State: open,
+       both rows in the pending list; S1 likewise.
    * - T5
      - The logic's outputs reach VDD-domain gates from buffers on VDDD; 0.1 V between the rails
        multiplies their leakage.
      - minor
-     - T5_FIX
-     - T5_STATE
+     - VDDD is stated as the same supply as VDD at the chip level, split only so that the
+       benches can meter the analog current. While EN is low the logic is held in reset, so every
+       output sits at its reset level.
+     - ``powerdown`` bench with VDDD equal to VDD, 0.1 V above and 0.1 V below, the worst
+       taken as the powerdown row at fast. State: fixed, figures in the README.
    * - T6
      - Input range of 1 to 2 mV: each off half-bit after carrier ends late by τ·ln(A/A_th) with
        the tank's τ = 51 us, so a strong carrier swallows the off half-bits.
