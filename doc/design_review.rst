@@ -101,8 +101,8 @@ Second review
      - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: open. BIAS_OK has the replica, but on a 5 ms ramp it rises at 0.79 V at tt, 0.94 V at slow and
        0.64 V at fast (``bias_startup`` bench). The live start-up of T4, with a follower replica,
        read 0.443 to 0.469 mV in four of five mismatch samples at tt on its own branch and is not
-       merged. Rows threshold_slow_ramp (5 samples at tt) and threshold_slow_ramp_corners (slow,
-       fast), in the pending list.
+       merged. Row threshold_slow_ramp (5 samples at tt) is met, 0.457 to 0.534 mV; row
+       threshold_slow_ramp_corners is met at fast and stands in the pending list for slow.
    * - S2
      - No configuration checks the drawn multiplier for DRC and LVS, so a layout with a spacing
        error or a missing dummy connection still simulates correctly after extraction.
@@ -171,9 +171,12 @@ one reviewer. The cases and their state on this version follow.
        core carries less than a fifth of I_B), a settling delay reset by the kick, by a lack of
        headroom and when off, and a follower replica, were built and recovered in 733 to 763 us
        on their own branch. Merged into the receiver they stopped ngspice at the slow corner and
-       let BIAS_OK rise at 0.53 to 0.67 V on a slow ramp, so they were not kept.
-     - Rows brownout and brownout_decode (``brownout`` bench, every corner). State: open,
-       both rows in the pending list; S1 likewise.
+       let BIAS_OK rise at 0.53 to 0.67 V on a slow ramp, so they were not kept. The stacked reset of
+       the settling delay (T2) is kept, and with it the dip pulls BIAS_OK low.
+     - Rows brownout and brownout_decode (``brownout`` bench, every corner). State: met with
+       the set-only start-up and the stacked delay reset: BIAS_OK falls in the dip, READY is
+       back 702 to 733 us after the supply and the burst after it decodes; the live start-up
+       stays unmerged. S1 is still open at the slow corner.
    * - T5
      - The logic's outputs reach VDD-domain gates from buffers on VDDD; 0.1 V between the rails
        multiplies their leakage.

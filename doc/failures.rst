@@ -192,26 +192,26 @@ search ended at code 5. Fix: the last coupler holds the followers at VCM_FOLLOWE
 V_GS plus a third of the step, tapped from the VCM resistor. The core then keeps 0.28 to 0.35 V
 of V_DS at 1.08 V and 105 C and the tail 0.41 to 0.47 V, and at −40 C the core keeps 0.40 V.
 
-Bias start-up and BIAS_OK do not restart after a supply dip (open)
------------------------------------------------------------------
+Bias start-up and BIAS_OK after a supply dip
+---------------------------------------------
 The start-up latch is set only: once RUN has risen, the hold that could pull it down is switched
-off, and the settling delay is reset only by the kick and by EN. With EN high and VDD dipping to
-0.6 V for 100 us, the core stays dead at the slow corner (3.6 nA instead of 127 nA) with BIAS_OK
-high, and at tt BIAS_OK is back at once with no kick and no delay (bias cell alone). The headroom
-replica reads good headroom at 0.6 V, because its need falls with the sagging core current.
+off. With EN high and VDD dipping to 0.6 V for 100 us, the bias cell alone left the core dead at
+the slow corner (3.6 nA instead of 127 nA) with BIAS_OK high, and the headroom replica read good
+headroom at 0.6 V, because its need falls with the sagging core current.
 
 We built and ran a live start-up on a branch of its own: a weak PMOS of 45 to 60 nA against an
 NMOS unit copy of the core, through a cascode at VCM, held the kick on while the core loop carried
-less than a fifth of I_B; the settling delay was reset by the kick, by a lack of headroom and when
-off; and the replica became a follower with its PBIAS source at I_B/5. On that branch the
-``brownout`` bench read READY again 733, 763 and 733 us after the supply's return at tt, slow and
-fast, with no bit error. Merged with the rest of the receiver it did not hold. ngspice stopped with
-a time step too small at the slow corner in the ``ready``, ``brownout`` and ``ramp_threshold``
-benches, at the enable edge, after the EN pulse and on the slow ramp, with weakly driven nodes
-(ENB, QH, the gates after DEAD) crossing their thresholds on picoamperes. On a 5 ms ramp BIAS_OK
-also rose at 0.53 to 0.67 V while PBIAS carried no current, because the replica then reads
-headroom it does not have. The receiver therefore keeps the set-only start-up, and the brown-out
-and slow-ramp rows stand in the pending list.
+less than about a fifth of I_B; the settling delay was reset by the kick, by a lack of headroom
+and when off; and the replica became a follower with its PBIAS source at I_B/5. Merged with the
+rest of the receiver it did not hold: ngspice stopped with a time step too small at the slow
+corner in the ``ready``, ``brownout`` and ``ramp_threshold`` benches, with weakly driven nodes
+(ENB, QH, the gates after DEAD) crossing their thresholds on picoamperes, and on a 5 ms ramp
+BIAS_OK rose at 0.53 to 0.67 V while PBIAS carried no current. The receiver keeps the set-only
+start-up with the delay fix below. In the whole chain the dip does pull BIAS_OK low (the logic
+resets and READY drops), and the ``brownout`` bench reads READY again 702 to 733 us after the
+supply's return with the 4-bit burst decoded at tt, slow and fast (clean-clone run, schematic
+with the extracted multiplier). What is still open is the slow ramp at the slow corner, where
+BIAS_OK rises only at 0.94 V.
 
 No BIAS_OK at ff, 1.32 V, 105 C with wcs resistors
 ---------------------------------------------------
@@ -227,8 +227,10 @@ after EN at that crossing and 17.6, 35.8 and 12.4 us after EN at tt, slow and fa
 Half-step nulled by the search
 ------------------------------
 The trim DAC's half-step unit was on during the search, so the search nulled it with the offset
-and the residue stayed one-sided. Fix: it is switched with THR_EN, as the threshold step is, and
-dumped to VSS before.
+and the residue stayed one-sided. Switched on with THR_EN after the search, it raised the threshold
+by one unit, and at ff, 1.08 V, 105 C, where the gain at the gates is lowest (22.7), the decode
+deck then missed 4 bits (clean-clone run). Fix: the half-step is dropped, and the residue of the
+search is one-sided, 0 to 1 step (2 units), as stated in the README.
 
 Time reversal in the co-simulated logic
 ---------------------------------------

@@ -253,25 +253,6 @@ C {devices/lab_pin.sym} 4220 170 0 0 {name=p185 lab=D1}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=p186 lab=TRIM0}
 C {devices/lab_pin.sym} 4220 230 0 0 {name=p187 lab=OUTP}
 C {devices/lab_pin.sym} 4220 200 0 0 {name=p188 lab=VDD}
-T {half step, into OUTN with the threshold step: the search leaves it out} 0 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MUH l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=p189 lab=SU}
-C {devices/lab_pin.sym} -20 400 0 0 {name=p190 lab=PU}
-C {devices/lab_pin.sym} 20 430 0 0 {name=p191 lab=DH}
-C {devices/lab_pin.sym} 20 400 0 0 {name=p192 lab=VDD}
-T {1 unit} 40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MSH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 370 0 0 {name=p193 lab=DH}
-C {devices/lab_pin.sym} 280 400 0 0 {name=p194 lab=THR_B}
-C {devices/lab_pin.sym} 320 430 0 0 {name=p195 lab=OUTN}
-C {devices/lab_pin.sym} 320 400 0 0 {name=p196 lab=VDD}
-T {on while THR_EN} 340 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MSDH l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 370 0 0 {name=p197 lab=DH}
-C {devices/lab_pin.sym} 880 400 0 0 {name=p198 lab=THR_EN}
-C {devices/lab_pin.sym} 920 430 0 0 {name=p199 lab=VSS}
-C {devices/lab_pin.sym} 920 400 0 0 {name=p208 lab=VDD}
-T {dump, as for the threshold step} 940 380 0 0 0.2 0.2 {}
 T {threshold step, 7 units} 0 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MUK l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=p200 lab=SU}
@@ -341,9 +322,6 @@ C {devices/lab_pin.sym} 960 1030 0 0 {name=p244 lab=VSS}
 C {devices/capa.sym} 1080 1000 0 0 {name=CW10 m=1 value=5f}
 C {devices/lab_pin.sym} 1080 970 0 0 {name=p245 lab=D1}
 C {devices/lab_pin.sym} 1080 1030 0 0 {name=p246 lab=VSS}
-C {devices/capa.sym} 1200 1000 0 0 {name=CW11 m=1 value=2f}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=p247 lab=DH}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=p248 lab=VSS}
 C {devices/capa.sym} 1320 1000 0 0 {name=CW12 m=1 value=2f}
 C {devices/lab_pin.sym} 1320 970 0 0 {name=p249 lab=DK}
 C {devices/lab_pin.sym} 1320 1030 0 0 {name=p250 lab=VSS}
