@@ -36,8 +36,9 @@ First review
    * - R3
      - A SAR deciding each bit on the synchroniser's previous answer converges to a wrong code.
      - serious
-     - Three cycles a bit: trial at edge 0, CMP sampled at edge 2, decision at edge 3;
-       fixed half-step.
+     - Three cycles a bit: trial at edge 0, CMP sampled at edge 2, decision at edge 3. The
+       fixed half-step of the plan was later dropped (see the design failures), so the residue
+       is one-sided.
      - The logic's own self-checking bench against an ideal search comes with the logic bench,
        which is not built yet (pending). The whole-chain decks run the logic through d_cosim, and
        the ``threshold`` row would show a wrong code. State: logic bench pending
