@@ -11,7 +11,7 @@ venvelope envelope 0 pwl(0 0 950u 0 951u 0.2 1450u 0.9 1451u 0.8 1800u 0.8 1801u
 .option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn)
 + v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
-.tran 0.2u 2160u 0 1u uic
+.tran 0.2u 2160u 0 0.2u uic
 
 .control
 run

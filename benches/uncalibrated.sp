@@ -10,7 +10,7 @@ venvelope envelope 0 pwl(0 0 500u 0 1357u 1.2 1358u 0.8 1707u 0.8 1708u 0.4 2057
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn)
-.tran 0.2u 2067u 0 1u uic
+.tran 0.2u 2067u 0 0.2u uic
 
 .control
 run
