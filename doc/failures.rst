@@ -240,3 +240,12 @@ during the first 10 us ramp, and ngspice stopped with a time reversal in the Ica
 the outputs are registers whose reset value is low; CAL and the mid-scale code are set on the
 first clock edge after the reset is released. The outputs still fall asynchronously when a short BIAS_OK
 pulse ends at low supply.
+
+Time step too small in the search
+---------------------------------
+With a 1 us maximum time step the threshold deck stopped with "timestep too small" during the
+search in 6 of its 23 runs of a clean-clone run (3 of 23 in the run before), at 0.32 to 0.69 ms,
+while the decode deck at 0.2 us never did. Restoring ngspice's truncation tolerance for XSPICE
+devices (xtrtol) and adding a 1 Tohm shunt with 100 iterations a time point each cured some cases
+and caused others. Fix: every whole-chain deck keeps a maximum step of 0.5 us or less, and the
+threshold decks 0.2 us; the next clean-clone run had no stop in 63 runs.

@@ -14,54 +14,112 @@ calibrated and ready on an 8 uA budget.
 ```
  coil L-C-R, Q = 20 (off-core)
  INP/INN ─► input   ─► stage 1 ─► coupler ─► stage 2 ─► coupler ─► followers ─► multiplier ─► low-pass ─► comparator ─► DATA
-            coupler    x6.4       (short)    x6.2       (short)    PMOS, well   x = y, squarer  2 poles    hysteresis
-            (short)                                                 to source    rhigh adders    25 kHz     (HYST_EN)
+            coupler    x6.4       (short)    x6.2       (short)    PMOS, well   x = y, squarer  2 poles    hysteresis,
+            (short)                                                on          rhigh adders    25 kHz     Schmitt output
+                                                                   VCM_FOLLOWER   (drawn)
                                                                                       ▲
-                                                       trim DAC 5 bit ────────────────┤ threshold step, k_th units
- bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, ENB, BIAS_OK
+                                                       trim DAC 5 bit ────────────────┤ half-step and threshold step after the search
+ bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
  calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models by `signoff run signoff/lfwake.toml` in the full `.ci/run` on a clean clone of
-2026-12-23, at the corners tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, resistors and
-capacitors wcs) and fast (ff, 1.32 V, 105 C, bcs). The whole chain runs as transistors, with the
-calibration logic in Icarus through d_cosim.
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit "Threshold
+decks keep a 0.2 us maximum step"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
+for the drawn multiplier. The receiver is simulated as transistors, with the calibration logic in
+Icarus through d_cosim; every leaf cell is its schematic except the multiplier core, which is the
+netlist extracted from its layout (so the figures are "schematic with the extracted multiplier").
+The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, resistors and capacitors wcs) and
+fast (ff, 1.32 V, 105 C, bcs).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| decode_typical, decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
-| valid window around 0.9 of a half-bit (us) | printed | 85.6 | 73.1 | 117.5 | decode |
-| threshold (mV peak) | 0.3 to 0.8 | 0.429 | 0.379 | 0.608 | threshold |
-| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.371 to 0.486, codes 9 to 20 | | | threshold |
-| uncalibrated threshold (mV) | printed | 0.530 | 0.463 | 0.758 | threshold |
-| trim code found | | 14 | 14 | 14 | decode |
+| decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
+| extra DATA edges after READY | 0 | 0 | 0 | 0 | decode |
+| valid window around 0.9 of a half-bit (us) | printed | 99.4 | 71.3 | 98.8 | decode |
+| threshold (mV peak) | 0.3 to 0.8 | 0.495 | 0.408 | 0.666 | threshold |
+| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.423 to 0.542, codes 8 to 18 | | | threshold |
+| uncalibrated threshold (mV) | printed | 0.542 | 0.499 | 0.729 | uncalibrated |
+| trim code found | | 15 | 14 | 15 | decode |
 | quiet: DATA edges in 2 ms | 0 | 0 | 0 | 0 | quiet |
-| ready: worst of 10 us ramp, 500 us ramp, EN step (us) | 1000 | 753.5 | 758.1 | 753.5 | ready |
+| ready: worst of 10 us ramp, 500 us ramp, EN step, EN pulse (us) | 1000 | 750.0 | 758.1 | 729.3 | ready |
 | bias start-up (us) | 100 | 14.2 | 20.4 | 10.4 | bias_startup |
-| active current, analog (uA) | 8 at tt | 6.87 | | | supply |
-| power-down current, analog (nA) | 200 at fast | | | 162 | powerdown |
-| threshold after a 5 ms supply ramp, 2 mismatch samples (mV) | 0.3 to 0.8 | 0.607; the other sample finds code 3 and holds DATA high, no value (unmet) | | | ramp_threshold |
-| gain, pins to multiplier gates, 125 kHz | printed | 28.8 | 27.8 | 26.6 | gain |
+| active current, analog (uA) | 8 at tt | 6.81 | | | supply |
+| power-down current, analog, worst of VDDD at VDD and 0.1 V above and below (nA) | 200 at fast | | | 165 | powerdown |
+| brown-out: READY again after the supply's return (us) | 1000 | 733.0 | 733.0 | 702.4 | brownout |
+| brown-out: bit errors of the 4-bit burst after it | 0 | 0 | 0 | 0 | brownout |
+| threshold after a 5 ms supply ramp, 5 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.439 to 0.500, codes 9 to 17 | no value (code 7, pending) | 0.657 | ramp_threshold |
+| decode at ff, 1.08 V, 105 C / ss, 1.08 V, 105 C: bit errors, extra edges | 0 | | 0, 0 | 0, 0 | decode |
+| extra edges at ff, 1.32 V, −40 C | 0 | | | 0 | decode |
+| decode at 10 mV peak: bit errors | 0 | 5 (pending) | | | decode |
+| gain, pins to multiplier gates, 125 kHz | printed | 28.3 | 26.9 | 26.4 | gain |
 | I_B·R_B/(U_T·ln 8) | printed | 1.24 | 1.17 | 1.31 | bias_startup |
-| comparator hysteresis (mV) | printed | 1.11 | 0.81 | 1.38 | comparator |
+| comparator hysteresis (mV) | printed | 1.28 | 1.16 | 1.57 | comparator |
+| multiplier conversion, drawn cell alone (uV/mV²) | printed | 13.3 | 22.4 | 7.27 | multiplier |
+| multiplier offset, drawn cell alone, no mismatch (trim units) | ±1 | 0.00 | 0.00 | 0.00 | multiplier |
 | model agreement, bit error rate, logic bench and flow | | not built | | | |
 
-On a supply ramp with EN high the ready time is counted from the moment VDD comes within 1% of
-1.08 V, the bottom of the supply range, when the receiver counts as enabled. Counted from the
-start of a 500 us ramp it is 1014 us at tt and 1136 us at slow.
+The trim codes of the 20 mismatch samples lie between 8 and 18, so the search keeps at least 8
+codes of the 0 to 31 range in reserve at either end. The search's residue is one-sided: the code
+it finds leaves between 0 and 1 step (2 units, about 14% of the threshold current) above the
+nulled level. On a supply ramp with EN high the ready time is counted from the moment VDD comes
+within 1% of 1.08 V, the bottom of the supply range, when the receiver counts as enabled. The
+EN-pulse case drops EN for one clock cycle in mid-search and counts from its last rise.
 
-The logic's leakage from the library is not reported yet: it comes with the logic's flow script.
-The power-down figure is the analog supply alone; the logic's buffers on VDDD drew 205 nA at fast
-in the same transient.
+The power-down figure is the analog supply alone. The logic's buffers on VDDD drew 210 nA at fast
+with VDDD at VDD in the same transient (255 nA with VDDD 0.1 V above). The logic's leakage from the
+library is not reported yet: it comes with the logic's flow script.
 
-The whole `signoff run` took 35 minutes of wall time on 8 cores, most of it in the 20 mismatch
-samples of the threshold deck and its run at the fast corner.
+### Run time
 
-The active current splits by block roughly as the block benches give it at tt (schematic): bias
-1.11 uA, preamplifier 4.04 uA, multiplier about 1.1 uA, trim DAC 0.04 uA, comparator 0.43 uA.
+The clean-clone `.ci/run` took 22 minutes of wall time on 8 cores and 160 CPU-minutes in all
+(user time). Each simulation runs on one thread; the table gives, for each bench, the number of
+runs and the sum of their run times in that run, taken from the start and end of each run's files.
+
+| bench | runs | minutes |
+|---|---|---|
+| threshold (3 corners and 20 mismatch samples) | 23 | 60.5 |
+| ramp_threshold (5 samples at tt, slow, fast) | 7 | 31.5 |
+| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 27.6 |
+| ready | 3 | 9.1 |
+| uncalibrated | 3 | 9.1 |
+| brownout | 3 | 8.5 |
+| quiet | 3 | 6.6 |
+| squarer | 3 | 1.9 |
+| gain | 3 | 1.3 |
+| supply | 1 | 1.2 |
+| bias_startup | 3 | 0.7 |
+| powerdown | 1 | 0.5 |
+| comparator | 3 | 0.4 |
+| multiplier configuration (DRC, LVS, extraction, bench at 3 corners, layout fault) | | under 1 |
+| total of the receiver's simulations | 63 | 158.9 |
+
+The sum is above the 120 CPU-minutes that a 2-core machine could run within CI's time, and stands
+in the pending list. What we changed for it and what we measured:
+
+- The threshold deck keeps only the calibrated part, and the uncalibrated threshold has a bench of
+  its own with the search bypassed from the start. The measuring ramp is 1.4 mV/ms across the
+  window instead of 1 mV/ms, and the holds are 350 us (seven tank time constants). Side by side on
+  the landed schematic, the old deck (5850 us, both parts) against the new decks read 0.429 and
+  0.430 mV at tt, 0.379 and 0.380 mV at slow, 0.608 and 0.601 mV at fast, and uncalibrated 0.530
+  and 0.535, 0.463 and 0.464, 0.758 and 0.755 mV. The new decks' runs other than the calibrated
+  one at slow were made with `xtrtol=7` and a 1 us maximum step (both below), which the threshold
+  deck at slow moved by 0.1%.
+- A larger maximum time step does not pay: the decode deck at tt took 37,620 accepted time points
+  at 0.2 us, 34,416 at 0.5 us and 33,428 at 1 us, with the same figures, because the truncation
+  error sets the step on the carrier. At 1 us the threshold deck stopped with a time step too
+  small in 6 of 23 runs of a clean-clone run, so it keeps 0.2 us.
+- ngspice lowers the truncation tolerance to 1 once XSPICE devices are present. Restoring it
+  (`xtrtol=7`) cut the time points of the threshold deck by 45% and its CPU time by 30%, with the
+  threshold moving by 0.1% at slow and 1.1% at fast, but the run stopped with a time step too small
+  at the slow corner with some values of it, so it is not used.
+- KLU did not help (298 s against 287 s for decode at tt), and reltol = 1e-3 stopped the run.
+- The comparator's Schmitt trigger removed the bursts of DATA edges, which had made the fast
+  threshold run need 270,000 time points; it now needs about 69,000.
+
+The drawn multiplier costs about 20% of every whole-chain run: its forty single fingers and 42
+resistor segments are simulated one by one.
 
 ## Design
 
@@ -70,33 +128,72 @@ K = 8 and an rhigh R_B of about 280 kohm sets I_B = n·U_T·ln K / R_B, about 25
 The degenerated PMOS has its n-well on its own source, so n enters the law and every current times
 an rhigh resistance follows n·U_T. The core's current is copied into two diode-connected mirror
 units, NMOS and PMOS, each 2u/10u, whose gates (NBIAS, PBIAS) every other block copies. The same
-cell makes VCM (a replica of the pair's V_GS plus a PTAT step), ENB, and BIAS_OK, which rises only
-once the core runs and a headroom replica sees enough supply for the comparator and the
-multiplier.
+cell makes VCM, a replica of the stage-1 pair's V_GS plus a PTAT step, and VCM_FOLLOWER, tapped a
+third of the way up that step, which biases the followers.
+
+A start-up circuit kicks the core's gate line while a detector sees no core current, and a latch
+ends the kick once the core runs. BIAS_OK rises when a settling delay (I_B/16 into 0.5 pF, about
+18 us at tt, its reset stacked so that leakage at 105 C cannot hold it) has run out and a headroom
+replica sees enough supply for the comparator and the multiplier: a PMOS source of I_B/5 into an
+rhigh R_H (0.38 V) and an NMOS V_GS, whose current must reach 0.83 of I_B/5, which it does once
+VDD covers the source's saturation, the 0.38 V and the V_GS. The latch and the delay are set only, so they do not
+restart by themselves after a supply dip; in the whole chain a dip to 0.6 V still pulls BIAS_OK
+low, the logic resets and a fresh search runs once the supply is back (`brownout` bench). On a
+slow supply ramp BIAS_OK rises at 0.79 V at tt and 0.94 V at slow, which is early enough at tt but
+leaves a wrong code at slow (see the open items).
 
 The coil reaches INP and INN through the input coupler, which also holds each pin at VCM through
 11 Mohm so that a floating coil has a DC level. Two AC-coupled NMOS pairs in weak inversion with
 rhigh loads gain about 6.3 each, by the ratio (I_D/I_B)·(R_L/R_B)·ln K, and two PMOS source
 followers buffer stage 2 from the multiplier's resistive adders. Each coupler has a transmission
-gate that shorts its outputs while CAL is high.
+gate that shorts its outputs while CAL is high. The coupling capacitors have their bottom plates on
+the driven side.
 
 The multiplier is the gate-driven four-quadrant cell with resistive voltage adders of the
 reference thesis (Design of four-quadrant analog multipliers, Chapter 5) run in weak inversion,
 with X = Y, so it squares: the mean output current for a sine of peak V at the gates is
 I_T·V²/(32(n·U_T)²). Two rhigh loads turn it into a voltage, a passive two-pole rhigh and cap_cmim
-low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA.
-The trim DAC injects PMOS unit currents of about I_T/1400 into either multiplier output, in groups
-of 16, 8, 4, 2 and 1, with a fixed half-step and a threshold step of 7 units.
+low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA
+through a Schmitt trigger, so that each crossing gives exactly one edge. The trim DAC injects PMOS
+unit currents of about I_T/1400 into either multiplier output, in groups of 16, 8, 4, 2 and 1.
+After the search a half-step of one unit (half a code step) and a threshold step of 7 units are
+switched in with THR_EN, so the search does not null the half-step.
 
 At power-up, with CAL high, the logic waits 4 clock cycles and then searches the trim code from
 the top bit, three cycles a bit: the trial code at edge 0, CMP sampled by the first synchroniser
 flop at edge 2, decision at edge 3. It then sets THR_EN, releases CAL, waits 3 cycles and raises
 READY and HYST_EN. Reset is not (EN and BIAS_OK), released through a two-flop synchroniser, so a
-supply ramp with EN tied high starts a search too. The logic runs in Icarus through d_cosim inside
-the top cell, with kit buffers (sg13g2_buf_1, sg13g2_buf_2) between the bridges and the analog
-blocks and the bridges at VDD.
+supply ramp with EN tied high starts a search too. In reset every output is low, and CAL and
+mid-scale follow on the first clock edge after the release. The logic runs in Icarus through
+d_cosim inside the top cell, with kit buffers (sg13g2_buf_1, sg13g2_buf_2) between the bridges and
+the analog blocks and the bridges at VDD.
 
-Where the kit disagreed with the plan the design changed:
+### Headroom at 1.08 V and 105 C
+
+The PTAT drops are largest at 105 C and the supply is smallest at 1.08 V, so we make the headroom
+budget there. The levels below come from a probe of the whole chain with no carrier (schematic,
+ff / tt / ss at 1.08 V and 105 C, volts). With the followers on VCM, whose PTAT step grows to
+0.5 V at 105 C, the multiplier gates sat at 0.79 to 0.90 V and the core kept only 17 to 48 mV of
+V_DS; the followers therefore sit on VCM_FOLLOWER.
+
+| branch | element | ff | tt | ss |
+|---|---|---|---|---|
+| multiplier | load drop I_T·R_M/2 | 0.305 | 0.312 | 0.313 |
+| | core V_DS (at least 4 U_T = 0.13) | 0.345 | 0.309 | 0.278 |
+| | enable switch | 0.020 | 0.019 | 0.020 |
+| | tail units V_DS (unit V_GS 0.25 to 0.27) | 0.410 | 0.440 | 0.469 |
+| | gate level | 0.454 | 0.511 | 0.573 |
+| followers | PMOS source V_SD | 0.600 | 0.548 | 0.489 |
+| | follower V_SG | 0.255 | 0.290 | 0.325 |
+| stage 1 | load drop, pair V_DS, tail V_DS | 0.340, 0.267, 0.465 | 0.345, 0.265, 0.461 | 0.343, 0.278, 0.449 |
+| stage 2 | load drop, tail V_DS | 0.340, 0.491 | 0.345, 0.487 | 0.343, 0.474 |
+| comparator | mirror V_SG, pair V_DS, tail V_DS | 0.214, 0.149, 0.717 | 0.250, 0.144, 0.686 | 0.288, 0.136, 0.656 |
+
+The core keeps 0.15 to 0.21 V beyond 4 U_T, and the tightest branch is now the comparator's input
+pair at about 4.3 U_T. At −40 C the core and the tail each keep 0.40 to 0.49 V. These levels were
+probed before the headroom replica moved to VCM_FOLLOWER, which changes no level of the chain.
+
+### Where the kit disagreed with the plan
 
 - The kit's sg13_lv_nmos has almost no threshold at ff and 105 C, so a weak-inversion NMOS diode
   is not saturated there. The constant-gm core is therefore PMOS (the plan had an NMOS in an
@@ -106,18 +203,49 @@ Where the kit disagreed with the plan the design changed:
 - The input coupler uses 6 pF and 10 Mohm (corner about 2.7 kHz) against 4 pF and 5 Mohm in the
   couplers, for noise and coupling loss.
 
-Every internal net of a leaf cell carries an estimated wire load, drawn as a capacitor labelled so
-in its schematic, and the top cell carries 5 to 40 fF on the nets between blocks. Junction areas
-and perimeters are computed by the kit's sg13_lv models from w and ng. The schematics of the bias
-cell and the comparator are typed out by the scripts in `tools/schematic/` (`make schematics`);
-the other leaf schematics are kept as xschem files.
+Every internal net of a schematic leaf cell carries an estimated wire load, drawn as a capacitor
+labelled so in its schematic, and the top cell carries 5 to 40 fF on the nets between blocks. The
+drawn multiplier carries its extracted capacitance instead. Junction areas and perimeters are
+computed by the kit's sg13_lv models from w and ng. The schematics of the bias cell, the
+comparator and the multiplier are typed out by the scripts in `tools/schematic/`
+(`make schematics`); the multiplier's script reads its sizes from the layout script. The other leaf
+schematics are kept as xschem files.
+
+## Layout
+
+The multiplier core is drawn by `layout/multiplier.tcl` from the kit's Magic device generators,
+and `make layout` writes `build/layout/multiplier.gds`. A KLayout step adds the nSD and EXTBlock
+layers that Magic leaves off rhigh. The four core NMOS are forty single fingers of 10 um by 4 um in
+one row, ordered (M1 M2 M3 M4 M4 M3 M2 M1) five times so that all four share one centroid, with a
+dummy at each end. The tail units and the enable switch sit beside the core. The eight adder
+halves (four straight segments of 77.13 um each) and the two loads (two of 71.0 um) lie as
+horizontal rhigh bars in three columns above the row. Each adder pair and the two loads are
+point-symmetric about the array's centre, and every column has a dummy bar at each end. A
+substrate tie ring on VSS surrounds the cell.
+
+![multiplier layout](doc/multiplier_layout.png)
+
+The cell measures 279.7 um by 53.6 um, 15,012 um², with 1,066 fF of extracted wiring. In the
+clean-clone run it had no DRC error in the kit's deck and matched its schematic in LVS (45 devices,
+10 ports), and the planted layout fault (an adder's end moved to the wrong gate) failed LVS as it
+must. The project's own rule script measured on the same GDS:
+
+| rule | figure | value (um) | limit (um) | margin (um) |
+|---|---|---|---|---|
+| LU.b | largest distance from an N+ area outside an n-well to a substrate tie | 16.68 | at most 20 | 3.32 |
+| Metal1 | smallest space beside a line wider than 0.3 um, run above 1 um | 1.15 | at least 0.22 | 0.93 |
+| Metal2 | smallest space beside a line wider than 0.39 um, run above 1 um | 0.50 | at least 0.24 | 0.26 |
+| Metal3 to Metal5, TopMetal2 | wide lines | none drawn | | |
+
+With the extracted core the gain from the pins to the multiplier gates at tt is 28.3 against 28.8
+on the schematic.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
-| VDDD | supply | logic and its buffers, same range |
+| VDDD | supply | logic and its buffers; the same supply as VDD at the chip level, split only so that the benches can meter the analog current |
 | INP, INN | in | coil, differential, AC coupled inside |
 | EN | in | enable, high = on; low = power-down and logic reset |
 | CLK | in | 32.768 kHz |
@@ -125,50 +253,65 @@ the other leaf schematics are kept as xschem files.
 | DATA | out | comparator output, CMOS, valid while READY |
 | READY | out | calibrated and threshold applied |
 
-The analog supply is split from VDDD so that the benches can measure the analog current of the
-specification alone.
+While EN is low every logic output is low (its reset value), so the gates on VDD that the VDDD
+buffers drive draw nothing whichever rail is a little higher. The powerdown bench runs VDDD equal
+to VDD, 0.1 V above and 0.1 V below, and takes the worst.
 
 ## Set-up and use
 
 On a fresh machine of this project's kind (IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with
-d_cosim, xschem, Icarus Verilog and `signoff` on the path), two commands do everything:
+d_cosim, xschem, Magic, KLayout's Python module in `$PYTHON_EXE`, Icarus Verilog and `signoff` on
+the path), two commands do everything:
 
 ```
 make decode            # main job: calibrate, then decode the burst at typical, printing the pattern sent and the bits received
 bash .ci/run           # installs what the project uses and runs the tests (make test)
 ```
 
-`make test` builds the netlists from the schematics and the logic for d_cosim, runs
-`signoff run` on each configuration in `signoff/`, runs the project's own tests of its
-measurement code (`python3 -m pytest tests`), and prints `signoff/pending`.
+`make test` builds the netlists from the schematics, the layout and the logic for d_cosim,
+measures the layout's own rules (`tools/layout_rules.py`), runs `signoff run` on each
+configuration in `signoff/`, runs the project's own tests of its measurement code
+(`python3 -m pytest tests`), and prints `signoff/pending`.
 
 `signoff` is a tool the project needs: it is the project's sign-off, and only a run whose last
 line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means every failing item stands
 in `signoff/pending` with its reason.
+
+Longer records are make targets outside CI: `make crossings` runs each block's shortest bench and
+the decode deck at the crossings of the specification's ranges (doc/crossings.rst), and
+`make overload` decodes the burst at 2 to 100 mV peak at the three corners.
 
 ## Files
 
 | path | content |
 |---|---|
 | `xschem/` | leaf cells: bias, input_coupler, coupler, gain_stage1, gain_stage2, follower, multiplier, trim_dac, lowpass, comparator |
+| `layout/` | the multiplier's Magic script and the KLayout step that completes its GDS |
 | `spice/preamp.spice`, `spice/lfwake.spice` | hand-written upper levels; lfwake holds the logic's bridges and the kit buffers around them |
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, one for each row, and the block benches |
-| `tools/` | measurement code run after the decks: decode, threshold fit, edge count |
-| `tests/` | tests of the measurement code; `tests/faults/` holds the planted faults |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table, design failures |
+| `tools/` | measurement code run after the decks (decode, threshold fit, edge count), the layout rule script, schematic and picture scripts |
+| `tests/` | tests of the measurement code; `tests/cases/` draws the rule script's test layouts; `tests/faults/` holds the planted faults |
+| `signoff/` | the configurations, the copies of the locked limits and the pending list |
+| `doc/` | design review, design failures, crossings, layout picture |
 
 ## Open items
 
 `signoff/pending` holds every row that is not met and every part not built yet, each with its
-reason; `make test` prints it. In short: the Python model of gain, offset, trim and noise (and so
-the model agreement and bit-error-rate rows), the logic's self-checking bench, reset test and
-OpenROAD flow, the drawn multiplier with its own configuration of kind analog, the three planted
-faults that come with those parts, and the threshold after a 5 ms supply ramp, which one of two
-mismatch samples misses. One planted circuit fault is built: `tests/faults/bias_startup_dead_kick.patch`
-wires the bias start-up kick to a node that cannot start the loop, and must fail the
-bias_startup row.
+reason; `make test` prints it. In short: the Python model of gain, offset, trim and noise (and
+so the model agreement and bit-error-rate rows), the logic's self-checking bench, reset test and
+OpenROAD flow, the two planted faults that come with those parts, the threshold after a 5 ms ramp
+at the slow corner, the burst at 10 mV, the crossing at ff with wcs passives (which cannot be a
+row) and the CI run time on two cores. Two planted faults are built:
+`tests/faults/bias_startup_dead_kick.patch` wires the bias start-up kick to a node that cannot
+start the loop and must fail the bias_startup row, and
+`tests/faults/multiplier_adder_wrong_gate.patch` moves an adder's end to the wrong gate in the
+layout script and must fail LVS.
+
+The input range, the largest amplitude that decodes without error, is 1 mV (the decode row) at tt
+and slow and 3 mV at fast, from `make overload` on the first landed schematic (doc/crossings.rst);
+each off half-bit after the carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us.
 
 `doc/design_review.rst` lists the findings of the plan's reviews with the run that covers each,
-and `doc/failures.rst` the design failures met on the way, with cause and fix.
+`doc/crossings.rst` the runs at the crossings of the ranges, and `doc/failures.rst` the design
+failures met on the way, with cause and fix.
