@@ -299,6 +299,14 @@ with ``at``, which sets only deck parameters, and a corner added to the configur
 every row there. The ff, 1.32 V, 105 C crossing with wcs passives, where BIAS_OK never rises, is
 therefore recorded here and not held by a row.
 
+The "after" runs above were made on the signal chain's own branch, with the multiplier as a
+schematic. On the version that lands (the extracted multiplier, the bias cell's stacked delay
+reset, the logic's outputs low in reset and no half-step), the clean-clone run of ``.ci/run`` holds
+the crossing rows: at ff, 1.08 V, 105 C 0 bit errors, no extra edge, code 15, window 60.6 us and
+core V_DS 0.345 V; at ss, 1.08 V, 105 C 0 bit errors, no extra edge, code 15, window 80.0 us and
+core V_DS 0.275 V; at ff, 1.32 V, −40 C no extra edge and a window of 72.5 us. The block benches
+and the passives' crossings were not run again on that version.
+
 The fix for that crossing came after the table above. The bias cell's settling delay is now reset
 through a stack of two 0.15u/1u NMOS and its inverter switches near mid-supply. At ff, 1.32 V,
 105 C with wcs passives the ``bias_startup`` bench then reads a start-up of 11.4 us with BIAS_OK
