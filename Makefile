@@ -50,13 +50,17 @@ decode: all
 	signoff sim --out build/decode signoff/lfwake.toml decode --corner tt --at amp=1m --at vdd=1.2 --at temp=27
 	@cat build/decode/spec/decode/*/post.log
 
-# input range, outside CI: the burst at 2 to 100 mV peak at the three corners; bit errors are
+# input range, outside CI: the burst at 2 to 100 mV peak at the three corners (the crossing rows
+# would add their own points, so each corner is named in full); bit errors are
 # results here, so only a missing table fails the target
 OVERLOAD_AMPLITUDES := 2m,3m,10m,30m,100m
 overload: all
-	-signoff sim -j $(JOBS) --out build/overload signoff/lfwake.toml decode --corner tt,slow,fast \
-	  --at amp=$(OVERLOAD_AMPLITUDES)
-	@cat build/overload/spec/table.md
+	-for point in tt:1.2:27 slow:1.08:-40 fast:1.32:105; do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  signoff sim -j $(JOBS) --out build/overload/$$1 signoff/lfwake.toml decode --corner $$1 \
+	    --at amp=$(OVERLOAD_AMPLITUDES) --at vdd=$$2 --at temp=$$3; \
+	done
+	@cat build/overload/*/spec/table.md
 
 # each block's shortest bench and the decode deck at the crossings of the specification's
 # ranges, outside CI; the passives' crossings need corners of their own, so a throw-away
