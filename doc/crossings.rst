@@ -351,8 +351,42 @@ gave:
      - 5
      - 8
 
-The figures are bit errors of the 8-bit pattern. The largest amplitude that decodes without error
-is therefore 1 mV at tt and slow (the decode row) and 3 mV at fast. Each off half-bit after the
+On the version that lands (the Schmitt-trigger comparator, the followers on VCM_FOLLOWER, the
+extracted multiplier, no half-step) the same amplitudes gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - 2 mV
+     - 3 mV
+     - 10 mV
+     - 30 mV
+     - 100 mV
+   * - tt
+     - 0
+     - 5
+     - 5
+     - 8
+     - 8
+   * - slow
+     - 5
+     - 5
+     - 5
+     - 8
+     - 8
+   * - fast
+     - 0
+     - 0
+     - 5
+     - 5
+     - 8
+
+The figures are bit errors of the 8-bit pattern (``make overload``, schematic with the extracted
+multiplier; the run was stopped once these fifteen points were done, before the extra points
+that the crossing rows then added). The largest amplitude that decodes without error is
+therefore 2 mV at tt, 1 mV at slow (the decode row) and 3 mV at fast. Each off half-bit after the
 carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us, so a strong carrier swallows the off
 half-bits. The row decode_10mv holds the 10 mV case at tt and stands in the pending list until a
 slice that follows the signal is built.

@@ -308,9 +308,10 @@ start the loop and must fail the bias_startup row, and
 `tests/faults/multiplier_adder_wrong_gate.patch` moves an adder's end to the wrong gate in the
 layout script and must fail LVS.
 
-The input range, the largest amplitude that decodes without error, is 1 mV (the decode row) at tt
-and slow and 3 mV at fast, from `make overload` on the first landed schematic (doc/crossings.rst);
-each off half-bit after the carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us.
+The input range, the largest amplitude of 1, 2, 3, 10, 30 and 100 mV peak that decodes without
+error, is 2 mV at tt, 1 mV at slow and 3 mV at fast (`make overload` on this version, schematic
+with the extracted multiplier, doc/crossings.rst). Each off half-bit after the carrier ends late by
+τ·ln(A/A_th), with the tank's τ = 51 us, so a strong carrier swallows the off half-bits.
 
 `doc/design_review.rst` lists the findings of the plan's reviews with the run that covers each,
 `doc/crossings.rst` the runs at the crossings of the ranges, and `doc/failures.rst` the design
