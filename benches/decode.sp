@@ -11,7 +11,7 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 + 2726u 0 2975u 0 2976u 1 3100u 1 3101u 0)
 
 .option method=gear
-.save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.gatep) v(xdut.xmultiplier.s)
+.save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.gatep) v(xdut.xmultiplier.s)
 + v(xdut.xmultiplier.t) v(xdut.mulp) v(xdut.muln) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 0.2u 3200u 0 0.2u uic
 
@@ -20,7 +20,7 @@ run
 rusage tranpoints trantime
 set wr_singlescale
 set wr_vecnames
-wrdata decode.dat v(data) v(ready) v(envelope)
+wrdata decode.dat v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn)
 let pins = v(inp) - v(inn)
 meas tran pin_peak max pins from=1700u to=1725u
 let half_supply = vecmax(v(supply))/2

@@ -365,5 +365,35 @@ echo "i_dac_off_na = $&i_dac_off_na"
 echo "i_dac_cell_off_na = $&i_dac_cell_off_na"
 echo "i_lp_ua = $&i_lp_ua"
 echo "missing_measures = $&missing_measures"
+
+* trim transfer for the datasheet, threshold off; printed without "=", so it is no figure
+alterparam asrc=0
+alterparam thr=0
+alterparam dacen=1
+set code = 0
+repeat 32
+  let c = $code
+  let q = floor(c/16)
+  set bit = $&q
+  alterparam b4 = $bit
+  let q = floor(c/8) - 2*floor(c/16)
+  set bit = $&q
+  alterparam b3 = $bit
+  let q = floor(c/4) - 2*floor(c/8)
+  set bit = $&q
+  alterparam b2 = $bit
+  let q = floor(c/2) - 2*floor(c/4)
+  set bit = $&q
+  alterparam b1 = $bit
+  let q = c - 2*floor(c/2)
+  set bit = $&q
+  alterparam b0 = $bit
+  reset
+  op
+  let q = v(op,on)*1e3
+  echo "trim sweep code $code: $&q mV"
+  let c = $code + 1
+  set code = $&c
+end
 .endc
 .end
