@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pictures schematics decode overload crossings test unit clean
+.PHONY: all netlists logic layout pictures schematics decode overload crossings datasheet test unit clean
 
 all: netlists logic layout
 
@@ -82,6 +82,15 @@ crossings: all
 	-$(CROSSING_SIM) --corner fast --at vdd=1.08 --out $(CROSSINGS)/ff_hot_1v08
 	-$(CROSSING_SIM) --corner fast --at temp=-40 --out $(CROSSINGS)/ff_cold_1v32
 	-@cat $(CROSSINGS)/*/spec/table.md
+
+# the datasheet's tables and plots from a finished run, outside CI (the plots need matplotlib):
+# make datasheet RUN=build/signoff/lfwake LABEL="clean-clone run of commit abc1234"
+RUN ?= build/signoff/lfwake
+MULTIPLIER_RUN ?= $(dir $(RUN:/=))multiplier
+datasheet:
+	@test -n "$(LABEL)" || { echo 'datasheet: name the run with LABEL="..."'; exit 1; }
+	python3 tools/datasheet.py $(RUN) --multiplier $(MULTIPLIER_RUN) --label "$(LABEL)" \
+	  --tables doc/datasheet_tables.rst --plots doc
 
 # the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all
