@@ -1,0 +1,388 @@
+LF wake-up receiver, 125 kHz, IHP SG13G2
+========================================
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin substitutions
+   :end-before: .. end substitutions
+
+The hibernate wake-up detector is a 125 kHz on-off-keyed wake-up receiver for a sensor-node chip
+that sleeps most of the time. It is hard IP on IHP SG13G2, built from sg13_lv devices, rhigh
+resistors and cap_cmim capacitors, and runs from 1.08 to 1.32 V over −40 to 105 C. A tuned coil
+outside the core feeds the pins differentially, and the receiver hands the Manchester data of the
+carrier's envelope to the chip on DATA.
+
+Within 1 ms of EN the receiver biases itself, trims its own offset and raises READY, and from then
+on it detects a carrier of 1 mV peak. It draws under 8 uA while on. Every current comes from one
+constant-gm cell with an rhigh resistor, so each current times an rhigh resistance is proportional
+to absolute temperature and the preamplifier's gain is a ratio of resistors. A gate-driven
+four-quadrant multiplier with resistive voltage adders, run in weak inversion with both inputs
+tied together, squares the amplified carrier (Design of four-quadrant analog multipliers,
+Chapter 5). A passive low-pass keeps the envelope and a comparator with hysteresis gives DATA.
+
+At every power-up a successive-approximation search in the calibration logic shorts the signal
+path, nulls the combined multiplier and comparator offset with a 5-bit current DAC and then adds a
+fixed threshold step of 7 trim units. Since the squarer's gain goes as 1/(n·U_T)², the threshold
+referred to the input rises with temperature, and the window of 0.3 to 0.8 mV peak allows for
+this.
+
+Every figure of this datasheet comes from the |run|, whose verdict was |verdict|, unless a section
+names another record.
+
+Block diagram
+-------------
+
+::
+
+   coil L-C-R, Q = 20 (off-core)
+    INP/INN ─► input   ─► stage 1 ─► coupler ─► stage 2 ─► coupler ─► followers ─► multiplier ─► low-pass ─► comparator ─► DATA
+               coupler    x6.4       (short)    x6.2       (short)    PMOS        x = y,         2 poles    hysteresis,
+               (short)                                                           squarer                   Schmitt output
+                                                                                      ▲
+                                                          trim DAC, 5 bit ────────────┤ threshold step with THR_EN
+    bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
+    calibration logic: CLK, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
+
+The couplers marked "short" connect their outputs together while CAL is high, so that the search
+sees the offset alone. The followers buffer the second stage from the multiplier's resistive
+adders. The multiplier core is the one drawn block; its layout is shown at the end.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - Analog supply, 1.08 to 1.32 V.
+   * - VDDD
+     - supply
+     - Calibration logic and its buffers. It is the same supply as VDD at the chip level and is
+       split only so that the testbenches can meter the analog current.
+   * - INP, INN
+     - input
+     - Coil, differential. Each pin is AC coupled inside and held at VCM through 11 Mohm, so a
+       floating coil has a DC level.
+   * - EN
+     - input
+     - Enable, active high. Low is power-down and holds the logic in reset.
+   * - CLK
+     - input
+     - 32.768 kHz clock from the chip.
+   * - CAL_BYPASS
+     - input
+     - Test only. High holds the trim at mid-scale and skips the search (uncalibrated
+       threshold). Tie low in use.
+   * - DATA
+     - output
+     - Comparator output, CMOS. Valid while READY is high; it may move during calibration.
+   * - READY
+     - output
+     - High once the receiver is calibrated and the threshold step is applied.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD, VDDD (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - Temperature (C)
+     - −40
+     - 27
+     - 105
+   * - Clock CLK (kHz)
+     -
+     - 32.768
+     -
+   * - Carrier (kHz)
+     -
+     - 125
+     -
+   * - Data rate, Manchester (kbit/s)
+     -
+     - 4
+     -
+   * - Carrier at the pins, peak (mV)
+     -
+     - 1
+     - see Input range
+   * - Coil quality factor, tuned off-core
+     -
+     - 20
+     -
+
+The electrical characteristics are taken at three corners. The typical corner (tt) is typical
+process at 1.2 V and 27 C. The slow corner is ss at 1.08 V and −40 C with worst-case resistors and
+capacitors (wcs), and the fast corner is ff at 1.32 V and 105 C with best-case ones (bcs). The
+crossings of these ranges that once failed are held as their own rows, listed below.
+
+Electrical characteristics
+--------------------------
+
+Each figure says where it comes from. The receiver's testbenches simulate every block as its
+schematic except the multiplier core, whose netlist is extracted from its layout ("schematic,
+multiplier extracted"). The drawn multiplier's own rows are "extracted", and figures of the
+Python model say "model". Typ is the run at the typical corner, and min and max span every corner
+and mismatch sample of the parameter. A figure taken at one corner only stands under the side
+that its limit bounds. Status is the sign-off's verdict on the row. A row that failed at one of
+its corners has no value in the sign-off's record, and reads "open" with the figures that its
+testbench printed at the other corners.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin receiver
+   :end-before: .. end receiver
+
+The trim codes found by the search are |codes_corners| without mismatch, and |codes_samples|
+over the |samples| mismatch samples at tt, so the search keeps at least 8 codes of the 0 to 31
+range in reserve at either end. The search leaves a one-sided residue: the code it finds lies
+between 0 and 1 step (2 units, about 14% of the threshold current) above the nulled level.
+On a supply ramp with EN high, the time to READY is counted from the moment VDD comes within 1%
+of 1.08 V, when the receiver counts as enabled.
+
+Crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs combine process, supply, temperature and passives in ways the three corners do not,
+at the points where the first schematic failed.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin crossings
+   :end-before: .. end crossings
+
+Design figures
+~~~~~~~~~~~~~~
+
+The following figures have no limit. They show that the design works as intended across the
+corners: the gain is set by resistor ratios, the bias core follows n·U_T·ln 8, and the pairs and
+the multiplier core stay in weak inversion. The names in parentheses are figures that a testbench
+prints beside its rows. The ``squarer`` testbench drives the multiplier, the trim DAC and the
+low-pass from a bias and source fixture, not from the whole chain.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin design
+   :end-before: .. end design
+
+Drawn multiplier
+~~~~~~~~~~~~~~~~
+
+The multiplier core also has a configuration of its own, which checks its layout and simulates
+the extracted cell alone.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin multiplier
+   :end-before: .. end multiplier
+
+Model and logic
+~~~~~~~~~~~~~~~
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+Calibration timing
+------------------
+
+The calibration logic counts cycles of CLK (30.5 us). Its reset is EN and BIAS_OK, released
+through a two-flop synchroniser, so that a supply ramp with EN tied high starts a search too.
+While in reset every output is low. Counting the rising edges of CLK from the moment both EN and
+BIAS_OK are high, the sequence is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - CLK edge
+     - Event
+   * - 1, 2
+     - The reset synchroniser releases the reset. Every output is still low.
+   * - 3
+     - CAL rises, the couplers short their outputs and the trim is set to mid-scale (10000).
+       The 4-cycle wait begins.
+   * - 6
+     - The wait ends and the search tries bit 4. Its trial code is mid-scale itself.
+   * - 8, 9
+     - The first synchroniser flop samples CMP at edge 8. At edge 9 the search register takes the
+       decision on bit 4 and applies the trial of bit 3.
+   * - 12, 15, 18
+     - Decisions on bits 3, 2 and 1, each with the next trial. Every bit takes 3 cycles: trial at
+       its first edge, CMP sampled at its third, decision at its fourth.
+   * - 21
+     - Decision on bit 0. THR_EN rises and switches in the threshold step, and CAL falls.
+   * - 24
+     - After 3 settling cycles READY and HYST_EN rise.
+
+READY therefore comes on the 24th edge of CLK after EN and BIAS_OK are both high, which is 23 to
+24 clock periods (702 to 732 us) after BIAS_OK rises, depending on the clock's phase. The bias
+start-up and BIAS_OK's settling delay come on top of this. The ``ready`` testbench measures the
+whole time from enable to READY:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin ready
+   :end-before: .. end ready
+
+In the EN-pulse case EN drops for one clock cycle in mid-search, and the time is counted from its
+last rise. Because READY lands on an edge of CLK, this figure moves between corners in whole clock
+periods: the bias brings BIAS_OK back before or after the first clock edge that follows EN, and
+READY comes 24 edges later. The 500 us supply ramp reads less than the others because BIAS_OK
+rises before VDD comes within 1% of 1.08 V, where the count starts.
+
+Input range
+-----------
+
+Each off half-bit after the carrier ends late by τ·ln(A/A_th), where τ = 51 us is the envelope
+time constant of the Q = 20 tank, A the carrier's amplitude and A_th the threshold. A strong
+carrier therefore swallows the off half-bits. ``make overload`` decodes the 8-bit pattern at 2 to
+100 mV peak at the three corners, outside CI. On the version that lands (the Schmitt-trigger
+comparator, the followers on VCM_FOLLOWER, the extracted multiplier and no half-step), it gave
+these bit errors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Corner
+     - 2 mV
+     - 3 mV
+     - 10 mV
+     - 30 mV
+     - 100 mV
+   * - tt
+     - 0
+     - 5
+     - 5
+     - 8
+     - 8
+   * - slow
+     - 5
+     - 5
+     - 5
+     - 8
+     - 8
+   * - fast
+     - 0
+     - 0
+     - 5
+     - 5
+     - 8
+
+The largest amplitude of 1, 2, 3, 10, 30 and 100 mV peak that decodes without error is thus 2 mV
+at tt, 1 mV at slow (the decode row) and 3 mV at fast. The 10 mV case at tt is a row of the
+specification and is not met (bit errors at 10 mV peak, above). A slice level that follows the
+signal would remove the limit and is not built. These figures come from the ``make overload``
+record in Crossings of the specification's ranges, section Input range, and not from the run
+named above.
+
+Power-down
+----------
+
+With EN low every branch is cut by a small series device of its own, the start-up is off, VCM
+rests at VSS, DATA is low and the logic is held in reset. The ``powerdown`` testbench runs the
+whole receiver at the fast corner and 105 C with VDDD equal to VDD and 0.1 V above and below it.
+The analog row takes the worst of the three.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin powerdown
+   :end-before: .. end powerdown
+
+The current on VDDD is that of the kit's buffers between the logic and the analog blocks. The
+logic's own leakage is taken from the standard-cell library by the logic's flow script, and its
+row reads "not run" until that script exists.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the receiver's
+noise is an estimate. The Python model takes the input-referred noise from a ``.noise`` analysis
+of the preamplifier and adds it to long burst records. The table lists the noise figures that the
+model's testbenches print, and reads "not run" until they exist.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
+
+Typical curves
+--------------
+
+.. figure:: threshold_temperature.png
+   :width: 800
+
+   Input threshold at the three corners, plotted against each corner's temperature (the corners
+   also differ in process and supply), with the |samples| mismatch samples at tt and the
+   threshold before calibration. The model's threshold is added when the run holds it.
+   Schematic, multiplier extracted; |run|.
+
+.. figure:: squarer_law.png
+   :width: 800
+
+   Filtered squarer output against the square of the carrier's amplitude at the pins, from the
+   ``threshold`` testbench with the trim frozen. The dots are whole carrier periods of its slow
+   amplitude ramp, the circles its two held amplitudes with the line through them, and the dotted
+   lines the level at which DATA first rose. Schematic, multiplier extracted; |run|.
+
+.. figure:: burst.png
+   :width: 800
+
+   Calibration and the 1 mV burst at tt: the carrier at the pins, the filtered squarer output,
+   DATA and READY. During the search the couplers are shorted and the filtered output steps with
+   each trial code. The pattern is 10110010, a one sent as carrier on then off. Schematic,
+   multiplier extracted; |run|.
+
+.. figure:: trim_transfer.png
+   :width: 800
+
+   Filtered output at the comparator input against the trim code, threshold step off, from the
+   ``squarer`` testbench (bias fixture, multiplier extracted, trim DAC and low-pass schematic).
+   Without mismatch the output crosses zero between codes 15 and 16. From the |run|.
+
+Layout
+------
+
+.. figure:: multiplier_layout.png
+   :width: 800
+
+   The drawn multiplier core.
+
+The four core NMOS are forty single fingers in one row, ordered so that all four share one
+centroid, with a dummy at each end. The eight adder halves and the two loads are rhigh bars in
+three columns above the row, each pair point-symmetric about the array's centre, with dummy bars
+at the ends of every column. A substrate tie ring on VSS surrounds the cell.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin layout
+   :end-before: .. end layout
+
+Known limitations
+-----------------
+
+The following items are open in the run named above.
+
+- The threshold after a slow supply ramp has no value at the slow corner. With EN high and a 5 ms
+  ramp, BIAS_OK rises at 0.94 V while the supply still climbs, the search ends at code 7 where a
+  supply step gives 14, and DATA is already high before the measuring ramp, so no threshold can
+  be taken. The same case is met with 5 mismatch samples at tt and at the fast corner. A live
+  start-up that restarts the bias on a dip was built and is not merged (see Design failures).
+  Until it is, EN should rise after the supply has settled.
+- A carrier above about 2 mV peak at tt loses bits, as described under Input range.
+- ff at 1.32 V and 105 C with wcs passives cannot be a row, because a row can only change the
+  testbench's parameters and not the passives' corner. ``make crossings`` runs it instead, and
+  records BIAS_OK 28 us after EN, READY at 768 us and no bit error (Crossings of the
+  specification's ranges).
+- The Python model of gain, offset, trim and noise is not built, so neither the model's agreement
+  with the transistors, the bit error rate with noise, nor the noise estimate has a figure. The
+  planted fault that must move a model figure comes with it.
+- The calibration logic's self-checking testbench, its reset test, its OpenROAD flow (routing,
+  setup and hold slack, leakage) and its planted fault are not built.
+- The receiver's simulations take more CPU time than two cores can run within CI's time.
