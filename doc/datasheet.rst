@@ -192,6 +192,16 @@ Model and logic
    :start-after: .. begin model
    :end-before: .. end model
 
+Further rows
+~~~~~~~~~~~~
+
+Rows of the configuration that none of the tables above names are listed here under their own
+description.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin further
+   :end-before: .. end further
+
 Calibration timing
 ------------------
 

@@ -17,7 +17,6 @@ import numpy as np
 from waveform import WaveformError, first_crossing, load
 
 ROOT = Path(__file__).resolve().parent.parent
-CLOCK_HZ = 32768.0
 CARRIER_HZ = 125e3
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -51,20 +50,20 @@ def read_values(path):
     if not lines or lines[0] != VALUE_COLUMNS:
         raise DatasheetError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
     values = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if not fields:
             continue
         if len(fields) != len(VALUE_COLUMNS):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
+            raise DatasheetError(f"{path}:{line_number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
         row, where, text, unit, netlist = (field.strip() for field in fields)
         if not row or not where or not netlist:
-            raise DatasheetError(f"{path}:{number}: empty row, where or netlist")
+            raise DatasheetError(f"{path}:{line_number}: empty row, where or netlist")
         try:
             value = float(text)
         except ValueError:
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
+            raise DatasheetError(f"{path}:{line_number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
+            raise DatasheetError(f"{path}:{line_number}: value {text!r} is not finite")
         values.append(Value(row, where, value, unit, netlist))
     if not values:
         raise DatasheetError(f"{path}: no values")
@@ -113,9 +112,9 @@ def read_table(path):
     if len(cells) < 3 or cells[0] != TABLE_COLUMNS or not set(cells[1][0]) <= set("-: "):
         raise DatasheetError(f"{path}: not a table with the columns {', '.join(TABLE_COLUMNS)}")
     table = []
-    for number, line in enumerate(cells[2:], start=3):
+    for line_number, line in enumerate(cells[2:], start=3):
         if len(line) != len(TABLE_COLUMNS):
-            raise DatasheetError(f"{path}:{number}: {len(line)} columns, expected {len(TABLE_COLUMNS)}")
+            raise DatasheetError(f"{path}:{line_number}: {len(line)} columns, expected {len(TABLE_COLUMNS)}")
         table.append(dict(zip(TABLE_COLUMNS, line)))
     return table
 
@@ -470,6 +469,16 @@ def overview(run, entries):
     return list_table(header, lines, [34, 14, 10, 5, 10, 8, 14])
 
 
+def further_rows(run, listed):
+    """Rows of the configuration that no table above names, so that none is left out."""
+    names = {name for entries in listed for entry in entries for name in entry.rows}
+    entries = [Entry(row.get("about", row["name"]), [row["name"]], "", ".4g")
+               for row in run.config["rows"] if row["name"] not in names]
+    if not entries:
+        return ["Every row of the configuration is listed above."]
+    return overview(run, entries)
+
+
 def ready_table(run):
     runs = bench_figures(run.folder, "ready")
     lines = []
@@ -587,6 +596,10 @@ def tables(run, multiplier, label):
         out += section("multiplier", per_corner(multiplier, MULTIPLIER))
         out += section("layout", layout_table(multiplier))
     out += section("model", overview(run, MODEL_AND_LOGIC))
+    # decode_typical is the decode row's tt run again, and the leakage stands in the power-down table
+    shown_elsewhere = [Entry("", ["decode_typical", "logic_leakage"], "", 0)]
+    out += section("further", further_rows(run, [RECEIVER, CROSSINGS, DESIGN, MODEL_AND_LOGIC,
+                                                 shown_elsewhere]))
     out += section("ready", ready_table(run))
     out += section("powerdown", powerdown_table(run))
     out += section("noise", noise_table(run))
