@@ -18,7 +18,7 @@ calibrated and ready on an 8 uA budget.
             (short)                                                on          rhigh adders    25 kHz     Schmitt output
                                                                    VCM_FOLLOWER   (drawn)
                                                                                       ▲
-                                                       trim DAC 5 bit ────────────────┤ half-step and threshold step after the search
+                                                       trim DAC 5 bit ────────────────┤ threshold step with THR_EN after the search
  bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
  calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
 ```
@@ -156,8 +156,8 @@ I_T·V²/(32(n·U_T)²). Two rhigh loads turn it into a voltage, a passive two-p
 low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA
 through a Schmitt trigger, so that each crossing gives exactly one edge. The trim DAC injects PMOS
 unit currents of about I_T/1400 into either multiplier output, in groups of 16, 8, 4, 2 and 1.
-After the search a half-step of one unit (half a code step) and a threshold step of 7 units are
-switched in with THR_EN, so the search does not null the half-step.
+After the search a threshold step of 7 units is switched in with THR_EN. The search's residue is
+one-sided, between 0 and 1 code step above the nulled level.
 
 At power-up, with CAL high, the logic waits 4 clock cycles and then searches the trim code from
 the top bit, three cycles a bit: the trial code at edge 0, CMP sampled by the first synchroniser
