@@ -1,0 +1,71 @@
+#!/bin/bash
+# Stock OpenROAD flow on the calibration logic, then timing and leakage one Liberty at a time
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/ihp-sg13g2/lfwake_cal/base
+logs=$work/logs/ihp-sg13g2/lfwake_cal/base
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
+start=$(date +%s)
+
+if [ -z "${FLOW_HOME:-}" ]; then
+  echo "FLOW_HOME must name the OpenROAD flow scripts" >&2
+  exit 1
+fi
+
+rm -rf "$work"
+mkdir -p "$work/power" "$work/sta"
+
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
+  > "$work/flow.log" 2>&1; then
+  tail -30 "$work/flow.log"
+  exit 1
+fi
+
+# routed netlist in power-down; Icarus warns on every cell's timing paths, which are dropped
+(
+  cd "$work/power"
+  iverilog -g2012 -gno-specify -o powerdown.vvp -s powerdown_tb "$root/flow/powerdown_tb.sv" \
+    "$results/6_final.v" "$stdcells/verilog/sg13g2_stdcell.v" "$stdcells/verilog/sg13g2_udp.v" \
+    > compile.log 2>&1 || { tail -20 compile.log; exit 1; }
+  vvp -n powerdown.vvp > powerdown.log
+)
+cat "$work/power/powerdown.log"
+
+# slow and fast are the flow's corners; typ and the 1.35 V library only add leakage figures
+declare -A libraries=(
+  [slow]=sg13g2_stdcell_slow_1p08V_125C.lib
+  [fast]=sg13g2_stdcell_fast_1p32V_m40C.lib
+  [typ]=sg13g2_stdcell_typ_1p20V_25C.lib
+  [slow_1v35]=sg13g2_stdcell_slow_1p35V_125C.lib
+)
+for corner in slow fast typ slow_1v35; do
+  {
+    echo "set final_odb $results/6_final.odb"
+    echo "set final_spef $results/6_final.spef"
+    echo "set liberty $stdcells/lib/${libraries[$corner]}"
+    echo "set constraints $root/flow/constraint.sdc"
+    echo "set powerdown_vcd $work/power/powerdown.vcd"
+    echo "set power_json $work/sta/power_$corner.json"
+    echo "source $root/flow/sta.tcl"
+  } > "$work/sta/$corner.tcl"
+  openroad -no_init -threads 2 -exit "$work/sta/$corner.tcl" > "$work/sta/$corner.log" 2>&1 || {
+    tail -20 "$work/sta/$corner.log"
+    exit 1
+  }
+done
+
+python3 "$root/tools/flow_report.py" \
+  --route-log "$logs/5_2_route.log" \
+  --metrics "$logs/6_report.json" \
+  --powerdown-log "$work/power/powerdown.log" \
+  --timing slow="$work/sta/slow.log" --timing fast="$work/sta/fast.log" \
+  --power slow="$work/sta/power_slow.json" --power fast="$work/sta/power_fast.json" \
+  --power typ="$work/sta/power_typ.json" --power slow_1v35="$work/sta/power_slow_1v35.json" \
+  --leakage-from slow_1v35
+
+# wall and processor time of the whole run
+echo "flow_wall_s = $(($(date +%s) - start))"
+times | tail -1 | awk '{ split($1, user, "m"); split($2, system, "m");
+  printf "flow_cpu_s = %.1f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
