@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pictures schematics decode overload crossings test unit clean
+.PHONY: all netlists logic logic-bench flow layout pictures schematics decode overload crossings test unit clean
 
 all: netlists logic layout
 
@@ -25,6 +25,14 @@ logic: build/rtl/lfwake_cal.vvp
 build/rtl/lfwake_cal.vvp: rtl/lfwake_cal.sv rtl/lfwake_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s lfwake_cal_cosim $^
+
+# the logic's self-checking bench and reset test
+logic-bench: logic
+	bash tools/logic_bench.sh build/logic
+
+# stock OpenROAD flow on the logic, timing and leakage per Liberty corner
+flow:
+	bash flow/run.sh
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3

@@ -67,5 +67,6 @@ python3 "$root/tools/flow_report.py" \
 
 # wall and processor time of the whole run
 echo "flow_wall_s = $(($(date +%s) - start))"
-times | tail -1 | awk '{ split($1, user, "m"); split($2, system, "m");
-  printf "flow_cpu_s = %.1f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
+times > "$work/times.log"
+tail -1 "$work/times.log" | awk '{ split($1, user_time, "m"); split($2, system_time, "m");
+  printf "flow_cpu_s = %.1f\n", user_time[1] * 60 + user_time[2] + system_time[1] * 60 + system_time[2] }'
