@@ -249,3 +249,12 @@ while the decode deck at 0.2 us never did. Restoring ngspice's truncation tolera
 devices (xtrtol) and adding a 1 Tohm shunt with 100 iterations a time point each cured some cases
 and caused others. Fix: every whole-chain deck keeps a maximum step of 0.5 us or less, and the
 threshold decks 0.2 us; the next clean-clone run had no stop in 63 runs.
+
+Hold repair of the calibration logic stopped at the clock tree
+--------------------------------------------------------------
+The first constraints of the logic's flow put a 1 ns clock uncertainty on setup and hold alike.
+Every register-to-register path then missed hold by up to 0.87 ns, and the flow's repair after
+the clock tree inserted 102 buffers and stopped at its buffer limit (RSZ-0060). The uncertainty
+stands for the jitter of the 32.768 kHz clock, which moves both edges of a hold check together,
+so it belongs to setup alone. Fix: the uncertainty applies to setup only; the flow's own repair,
+with a hold margin of 0.1 ns, then leaves a worst hold slack of 0.125 ns at the fast corner.

@@ -56,6 +56,34 @@ for corner in slow fast typ slow_1v35; do
   }
 done
 
+# The Liberty has no corner at 105 C. The routed netlist is also simulated on transistors in
+# power-down at the receiver's hot corner, and at the slow Liberty's own point to compare.
+mkdir -p "$work/leakage"
+{
+  echo "read_db $results/6_final.odb"
+  echo "write_cdl -masters $stdcells/cdl/sg13g2_stdcell.cdl $work/leakage/lfwake_cal.cdl"
+} > "$work/leakage/write_cdl.tcl"
+openroad -no_init -exit "$work/leakage/write_cdl.tcl" > "$work/leakage/write_cdl.log" 2>&1 || {
+  tail -20 "$work/leakage/write_cdl.log"
+  exit 1
+}
+# plain net names for ngspice
+sed -e 's/\\\[/_/g' -e 's/\\\]//g' -e 's/\[\([0-9]\)\]/_\1/g' "$work/leakage/lfwake_cal.cdl" \
+  > "$work/leakage/lfwake_cal.spice"
+declare -A transistor_corners=([ff_hot]="ff 105 1.32" [ss_hot]="ss 125 1.08")
+for corner in ff_hot ss_hot; do
+  read -r process temperature supply <<< "${transistor_corners[$corner]}"
+  mkdir -p "$work/leakage/$corner"
+  cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$root/flow/leakage.sp" \
+    "$work/leakage/lfwake_cal.spice" "$work/leakage/$corner/"
+  printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param supply=%s\n' \
+    "$process" "$temperature" "$supply" > "$work/leakage/$corner/corner.sp"
+  (cd "$work/leakage/$corner" && PDK=ihp-sg13g2 ngspice -b leakage.sp > leakage.log 2>&1) &
+done
+for job in $(jobs -p); do
+  wait "$job" || { echo "a leakage simulation failed" >&2; exit 1; }
+done
+
 python3 "$root/tools/flow_report.py" \
   --route-log "$logs/5_2_route.log" \
   --metrics "$logs/6_report.json" \
@@ -63,7 +91,9 @@ python3 "$root/tools/flow_report.py" \
   --timing slow="$work/sta/slow.log" --timing fast="$work/sta/fast.log" \
   --power slow="$work/sta/power_slow.json" --power fast="$work/sta/power_fast.json" \
   --power typ="$work/sta/power_typ.json" --power slow_1v35="$work/sta/power_slow_1v35.json" \
-  --leakage-from slow_1v35
+  --transistors ff_hot="$work/leakage/ff_hot/leakage.log" \
+  --transistors ss_hot="$work/leakage/ss_hot/leakage.log" \
+  --leakage-from slow
 
 # wall and processor time of the whole run
 echo "flow_wall_s = $(($(date +%s) - start))"

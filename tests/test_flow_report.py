@@ -19,6 +19,7 @@ def arguments(**changes):
         powerdown_log=CASES / "powerdown.log",
         timing=[f"slow={CASES / 'timing_slow.log'}"],
         power=[f"slow={CASES / 'power_slow.json'}"],
+        transistors=[f"ff_hot={CASES / 'transistors_ff_hot.log'}"],
         leakage_from="slow",
     )
     chosen.update(changes)
@@ -31,6 +32,7 @@ def test_known_reports_give_their_figures():
     assert figures["setup_slack_ns"] == pytest.approx(3049.905)
     assert figures["hold_slack_ns"] == pytest.approx(0.295)
     assert figures["leakage_nw"] == pytest.approx(109.0)
+    assert figures["leakage_ff_hot_transistors_nw"] == pytest.approx(2634.15)
     assert figures["cell_count"] == 128
     assert figures["cell_area_um2"] == pytest.approx(2168.21)
 
@@ -54,6 +56,11 @@ def test_garbled_slack_fails():
 def test_power_report_cut_short_fails():
     with pytest.raises(ReportError):
         flow_report.figures(arguments(power=[f"slow={CASES / 'power_cut_short.json'}"]))
+
+
+def test_transistor_deck_with_a_failed_measure_fails():
+    with pytest.raises(ReportError):
+        flow_report.figures(arguments(transistors=[f"ff_hot={CASES / 'transistors_failed.log'}"]))
 
 
 def test_missing_report_fails():

@@ -58,6 +58,26 @@ def leakage_nw(text):
     return value * 1e9
 
 
+def transistor_leakage_nw(text):
+    """Leakage in nW of the routed netlist's transistor deck, whose outputs must rest low."""
+    values = {}
+    for name in ("leakage_w", "outputs_sum_v"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ReportError(f"expected one '{name}' line in the transistor deck's log")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise ReportError(f"{name} is not a number: {found[0]}") from error
+        if not math.isfinite(values[name]):
+            raise ReportError(f"{name} is not finite: {found[0]}")
+    if values["leakage_w"] <= 0:
+        raise ReportError(f"leakage is not positive: {values['leakage_w']}")
+    if values["outputs_sum_v"] > 0.05:
+        raise ReportError(f"outputs not low in the transistor deck: {values['outputs_sum_v']} V")
+    return values["leakage_w"] * 1e9
+
+
 def cell_figures(text):
     """Standard-cell count and area from the flow's final metrics."""
     try:
@@ -121,6 +141,8 @@ def figures(arguments):
     if arguments.leakage_from not in leakages:
         raise ReportError(f"no power report for {arguments.leakage_from}")
     lines.append(("leakage_nw", leakages[arguments.leakage_from]))
+    for name, path in named_paths(arguments.transistors).items():
+        lines.append((f"leakage_{name}_transistors_nw", transistor_leakage_nw(read(path))))
 
     count, area = cell_figures(read(arguments.metrics))
     lines.append(("cell_count", count))
@@ -135,6 +157,7 @@ def main():
     parser.add_argument("--powerdown-log", required=True)
     parser.add_argument("--timing", action="append", default=[], help="CORNER=LOG")
     parser.add_argument("--power", action="append", default=[], help="CORNER=JSON")
+    parser.add_argument("--transistors", action="append", default=[], help="CORNER=LOG")
     parser.add_argument("--leakage-from", required=True)
     arguments = parser.parse_args()
     try:
