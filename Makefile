@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench flow layout pictures schematics decode overload crossings test unit clean
+.PHONY: all netlists logic logic-bench flow logic-picture layout pictures schematics decode overload crossings test unit clean
 
 all: netlists logic layout
 
@@ -33,6 +33,11 @@ logic-bench: logic
 # stock OpenROAD flow on the logic, timing and leakage per Liberty corner
 flow:
 	bash flow/run.sh
+
+# the routed logic's picture for the datasheet, committed; after make flow
+logic-picture:
+	$(PYTHON_EXE) tools/layout_png.py build/flow/results/ihp-sg13g2/lfwake_cal/base/6_final.gds \
+	  doc/logic_layout.png --width 600 --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
