@@ -71,27 +71,27 @@ module lfwake_cal_tb;
   end
 
   // ideal search on the same correction
-  function automatic int ideal_code(input real residue_offset);
+  function automatic int ideal_code(input real case_offset);
     int code;
     int trial;
     code = 0;
     for (int bit_index = BITS - 1; bit_index >= 0; bit_index--) begin
       trial = code | (1 << bit_index);
-      if (residue_offset - correction(trial) > 0.0) code = trial;
+      if (case_offset - correction(trial) > 0.0) code = trial;
     end
     return code;
   endfunction
 
   // Away from a decision level the search must find the ideal code itself: the filter leaves
-  // at most 0.2% of a trial step after two cycles, far below this margin.
+  // under 0.1% of a trial step after two cycles (0.03 units at most), far below this margin.
   localparam real EXACT_MARGIN = 0.25;
 
-  function automatic real level_distance(input real residue_offset);
+  function automatic real level_distance(input real case_offset);
     real distance;
     distance = 1.0e9;
     for (int code = 0; code < 32; code++)
-      if ($abs(residue_offset - correction(code)) < distance)
-        distance = $abs(residue_offset - correction(code));
+      if ($abs(case_offset - correction(code)) < distance)
+        distance = $abs(case_offset - correction(code));
     return distance;
   endfunction
 
