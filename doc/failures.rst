@@ -258,3 +258,16 @@ the clock tree inserted 102 buffers and stopped at its buffer limit (RSZ-0060). 
 stands for the jitter of the 32.768 kHz clock, which moves both edges of a hold check together,
 so it belongs to setup alone. Fix: the uncertainty applies to setup only; the flow's own repair,
 with a hold margin of 0.1 ns, then leaves a worst hold slack of 0.125 ns at the fast corner.
+
+Time step too small at the Schmitt trigger's snap
+--------------------------------------------------
+To bring the CPU time of CI down we ran the threshold deck's 20 mismatch samples at tt with the
+truncation tolerance that XSPICE lowers to 1 set back to 7 (``xtrtol=7``), which takes a third less
+CPU time a run (75 s against 114 s at slow, figures within 1.4%). One sample in 20 stopped with
+"timestep too small" (2.5e-19 s, cause unrecorded). So did one in 20 with ``xtrtol=5`` and one in 20
+with trapezoidal integration. In each case we reran the stopped sample by hand, and the comparator's
+Schmitt trigger was at its snap (O2 rising, XN and OUT falling). Raising the Newton limit to 40
+iterations did not help. A load on the node between the logic's CMP input cell and the bridge (3 to
+100 fF) cured the first two cases. With the routed logic's own load there (2.3 fF, flow extraction),
+a third sample stopped at the same snap, so the load does not cure it. The decks keep ngspice's
+XSPICE tolerance. The CPU total stays above its budget (see the README).
