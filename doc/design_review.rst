@@ -39,9 +39,10 @@ First review
      - Three cycles a bit: trial at edge 0, CMP sampled at edge 2, decision at edge 3. The
        fixed half-step of the plan was later dropped (see the design failures), so the residue
        is one-sided.
-     - The logic's own self-checking bench against an ideal search comes with the logic bench,
-       which is not built yet (pending). The whole-chain decks run the logic through d_cosim, and
-       the ``threshold`` row would show a wrong code. State: logic bench pending
+     - ``logic_bench`` row: 721 offsets on a 0.1-unit grid, CMP through two 6.4 us poles, each
+       compared with an ideal search; codes are within one step everywhere and exact 0.25 units
+       or more from a decision level, and the timing is checked edge by edge. The planted
+       early-decision fault gives 4368 failed checks. State: covered, met
    * - R4
      - With EN tied high and the supply ramped, the logic starts unknown and may search on an
        unbiased chain.
