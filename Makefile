@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic layout pictures schematics decode overload crossings test unit clean
+.PHONY: all netlists logic layout pictures schematics decode overload crossings model-records test unit clean
 
 all: netlists logic layout
 
@@ -82,6 +82,23 @@ crossings: all
 	-$(CROSSING_SIM) --corner fast --at vdd=1.08 --out $(CROSSINGS)/ff_hot_1v08
 	-$(CROSSING_SIM) --corner fast --at temp=-40 --out $(CROSSINGS)/ff_cold_1v32
 	-@cat $(CROSSINGS)/*/spec/table.md
+
+# model records, outside CI (doc/model.rst): block runs at the three corners, at typical at both
+# ends of the temperature range and in ten mismatch samples at typical, then the long records
+RECORDS := build/records
+RECORD_BLOCKS = $(RECORDS)/$(1)/spec/ber/$(2)/blocks.json
+MISMATCH_BLOCKS = $(RECORDS)/mismatch/spec/ber/*/blocks.json
+model-records: all
+	-signoff sim -j 3 --out $(RECORDS)/typical signoff/lfwake.toml ber --corner tt --at temp=-40,27,105
+	-signoff sim --out $(RECORDS)/slow signoff/lfwake.toml ber --corner slow --at temp=-40
+	-signoff sim --out $(RECORDS)/fast signoff/lfwake.toml ber --corner fast --at temp=105
+	-signoff sim -j 3 --out $(RECORDS)/mismatch signoff/lfwake.toml ber --corner tt --at temp=27 --samples 10
+	python3 model/records.py offsets $(call RECORD_BLOCKS,typical,tt_temp_27.0) \
+	  --samples $(MISMATCH_BLOCKS) | tee $(RECORDS)/offsets.txt
+	python3 model/records.py frozen $(call RECORD_BLOCKS,typical,tt_temp_-40.0) \
+	  $(call RECORD_BLOCKS,typical,tt_temp_105.0) --samples $(MISMATCH_BLOCKS) | tee $(RECORDS)/frozen.txt
+	python3 model/records.py range $(call RECORD_BLOCKS,typical,tt_temp_27.0) \
+	  $(call RECORD_BLOCKS,slow,slow_temp_-40.0) $(call RECORD_BLOCKS,fast,fast_temp_105.0) | tee $(RECORDS)/range.txt
 
 # the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all

@@ -3,6 +3,15 @@ model blocks: operating point, trim, gain, filter and noise
 
 vlevel level 0 0
 vhyst hyst_drive 0 0
+
+* receiving state at code 15
+vt0 t0_drive 0 {vdd}
+vt1 t1_drive 0 {vdd}
+vt2 t2_drive 0 {vdd}
+vt3 t3_drive 0 {vdd}
+vt4 t4_drive 0 0
+vthr thr_drive 0 0
+vcal cal_drive 0 0
 iinject muln mulp dc 0 ac 0
 
 * probe copy of core device M1 at its terminal voltages, for n*U_T; it loads nothing
@@ -25,9 +34,7 @@ set noaskquit
 set wr_singlescale
 set wr_vecnames
 
-* search state: code 15, couplers shorted, threshold off
-alterparam cal=1
-reset
+* one operating point, seeded by the power-up
 op
 let kelvin = v(kelvin)
 let tail_na = (i(vmeter_multiplier) + i(vmeter_trim_p) + i(vmeter_trim_n))*1e9
@@ -45,7 +52,6 @@ let stage1_ro_kohm = 1/@n.xpreamp.xstage1.xm1.nsg13_lv_nmos[gds]/1e3
 let stage2_ro_kohm = 1/@n.xpreamp.xstage2.xm1.nsg13_lv_nmos[gds]/1e3
 let bias_ok_v = v(bias_ok)
 let rhigh_kohm = v(rhigh_node)/1e-6/1e3
-let filter_code15_mv = v(filtp, filtn)*1e3
 echo "kelvin = $&kelvin"
 echo "tail_na = $&tail_na"
 echo "trim_total_na = $&trim_total_na"
@@ -62,49 +68,6 @@ echo "stage1_ro_kohm = $&stage1_ro_kohm"
 echo "stage2_ro_kohm = $&stage2_ro_kohm"
 echo "bias_ok_v = $&bias_ok_v"
 echo "rhigh_kohm = $&rhigh_kohm"
-echo "filter_code15_mv = $&filter_code15_mv"
-
-* An operating point from scratch can settle elsewhere at ff, 105 C, so the controls change
-* by alter from here on and each operating point starts from the last one.
-let supply = v(vdd)
-set high = "$&supply"
-
-* threshold step at code 15
-alter @vthr[dc] = $high
-op
-let filter_code15_threshold_mv = v(filtp, filtn)*1e3
-let bias_check1_na = @n.xbias.xmn1.nsg13_lv_nmos[ids]*1e9
-echo "bias_check1_na = $&bias_check1_na"
-echo "filter_code15_threshold_mv = $&filter_code15_threshold_mv"
-
-* codes 0 and 31
-alter @vthr[dc] = 0
-alter @vt0[dc] = 0
-alter @vt1[dc] = 0
-alter @vt2[dc] = 0
-alter @vt3[dc] = 0
-op
-let filter_code0_mv = v(filtp, filtn)*1e3
-let bias_check2_na = @n.xbias.xmn1.nsg13_lv_nmos[ids]*1e9
-echo "bias_check2_na = $&bias_check2_na"
-echo "filter_code0_mv = $&filter_code0_mv"
-alter @vt0[dc] = $high
-alter @vt1[dc] = $high
-alter @vt2[dc] = $high
-alter @vt3[dc] = $high
-alter @vt4[dc] = $high
-op
-let filter_code31_mv = v(filtp, filtn)*1e3
-let bias_check3_na = @n.xbias.xmn1.nsg13_lv_nmos[ids]*1e9
-echo "bias_check3_na = $&bias_check3_na"
-echo "filter_code31_mv = $&filter_code31_mv"
-
-* receiving state at code 15
-alter @vt4[dc] = 0
-alter @vcal[dc] = 0
-op
-let bias_check4_na = @n.xbias.xmn1.nsg13_lv_nmos[ids]*1e9
-echo "bias_check4_na = $&bias_check4_na"
 
 * gain at the carrier, stage by stage
 ac lin 1 125k 125k

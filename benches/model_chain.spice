@@ -2,8 +2,6 @@
 .include spice/preamp.spice
 .include benches/coil.spice
 
-.param b0=1 b1=1 b2=1 b3=1 b4=0 thr=0 cal=0
-
 vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -14,14 +12,7 @@ venvelope envelope 0 0
 vsig inp carrier dc 0 ac 1
 bsig carrier coil_p v=v(level)*sin(2*pi*125k*time)
 
-* logic outputs through 1 kohm; the decks drive hyst_drive
-vt0 t0_drive 0 {b0*vdd}
-vt1 t1_drive 0 {b1*vdd}
-vt2 t2_drive 0 {b2*vdd}
-vt3 t3_drive 0 {b3*vdd}
-vt4 t4_drive 0 {b4*vdd}
-vthr thr_drive 0 {thr*vdd}
-vcal cal_drive 0 {cal*vdd}
+* logic outputs through 1 kohm; the decks drive the *_drive nodes
 rt0 t0_drive t0 1k
 rt1 t1_drive t1 1k
 rt2 t2_drive t2 1k
@@ -36,9 +27,6 @@ vmeter_multiplier vdd vdd_multiplier 0
 vmeter_trim_p trim_p mulp 0
 vmeter_trim_n trim_n muln 0
 xbias vdd 0 en enb nbias pbias vcm bias_ok vcm_follower bias
-* An operating point can also settle with the start-up kick on (at ss, -40 C it does), so the
-* start-up latch is steered to its running state.
-.nodeset v(xbias.run)={vdd} v(xbias.kick)=0
 xpreamp inp inn gatep gaten vcm vcm_follower nbias pbias cal_a en enb vdd 0 preamp
 xmultiplier gatep gaten gatep gaten mulp muln nbias en vdd_multiplier 0 multiplier
 xtrim t0 t1 t2 t3 t4 thr_a trim_p trim_n nbias en vdd 0 trim_dac

@@ -1,6 +1,15 @@
 model blocks: squarer at two carrier amplitudes, comparator trips on slow ramps
 .include benches/model_chain.spice
 
+* receiving state at code 15
+vt0 t0_drive 0 {vdd}
+vt1 t1_drive 0 {vdd}
+vt2 t2_drive 0 {vdd}
+vt3 t3_drive 0 {vdd}
+vt4 t4_drive 0 0
+vthr thr_drive 0 0
+vcal cal_drive 0 0
+
 * carrier at the pins: none, then the threshold deck's two held amplitudes
 vlevel level 0 pwl(0 0 100u 0 100.1u 0.4m 200u 0.4m 200.1u 0.8m 300u 0.8m)
 

@@ -249,3 +249,16 @@ while the decode deck at 0.2 us never did. Restoring ngspice's truncation tolera
 devices (xtrtol) and adding a 1 Tohm shunt with 100 iterations a time point each cured some cases
 and caused others. Fix: every whole-chain deck keeps a maximum step of 0.5 us or less, and the
 threshold decks 0.2 us; the next clean-clone run had no stop in 63 runs.
+
+Operating points of the model's block decks in the wrong state
+--------------------------------------------------------------
+The model's block deck first took every figure from operating points. At ss and −40 C the first
+one settled with the bias start-up's kick on (I_B 223 nA, BIAS_OK low), and at ff and 105 C an
+operating point after a change of the trim controls settled in a state whose gain from the pins
+to the gates was 23.1 against 27.2 in the transient, so the model's threshold read 0.801 mV
+against the transistors' 0.666 mV (20.2% apart, ``model`` bench). A node set on the start-up
+latch cured ss and broke tt, where the core then settled dead or kicking. Fix: a 600 us
+power-up transient from zero brings the bias up as in the chain and steps the trim codes and the
+threshold step, whose filter levels the model takes from it, and its last node voltages seed the
+one operating point and the AC and noise analyses. The bench also fails when the AC gain and the
+transient's gain differ by more than 3%, or when the BIAS_OK of the power-up is low.

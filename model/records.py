@@ -24,6 +24,20 @@ def static_rise(blocks):
     return blocks.trip_rise - lfwake.comparator_lag(blocks)
 
 
+def sample_offsets(samples):
+    """Offset at the comparator input of each mismatch sample: the level halfway between codes
+    15 and 16 against the comparator's null, and the code that the search finds there."""
+    offsets = []
+    for blocks in samples:
+        offset = lfwake.filter_level(blocks, lfwake.MID_SCALE - 0.5) - lfwake.comparator_null(blocks)
+        offsets.append(offset)
+        print(f"sample: offset {offset * 1e3:+.3f} mV, code {lfwake.calibrate(blocks)[0]}, "
+              f"threshold {lfwake.threshold(blocks) * 1e3:.3f} mV")
+    sigma = float(np.std(offsets, ddof=1))
+    print(f"{len(offsets)} samples: offset mean {np.mean(offsets) * 1e3:+.3f} mV, sigma {sigma * 1e3:.3f} mV")
+    return sigma
+
+
 def offsets_record(blocks, sigma, draws, seed):
     """Calibrated threshold over offset draws at the comparator input."""
     rng = np.random.default_rng(seed)
@@ -92,24 +106,32 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="record", required=True)
     offsets = commands.add_parser("offsets")
     offsets.add_argument("blocks")
-    offsets.add_argument("--sigma-mv", type=float, required=True)
+    spread = offsets.add_mutually_exclusive_group(required=True)
+    spread.add_argument("--sigma-mv", type=float)
+    spread.add_argument("--samples", nargs="+", help="blocks of mismatch samples, for the sigma")
     offsets.add_argument("--draws", type=int, default=1000)
     offsets.add_argument("--seed", type=int, default=1)
     frozen = commands.add_parser("frozen")
     frozen.add_argument("cold")
     frozen.add_argument("hot")
-    frozen.add_argument("--sigma-mv", type=float, required=True)
+    frozen_spread = frozen.add_mutually_exclusive_group(required=True)
+    frozen_spread.add_argument("--sigma-mv", type=float)
+    frozen_spread.add_argument("--samples", nargs="+", help="blocks of mismatch samples, for the sigma")
     ranges = commands.add_parser("range")
     ranges.add_argument("blocks", nargs="+")
     args = parser.parse_args(argv)
     try:
         if args.record == "offsets":
-            offsets_record(lfwake.Blocks.read(args.blocks), args.sigma_mv * 1e-3, args.draws, args.seed)
+            sigma = (args.sigma_mv * 1e-3 if args.samples is None
+                     else sample_offsets([lfwake.Blocks.read(path) for path in args.samples]))
+            offsets_record(lfwake.Blocks.read(args.blocks), sigma, args.draws, args.seed)
         elif args.record == "frozen":
             cold, hot = lfwake.Blocks.read(args.cold), lfwake.Blocks.read(args.hot)
+            sigma = (args.sigma_mv * 1e-3 if args.samples is None
+                     else sample_offsets([lfwake.Blocks.read(path) for path in args.samples]))
             sigmas = (-3, -2, -1, 0, 1, 2, 3)
-            frozen_record(cold, hot, sigmas, args.sigma_mv * 1e-3)
-            frozen_record(hot, cold, sigmas, args.sigma_mv * 1e-3)
+            frozen_record(cold, hot, sigmas, sigma)
+            frozen_record(hot, cold, sigmas, sigma)
         else:
             for path in args.blocks:
                 range_record(lfwake.Blocks.read(path))

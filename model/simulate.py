@@ -47,25 +47,26 @@ def project_lines(path, parents=()):
             yield line
 
 
-def write_deck(source, target, setting, parameters=None):
-    """The deck's title, the corner's header and cells, then the deck itself, with the named
-    .param defaults replaced."""
+def write_deck(source, target, setting, parameters=None, seeds=None):
+    """The deck's title, the corner's header and cells, any node voltages that seed its
+    operating points, then the deck itself, with the named .param defaults replaced."""
     title = Path(source).read_text().split("\n", 1)[0]
     body = "\n".join(project_lines(source))
     for name, value in (parameters or {}).items():
         body, found = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value:.6g}", body)
         if not found:
             raise ModelError(f"{source} has no .param {name}")
-    target.write_text(f"{title}\n.include {setting['header']}\n.include {setting['netlist']}\n{body}\n.end\n")
+    seed_line = f".include {seeds}\n" if seeds else ""
+    target.write_text(f"{title}\n.include {setting['header']}\n.include {setting['netlist']}\n{seed_line}{body}\n.end\n")
 
 
-def run_deck(source, setting, parameters=None):
+def run_deck(source, setting, parameters=None, seeds=None):
     """Runs a deck in the bench's folder, and returns its figures and its CPU seconds."""
     name = Path(source).stem
     folder = setting["folder"]
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    write_deck(source, deck, setting, parameters)
+    write_deck(source, deck, setting, parameters, seeds)
     started = os.times()
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
@@ -99,18 +100,37 @@ def need(figures, names, deck):
         raise ModelError(f"{deck} printed no {', '.join(missing)}")
 
 
+def powerup_seeds(setting):
+    """Node voltages at the end of a power-up, as .nodeset lines. An operating point from
+    scratch can settle with the bias dead or its start-up kick on, depending on the corner."""
+    figures, seconds = run_deck(ROOT / "benches/model_powerup.sp", setting)
+    need(figures, ["powerup_bias_ok_v", "filter_code0_mv", "filter_code15_mv", "filter_code31_mv",
+                   "filter_code15_threshold_mv"], "model_powerup")
+    if figures["powerup_bias_ok_v"] < setting["vdd"] / 2:
+        raise ModelError("BIAS_OK did not rise in the power-up")
+    path = setting["folder"] / "powerup.dat"
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows or len(rows[-1]) != len(names):
+        raise ModelError(f"{path}: no last row")
+    seeds = setting["folder"] / "powerup_nodeset.spice"
+    lines = [f".nodeset v({name})={value}" for name, value in zip(names, rows[-1])
+             if not re.search(r"#|^time$|^last$|^n\.", name)]
+    seeds.write_text("\n".join(lines) + "\n")
+    return seeds, figures, seconds
+
+
 def block_parameters(setting):
     """Runs the block decks and returns the corner's Blocks and the CPU seconds spent."""
-    dc, dc_seconds = run_deck(ROOT / "benches/model_blocks.sp", setting)
-    need(dc, ["kelvin", "tail_na", "probe_nut_mv", "bias_na", "rb_kohm", "filter_code0_mv",
-              "filter_code15_mv", "filter_code31_mv", "filter_code15_threshold_mv", "gain_gates",
+    seeds, levels, powerup_seconds = powerup_seeds(setting)
+    dc, dc_seconds = run_deck(ROOT / "benches/model_blocks.sp", setting, seeds=seeds)
+    dc.update({name: value for name, value in levels.items() if name.startswith("filter_code")})
+    need(dc, ["kelvin", "tail_na", "probe_nut_mv", "bias_na", "rb_kohm", "gain_gates",
               "filter_dc_kohm", "filter_20k_real_kohm", "filter_20k_imag_kohm", "rhigh_kohm",
               "rhigh_noise_nv", "bias_ok_v"], "model_blocks")
     if dc["bias_ok_v"] < setting["vdd"] / 2:
         raise ModelError("the bias cell is not running in the block deck's operating point")
-    for check in range(1, 5):
-        if abs(dc.get(f"bias_check{check}_na", 0) / dc["bias_na"] - 1) > 0.03:
-            raise ModelError(f"operating point {check + 1} of the block deck has another bias current")
     low, high = lfwake.filter_poles(dc["filter_dc_kohm"] * 1e3,
                                     (complex(dc["filter_20k_real_kohm"], dc["filter_20k_imag_kohm"]) * 1e3, 20e3))
 
@@ -124,7 +144,7 @@ def block_parameters(setting):
     signal_slope = load * tail * gain ** 2 * 2 * first_guess / (32 * nut ** 2)
     rate = signal_slope * lfwake.RAMP_VOLTS_PER_SECOND
     tran, tran_seconds = run_deck(ROOT / "benches/model_transient.sp", setting,
-                                  {"ramp_rate": rate, "filter_kohm": dc["filter_dc_kohm"]})
+                                  {"ramp_rate": rate, "filter_kohm": dc["filter_dc_kohm"]}, seeds)
     need(tran, ["squarer_level0_mv", "squarer_level1_mv", "squarer_level2_mv", "squarer_pins1_mv",
                 "squarer_pins2_mv", "squarer_gates1_mv", "squarer_gates2_mv", "trip_up_mv",
                 "trip_down_mv", "trip_rise_mv", "trip_fall_mv"], "model_transient")
@@ -161,7 +181,7 @@ def block_parameters(setting):
         filter_noise=read_spectrum(folder / "noise_multiplier.dat"),
         rhigh_resistance=dc["rhigh_kohm"] * 1e3, rhigh_noise=dc["rhigh_noise_nv"] * 1e-9)
     blocks.check()
-    return blocks, dc_seconds + tran_seconds
+    return blocks, powerup_seconds + dc_seconds + tran_seconds
 
 
 def transistor_threshold(setting):
