@@ -87,7 +87,7 @@ crossings: all
 # ends of the temperature range and in ten mismatch samples at typical, then the long records
 RECORDS := build/records
 RECORD_BLOCKS = $(RECORDS)/$(1)/spec/ber/$(2)/blocks.json
-MISMATCH_BLOCKS = $(RECORDS)/mismatch/spec/ber/*/blocks.json
+MISMATCH_BLOCKS = $(RECORDS)/mismatch/spec/ber/*_sample_*/blocks.json
 model-records: all
 	-signoff sim -j 3 --out $(RECORDS)/typical signoff/lfwake.toml ber --corner tt --at temp=-40,27,105
 	-signoff sim --out $(RECORDS)/slow signoff/lfwake.toml ber --corner slow --at temp=-40
@@ -99,6 +99,8 @@ model-records: all
 	  $(call RECORD_BLOCKS,typical,tt_temp_105.0) --samples $(MISMATCH_BLOCKS) | tee $(RECORDS)/frozen.txt
 	python3 model/records.py range $(call RECORD_BLOCKS,typical,tt_temp_27.0) \
 	  $(call RECORD_BLOCKS,slow,slow_temp_-40.0) $(call RECORD_BLOCKS,fast,fast_temp_105.0) | tee $(RECORDS)/range.txt
+	python3 model/records.py ber $(call RECORD_BLOCKS,typical,tt_temp_105.0) \
+	  --amplitudes-mv 0.6 0.7 0.72 0.75 0.8 1.0 | tee $(RECORDS)/ber.txt
 
 # the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all

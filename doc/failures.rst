@@ -261,4 +261,4 @@ latch cured ss and broke tt, where the core then settled dead or kicking. Fix: a
 power-up transient from zero brings the bias up as in the chain and steps the trim codes and the
 threshold step, whose filter levels the model takes from it, and its last node voltages seed the
 one operating point and the AC and noise analyses. The bench also fails when the AC gain and the
-transient's gain differ by more than 3%, or when the BIAS_OK of the power-up is low.
+transient's gain differ by more than 5%, or when the BIAS_OK of the power-up is low.

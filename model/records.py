@@ -101,6 +101,17 @@ def range_record(blocks):
         f"{amplitude * 1e3:g} mV: {count}" for amplitude, count in zip(RANGE_AMPLITUDES, errors)))
 
 
+def ber_record(blocks, amplitudes, bits, seed):
+    """Bit error rate against amplitude, with the noise estimate, one seeded record each."""
+    print(f"{blocks.corner} at {blocks.kelvin - 273.15:.0f} C, threshold {lfwake.threshold(blocks) * 1e3:.3f} mV, "
+          f"{bits} bits a point, seed {seed}")
+    for amplitude in amplitudes:
+        rng = np.random.default_rng(seed)
+        pattern = rng.integers(0, 2, bits)
+        errors = lfwake.burst_record(blocks, pattern, amplitude * 1e-3, rng)
+        print(f"{amplitude:.3f} mV: {errors} bit errors, rate {errors / bits:.2e}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="record", required=True)
@@ -119,6 +130,11 @@ def main(argv=None):
     frozen_spread.add_argument("--samples", nargs="+", help="blocks of mismatch samples, for the sigma")
     ranges = commands.add_parser("range")
     ranges.add_argument("blocks", nargs="+")
+    rates = commands.add_parser("ber")
+    rates.add_argument("blocks")
+    rates.add_argument("--amplitudes-mv", type=float, nargs="+", required=True)
+    rates.add_argument("--bits", type=int, default=30000)
+    rates.add_argument("--seed", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         if args.record == "offsets":
@@ -132,6 +148,8 @@ def main(argv=None):
             sigmas = (-3, -2, -1, 0, 1, 2, 3)
             frozen_record(cold, hot, sigmas, sigma)
             frozen_record(hot, cold, sigmas, sigma)
+        elif args.record == "ber":
+            ber_record(lfwake.Blocks.read(args.blocks), args.amplitudes_mv, args.bits, args.seed)
         else:
             for path in args.blocks:
                 range_record(lfwake.Blocks.read(path))

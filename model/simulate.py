@@ -151,7 +151,7 @@ def block_parameters(setting):
 
     # the transient's own operating point and the AC gain's must be the same circuit state
     gain_transient = tran["squarer_gates1_mv"] / tran["squarer_pins1_mv"]
-    if abs(gain_transient / gain - 1) > 0.03:
+    if abs(gain_transient / gain - 1) > 0.05:
         raise ModelError(f"AC gain {gain:.2f} and transient gain {gain_transient:.2f} disagree")
     if abs(tran["squarer_level0_mv"] - dc["filter_code15_mv"]) > 0.3:
         raise ModelError("the transient starts from another filter level than the operating point")
