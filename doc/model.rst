@@ -16,8 +16,8 @@ The preamplifier gains G from the pins to the multiplier gates at 125 kHz. Each 
 (I_D/I_B)·(R_L/R_B)·ln K, times the core's n·U_T over the pair's and r_o/(r_o + R_L) for the
 pair's own output resistance, and the couplers and followers lose a little between the stages.
 The model uses the AC gain of the block run, and prints the equation's value beside it as a
-check (it reads 5 to 11% high, which is the load of each stage at the carrier that the equation
-leaves out).
+check. It reads 10 to 13% high: each stage's equation lies 3 to 9% above its AC gain, since it
+leaves out the load at the carrier (neutralisation, wiring and the next coupler).
 
 The squarer gives a differential current I_T·tanh²(v/(4nU_T)) for an instantaneous differential
 gate voltage v, which averages to I_T·V²/(32(nU_T)²) for a small sine of peak V. The loads and
@@ -153,7 +153,23 @@ The offset is the level at the comparator input halfway between codes 15 and 16 
 comparator's null, in each of ten mismatch samples of the block decks at typical (seeds 1 to 10
 of ``signoff sim --samples 10``). Its sample standard deviation sets the normal draws.
 
-RECORDS_OFFSETS
+=================================  ======================================================
+ten mismatch samples at tt, 27 C   offsets −3.85 to +1.75 mV, mean −0.85 mV, sigma 2.14 mV
+                                   (3.5 codes), codes 9 to 18
+1,000 normal draws, seed 1         codes 2 to 28, none at 0 or 31
+reserve                            2 codes below the lowest, 3 above the highest
+trim range                         ±9.38 mV at the comparator input, 4.4 sigma
+residue                            0.000 to 1.999 units, mean 0.95
+threshold                          0.446 to 0.502 mV, mean 0.476, none outside 0.3 to 0.8
+=================================  ======================================================
+
+The code histogram of the 1,000 draws (code: draws) is 2: 1, 4: 1, 5: 5, 6: 4, 7: 15, 8: 17,
+9: 33, 10: 56, 11: 67, 12: 87, 13: 108, 14: 108, 15: 122, 16: 92, 17: 92, 18: 84, 19: 39, 20: 22,
+21: 26, 22: 13, 23: 2, 24: 3, 25: 1, 26: 1, 28: 1. The sigma from the block decks' samples is
+wider than that of the whole-chain threshold runs in the last CI run (codes 8 to 18 in 20
+samples, about 2.7 codes for a normal spread), since the samples draw different mismatch; the
+draws use the model's own 2.14 mV. The calibrated threshold hardly moves with the offset: only the
+residue, 0 to 2 units, enters it.
 
 Frozen code against temperature (design review T7)
 ..................................................
@@ -166,7 +182,45 @@ margins of the level with no carrier to the comparator's falling and rising trip
 in steps of the sigma above. A positive margin to the falling trip means that DATA falls again
 after each carrier, and one to the rising trip that DATA stays low with no carrier.
 
-RECORDS_FROZEN
+Code found at −40 C, part at 105 C:
+
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+offset (sigma)  offset (mV)  code  threshold, own code (mV)  threshold, frozen code (mV)  margin to fall (mV)  margin to rise (mV)
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+-3              -6.42        0     0.704                     -0.525                       -3.381               -2.203
+-2              -4.28        5     0.644                     -0.160                       -1.605               -0.426
+-1              -2.14        10    0.667                     0.474                        0.172                1.350
++0              +0.00        14    0.688                     0.603                        1.165                2.343
++1              +2.14        19    0.627                     0.783                        2.942                4.120
++2              +4.28        24    0.650                     0.929                        4.718                5.896
++3              +6.42        28    0.673                     1.002                        5.712                6.890
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+
+Code found at 105 C, part at −40 C:
+
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+offset (sigma)  offset (mV)  code  threshold, own code (mV)  threshold, frozen code (mV)  margin to fall (mV)  margin to rise (mV)
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+-3              -6.42        7     0.382                     0.624                        4.039                4.808
+-2              -4.28        9     0.396                     0.544                        2.812                3.581
+-1              -2.14        12    0.409                     0.487                        2.041                2.810
++0              +0.00        15    0.379                     0.422                        1.270                2.039
++1              +2.14        17    0.393                     0.291                        0.043                0.812
++2              +4.28        20    0.406                     0.160                        -0.728               0.041
++3              +6.42        23    0.376                     -0.182                       -1.499               -0.730
+==============  ===========  ====  ========================  ===========================  ===================  ===================
+
+The code is the one found at the first temperature, and "own code" is the threshold that a fresh
+search at the second temperature would give. A negative threshold means that the level with no
+carrier already lies above the rising trip. The case fails beyond about 1.5 sigma: a part with an
+offset of −2 sigma calibrated at −40 C has DATA high with no carrier at 105 C, and one of +2 sigma
+calibrated at 105 C keeps DATA high after the first carrier at −40 C (falling margin −0.73 mV)
+with a threshold of 0.16 mV. Within ±1 sigma the margins stay positive, but the threshold leaves
+the 0.3 to 0.8 mV window at +1 sigma either way (0.783 mV hot, 0.291 mV cold). The table takes
+the whole offset as of V_T kind; the part that comes from the load resistors is PTAT like the
+unit and does not drift, so a real part lies between this table and no drift. The receiver
+searches again at every power-up, so the case applies to a part that stays enabled across such
+a swing of temperature.
 
 Input range
 ...........
