@@ -231,13 +231,6 @@ def threshold(blocks, offset=0.0, code=None, trip_shift=0.0):
     return threshold_tool.signed_threshold(slope, intercept, blocks.trip_rise + trip_shift)
 
 
-def ramp_rate(blocks, pin_peak):
-    """Rate of the comparator input on the threshold deck's amplitude ramp, at pin_peak."""
-    step = 1e-6
-    slope = (filter_signal(blocks, pin_peak + step) - filter_signal(blocks, pin_peak - step)) / (2 * step)
-    return slope * RAMP_VOLTS_PER_SECOND
-
-
 # filter
 
 def filter_poles(dc_transimpedance, response):
