@@ -102,7 +102,10 @@ block runs, CPU (s)           31       34       33
 threshold deck, CPU (s)       165      147      164
 ============================  =======  =======  =======
 
-The trim codes match the transistors' (15, 14 and 15 in the whole-chain runs).
+The trim codes match the transistors' (15, 14 and 15 in the whole-chain runs). The CPU times are
+those of the first of two runs of the bench on this version; the second, with the machine shared
+by other jobs, gave the same figures in 41 to 46 s for the block runs and 196 to 218 s for the
+threshold deck.
 
 Bit error rate
 --------------
