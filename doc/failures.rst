@@ -271,3 +271,16 @@ iterations did not help. A load on the node between the logic's CMP input cell a
 100 fF) cured the first two cases. With the routed logic's own load there (2.3 fF, flow extraction),
 a third sample stopped at the same snap, so the load does not cure it. The decks keep ngspice's
 XSPICE tolerance. The CPU total stays above its budget (see the README).
+
+Operating points of the model's block decks in the wrong state
+--------------------------------------------------------------
+The model's block deck first took every figure from operating points. At ss and −40 C the first
+one settled with the bias start-up's kick on (I_B 223 nA, BIAS_OK low), and at ff and 105 C an
+operating point after a change of the trim controls settled in a state whose gain from the pins
+to the gates was 23.1 against 27.2 in the transient, so the model's threshold read 0.801 mV
+against the transistors' 0.666 mV (20.2% apart, ``model`` bench). A node set on the start-up
+latch cured ss and broke tt, where the core then settled dead or kicking. Fix: a 600 us
+power-up transient from zero brings the bias up as in the chain and steps the trim codes and the
+threshold step, whose filter levels the model takes from it, and its last node voltages seed the
+one operating point and the AC and noise analyses. The bench also fails when the AC gain and the
+transient's gain differ by more than 5%, or when the BIAS_OK of the power-up is low.
