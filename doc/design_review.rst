@@ -200,5 +200,9 @@ one reviewer. The cases and their state on this version follow.
      - The trim unit is PTAT while a V_T offset is not, so in trim units the offset goes as 1/T
        and a code found cold drifts when the part heats.
      - moderate
-     - To be measured by the model's frozen-code record.
-     - Not built yet: the model stands in the pending list.
+     - None in the circuit: the receiver searches again at every power-up.
+     - The model's frozen-code record (``make model-records``, doc/model.rst), which takes the
+       whole offset as a V_T offset. With the code frozen at one end of −40 to 105 C the margins
+       to the comparator's trips stay positive within ±1 sigma of the offset (2.14 mV), but the
+       threshold leaves the window at +1 sigma (0.783 mV hot, 0.291 mV cold). At 2 sigma DATA
+       sticks high. State: open for a part that stays enabled across the whole temperature swing.
