@@ -142,11 +142,15 @@ def statuses(config_rows, table):
 
 
 def read_figures(folder):
-    """Figures printed as "name = number" in a run's run.log and post.log."""
+    """Figures printed as "name = number" in a run's log (run.log of a deck, command.log of a
+    command bench) and post.log."""
     folder = Path(folder)
-    logs = [folder / "run.log", folder / "post.log"]
+    main_log = folder / "run.log"
+    if not main_log.is_file():
+        main_log = folder / "command.log"
+    logs = [main_log, folder / "post.log"]
     if not logs[0].is_file():
-        raise DatasheetError(f"no run.log in {folder}")
+        raise DatasheetError(f"no run.log or command.log in {folder}")
     figures = {}
     for log in logs:
         if not log.is_file():

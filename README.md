@@ -25,8 +25,8 @@ calibrated and ready on an 8 uA budget.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit "Threshold
-decks keep a 0.2 us maximum step"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit 51b66b8, "CI
+checks for the flow scripts, yosys and OpenROAD"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
 for the drawn multiplier. The receiver is simulated as transistors, with the calibration logic in
 Icarus through d_cosim; every leaf cell is its schematic except the multiplier core, which is the
 netlist extracted from its layout (so the figures are "schematic with the extracted multiplier").
@@ -58,7 +58,15 @@ fast (ff, 1.32 V, 105 C, bcs).
 | comparator hysteresis (mV) | printed | 1.28 | 1.16 | 1.57 | comparator |
 | multiplier conversion, drawn cell alone (uV/mV²) | printed | 13.3 | 22.4 | 7.27 | multiplier |
 | multiplier offset, drawn cell alone, no mismatch (trim units) | ±1 | 0.00 | 0.00 | 0.00 | multiplier |
-| model agreement, bit error rate, logic bench and flow | | not built | | | |
+| model threshold (model, mV) | | 0.497 | 0.399 | 0.664 | model |
+| model against transistors (%) | 20 | 0.41 | 2.11 | 0.31 | model |
+| model threshold at tt, 1.2 V, 105 C (model, mV) | 0.3 to 0.8 | 0.688 | | | ber |
+| bit error rate at 0.6 mV peak, tt, 1.2 V, 105 C, 30,000 bits (model) | 1e-3, stretch | 1.0 (missed) | | | ber |
+| logic bench: failed checks in 727 cases | 0 | 0 | | | logic |
+| reset test: unknown output bits in 363 checks | 0 | 0 | | | logic |
+| logic flow: routing violations | 0 | 0 | | | flow |
+| logic flow: worst setup and hold slack of slow and fast, 5% derate (ns) | 0 | 3049.9, 0.125 | | | flow |
+| logic leakage in power-down, 125 C slow Liberty (nW) | printed | 109 | | | flow |
 
 The trim codes of the 20 mismatch samples lie between 8 and 18, so the search keeps at least 8
 codes of the 0 to 31 range in reserve at either end. The search's residue is one-sided: the code
@@ -67,33 +75,44 @@ nulled level. On a supply ramp with EN high the ready time is counted from the m
 within 1% of 1.08 V, the bottom of the supply range, when the receiver counts as enabled. The
 EN-pulse case drops EN for one clock cycle in mid-search and counts from its last rise.
 
-The power-down figure is the analog supply alone. The logic's buffers on VDDD drew 210 nA at fast
-with VDDD at VDD in the same transient (255 nA with VDDD 0.1 V above). The logic's leakage from the
-library is not reported yet: it comes with the logic's flow script.
+The power-down row limits the analog supply alone: 165 nA at the fast corner. The logic is
+reported apart. On VDDD the kit buffers around the bridges drew 210 nA at fast with VDDD at VDD in
+the same transient (255 nA with VDDD 0.1 V above). The routed calibration logic (128 cells) leaks
+109 nW, about 0.1 uA, by the 125 C slow Liberty (52.9 nW fast, 24.2 nW typical), so the analog
+and logic together draw about 0.27 uA by the library. No Liberty lies at 105 C, and the routed
+netlist simulated as transistors at ff, 1.32 V, 105 C in power-down draws 2.63 uW (2.0 uA), while
+at the libraries' own points the same deck agrees with them within 5% (flow bench). At the fast
+corner the receiver therefore draws about 2.2 uA in power-down, most of it in the logic. The logic
+holds no state in power-down, so a supply switch for it would remove this; it is not built and
+stands in the pending list.
 
 ### Run time
 
-The clean-clone `.ci/run` took 22 minutes of wall time on 8 cores and 160 CPU-minutes in all
+The clean-clone `.ci/run` took 23 minutes of wall time on 8 cores and 168 CPU-minutes in all
 (user time). Each simulation runs on one thread; the table gives, for each bench, the number of
 runs and the sum of their run times in that run, taken from the start and end of each run's files.
 
 | bench | runs | minutes |
 |---|---|---|
-| threshold (3 corners and 20 mismatch samples) | 23 | 60.5 |
-| ramp_threshold (5 samples at tt, slow, fast) | 7 | 31.5 |
-| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 27.6 |
-| ready | 3 | 9.1 |
-| uncalibrated | 3 | 9.1 |
-| brownout | 3 | 8.5 |
-| quiet | 3 | 6.6 |
-| squarer | 3 | 1.9 |
+| threshold (3 corners and 20 mismatch samples) | 23 | 56.0 |
+| ramp_threshold (5 samples at tt, slow, fast) | 7 | 33.0 |
+| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 27.7 |
+| ready | 3 | 9.3 |
+| model (block runs and the threshold deck at each corner) | 3 | 9.1 |
+| brownout | 3 | 8.8 |
+| uncalibrated | 3 | 7.3 |
+| quiet | 3 | 5.7 |
+| squarer | 3 | 3.0 |
+| supply | 1 | 1.4 |
 | gain | 3 | 1.3 |
-| supply | 1 | 1.2 |
-| bias_startup | 3 | 0.7 |
-| powerdown | 1 | 0.5 |
-| comparator | 3 | 0.4 |
-| multiplier configuration (DRC, LVS, extraction, bench at 3 corners, layout fault) | | under 1 |
-| total of the receiver's simulations | 63 | 158.9 |
+| flow (OpenROAD, 2 threads, and its power-down decks) | 1 | 1.2 |
+| ber | 1 | 0.7 |
+| bias_startup | 3 | 0.6 |
+| powerdown | 1 | 0.6 |
+| comparator | 3 | 0.5 |
+| logic | 1 | 0.2 |
+| planted faults (bias start-up, stage-2 load, logic) and the multiplier configuration | | about 3 |
+| total | 67 | about 169 |
 
 The sum is above the 120 CPU-minutes that a 2-core machine could run within CI's time, and stands
 in the pending list. What we changed for it and what we measured:
@@ -117,6 +136,10 @@ in the pending list. What we changed for it and what we measured:
 - KLU did not help (298 s against 287 s for decode at tt), and reltol = 1e-3 stopped the run.
 - The comparator's Schmitt trigger removed the bursts of DATA edges, which had made the fast
   threshold run need 270,000 time points; it now needs about 69,000.
+- On the present schematic, `xtrtol=7` took 75 s against 114 s for the threshold deck at slow,
+  but in the 20 mismatch samples at tt one run stopped at the Schmitt trigger's snap, and so did
+  one with `xtrtol=5` and one with trapezoidal integration (doc/failures.rst), so the decks keep
+  ngspice's own tolerance.
 
 The drawn multiplier costs about 20% of every whole-chain run: its forty single fingers and 42
 resistor segments are simulated one by one.
@@ -240,6 +263,47 @@ must. The project's own rule script measured on the same GDS:
 With the extracted core the gain from the pins to the multiplier gates at tt is 28.3 against 28.8
 on the schematic.
 
+## Model
+
+The Python model (`model/lfwake.py`, described in doc/model.rst) follows the carrier from the pins
+to DATA with one equation a block: the preamplifier's gain, the squarer's I_T·tanh²(v/(4nU_T)),
+the trim code and the logic's search, the threshold step, the comparator's trips, the filter's
+two poles, the coil's ring-down with τ = 2Q/ω, the decode bench's sampling rule and a noise
+estimate from `.noise`. It takes every parameter from block runs of the schematic at the same
+corner (`benches/model_*.sp`), which the `model` bench makes before it runs the threshold deck
+itself and compares the two thresholds. The `ber` bench runs the same blocks at tt, 1.2 V and
+105 C and decodes 30,000 seeded bits at 0.6 mV peak with the noise. ngspice's devices are silent
+in transient, so this noise is an estimate from `.noise`, played into the record as seeded
+samples.
+
+## Calibration logic
+
+The logic (`rtl/lfwake_cal.sv`) has its own self-checking bench in Icarus
+(`benches/logic/lfwake_cal_tb.sv`) around a behavioural analog side: the trim code corrects an
+offset by 2 units a code step, the residue passes two first-order poles of 6.4 us, and CMP is its
+sign. The bench sweeps 721 offsets from −36 to +36 units, beyond both ends of the trim range, and
+compares each code with an ideal search computed in the bench. It checks CAL, THR_EN, READY and
+HYST_EN edge by edge, drops EN and BIAS_OK in mid-search, and runs CAL_BYPASS. The reset test
+(`benches/logic/lfwake_cal_reset_tb.sv`) starts the logic from unknown and from random register
+states and counts every output bit that is unknown in reset and after the release.
+
+| edge of CLK after EN and BIAS_OK are both high | event |
+|---|---|
+| 1, 2 | reset released through the synchroniser |
+| 3 | CAL high, trim at mid-scale (16) |
+| 6, 9, 12, 15, 18 | trial of bits 4 to 0 |
+| 9 to 21, every third edge | decision of the bit before |
+| 21 | THR_EN high, CAL low |
+| 24 | READY and HYST_EN high |
+
+`flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the logic
+with the 32.768 kHz clock, CORNERS = slow fast and a 5% derate. EN, BIAS_OK and CMP are
+asynchronous to CLK, so they get no hold check and their delay is bounded to a tenth of a period,
+and CAL_BYPASS is a static strap. It then times the routed block with each Liberty alone and
+takes its leakage with the logic in power-down (EN low), with the net states from a simulation of
+the routed netlist. The same netlist is also simulated as transistors in power-down, because no
+Liberty lies at 105 C.
+
 ## Ports
 
 | port | direction | function |
@@ -279,7 +343,11 @@ in `signoff/pending` with its reason.
 
 Longer records are make targets outside CI: `make crossings` runs each block's shortest bench and
 the decode deck at the crossings of the specification's ranges (doc/crossings.rst), and
-`make overload` decodes the burst at 2 to 100 mV peak at the three corners.
+`make overload` decodes the burst at 2 to 100 mV peak at the three corners, `make model-records`
+runs the model's long records (doc/model.rst), `make logic-bench` and `make flow` run the logic's
+bench and its flow by themselves, and `make datasheet RUN=build/signoff/lfwake LABEL="..."`
+rewrites the datasheet's tables and plots from a finished run (the plots need matplotlib).
+The datasheet is doc/datasheet.rst.
 
 ## Files
 
@@ -289,24 +357,32 @@ the decode deck at the crossings of the specification's ranges (doc/crossings.rs
 | `layout/` | the multiplier's Magic script and the KLayout step that completes its GDS |
 | `spice/preamp.spice`, `spice/lfwake.spice` | hand-written upper levels; lfwake holds the logic's bridges and the kit buffers around them |
 | `rtl/` | calibration logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, one for each row, and the block benches |
-| `tools/` | measurement code run after the decks (decode, threshold fit, edge count), the layout rule script, schematic and picture scripts |
+| `model/` | the Python model of the receiver, its two command benches (`model`, `ber`) and its long records |
+| `flow/` | the stock OpenROAD flow on the calibration logic: configuration, constraints, the script and its timing and leakage steps |
+| `benches/` | ngspice decks, one for each row, the block benches, the model's block decks (`model_*`) and the logic's Icarus benches (`benches/logic/`) |
+| `tools/` | measurement code run after the decks (decode, threshold fit, edge count), the layout rule script, the logic bench's and the flow's report scripts, the datasheet script, schematic and picture scripts |
 | `tests/` | tests of the measurement code; `tests/cases/` draws the rule script's test layouts; `tests/faults/` holds the planted faults |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
-| `doc/` | design review, design failures, crossings, layout picture |
+| `doc/` | the datasheet with its generated tables and plots, the model's records, design review, design failures, crossings, layout pictures |
 
 ## Open items
 
 `signoff/pending` holds every row that is not met and every part not built yet, each with its
-reason; `make test` prints it. In short: the Python model of gain, offset, trim and noise (and
-so the model agreement and bit-error-rate rows), the logic's self-checking bench, reset test and
-OpenROAD flow, the two planted faults that come with those parts, the threshold after a 5 ms ramp
-at the slow corner, the burst at 10 mV, the crossing at ff with wcs passives (which cannot be a
-row) and the CI run time on two cores. Two planted faults are built:
-`tests/faults/bias_startup_dead_kick.patch` wires the bias start-up kick to a node that cannot
-start the loop and must fail the bias_startup row, and
-`tests/faults/multiplier_adder_wrong_gate.patch` moves an adder's end to the wrong gate in the
-layout script and must fail LVS.
+reason; `make test` prints it. In short: the threshold after a 5 ms ramp at the slow corner, the
+burst at 10 mV (a slice that follows the signal is not built), the crossing at ff with wcs
+passives (which cannot be a row), the CI run time on two cores, and the logic's leakage at ff and
+105 C on transistors, for which a supply switch is not built. The stretch goal of a bit error
+rate below 1e-3 at 0.6 mV and 105 C is not met either: the model's threshold there is 0.69 mV
+(doc/model.rst). A stretch row gates nothing, so it is printed and not listed.
+
+Four planted faults are built, each a patch that the sign-off applies to a copy:
+
+| patch | slip | must fail |
+|---|---|---|
+| `tests/faults/bias_startup_dead_kick.patch` | the bias start-up kick wired to a node that cannot start the loop | bias_startup |
+| `tests/faults/gain_stage2_short_load.patch` | stage 2's loads drawn at stage 1's length | model_threshold_hot (the model's threshold at 105 C) |
+| `tests/faults/multiplier_adder_wrong_gate.patch` | an adder's end on the wrong gate in the layout script | LVS |
+| `tests/faults/logic_early_decision.patch` | the search decides on the synchroniser's first stage, one cycle early | logic_bench |
 
 The input range, the largest amplitude of 1, 2, 3, 10, 30 and 100 mV peak that decodes without
 error, is 2 mV at tt, 1 mV at slow and 3 mV at fast (`make overload` on this version, schematic
