@@ -19,8 +19,9 @@ rsupply_digital supply_digital vddd_pin 10
 cdecouple vdd_pin 0 100p
 cdecouple_digital vddd_pin 0 20p
 
-* 32.768 kHz clock with 20 ns edges through 1 kohm
-vclock clock_source 0 pulse(0 {vdd} 5u 20n 20n {0.5/32768-20n} {1/32768})
+* 32.768 kHz clock through 1 kohm, a sine from zero: the logic's bridge squares it, and a smooth
+* source sets no breakpoints
+vclock clock_source 0 sin({vdd/2} {vdd/2} 32768 0 0 -90)
 rclock clock_source clk_pin 1k
 ren en_drive en_pin 1k
 rbypass bypass_drive bypass_pin 1k

@@ -272,6 +272,27 @@ iterations did not help. A load on the node between the logic's CMP input cell a
 a third sample stopped at the same snap, so the load does not cure it. The decks keep ngspice's
 XSPICE tolerance. The CPU total stays above its budget (see the README).
 
+With the bench clock made a sine that enters the logic's bridge directly (README, run time), the
+``ramp_threshold`` deck at fast stopped in the same way at 3.125 ms, again at the snap during the
+search. We reran the stopped run by hand. A 100 ns delay between the bridges and the logic did not
+help, and 100 Newton iterations a time point took exactly as many iterations as before. A 10 pA
+current tolerance (``abstol``) let that run pass but stopped the ``bias_startup`` deck at slow
+(trouble at the bias cell's ENB node on the supply ramp). A 1 Tohm shunt from every node to ground
+(``rshunt=1e12``) passed both, but one of the threshold deck's 20 mismatch samples then stopped at
+a snap at 154 us, in the search. In that run the stop went away when either the Schmitt trigger's
+feedback devices or the hysteresis steering switches were taken out, and also when the hysteresis
+current was left on. With the hysteresis off the steering switches still toggled with OUT and moved
+the floating node HY, 52 fF, between the first stage's outputs at every snap. Fix: both switches are
+held off while the hysteresis is off (their gates are NANDs of OUT or OUTB with the hysteresis
+enable), so nothing is switched into the first stage during the search, and every deck of the
+receiver also runs with the 1 Tohm shunt. The shunt stands for a leakage of 1 pA a volt at each
+node, far below the junction leakage of the kit's devices. Both stopped runs then passed.
+
+A single 240 um long device in place of the trim DAC's stack of 24 bias units would save 23
+devices a run. It made the trim step 2.2 times larger at tt (``squarer`` bench), because a stack
+has the halo implants of 24 channel ends and a long device those of two, so the unit would no
+longer track the bias current. The stack stays.
+
 Operating points of the model's block decks in the wrong state
 --------------------------------------------------------------
 The model's block deck first took every figure from operating points. At ss and −40 C the first

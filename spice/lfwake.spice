@@ -28,13 +28,13 @@ cw_en EN_A VSS 30f
 cw_enb ENB VSS 30f
 cw_cmp CMP VSS 5f
 
-* logic inputs
-xbuf_clk CLK_D CLK VDDD VSS sg13g2_buf_1
+* logic inputs; the clock reaches no analog block, so it enters its bridge directly and its own
+* input cell is in the routed logic
 xbuf_enable EN_D EN VDDD VSS sg13g2_buf_1
 xbuf_bias_ok BIAS_OK_D BIAS_OK VDDD VSS sg13g2_buf_1
 xbuf_cmp CMP_D CMP VDDD VSS sg13g2_buf_1
 xbuf_bypass BYPASS_D CAL_BYPASS VDDD VSS sg13g2_buf_1
-aadc [BYPASS_D CMP_D BIAS_OK_D EN_D CLK_D] [bypass_b cmp_b bias_ok_b en_b clk_b] lfwake_to_logic
+aadc [BYPASS_D CMP_D BIAS_OK_D EN_D CLK] [bypass_b cmp_b bias_ok_b en_b clk_b] lfwake_to_logic
 * one switching level: an unknown band between two levels reads as a second clock edge in the logic
 .model lfwake_to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 

@@ -170,13 +170,13 @@ T {branch switch, drain side: SHY stays at VDD when off} 1440 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 980 0 0 {name=MHS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 950 0 0 {name=l118 lab=HY}
 C {devices/lab_pin.sym} 1720 1010 0 0 {name=l119 lab=O1}
-C {devices/lab_pin.sym} 1680 980 0 0 {name=l120 lab=OUTB}
+C {devices/lab_pin.sym} 1680 980 0 0 {name=l120 lab=G1}
 C {devices/lab_pin.sym} 1720 980 0 0 {name=l121 lab=VDD}
 T {into O1 while OUT high} 1740 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 980 0 0 {name=MHS2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 950 0 0 {name=l122 lab=HY}
 C {devices/lab_pin.sym} 2020 1010 0 0 {name=l123 lab=D1}
-C {devices/lab_pin.sym} 1980 980 0 0 {name=l124 lab=OUT}
+C {devices/lab_pin.sym} 1980 980 0 0 {name=l124 lab=G2}
 C {devices/lab_pin.sym} 2020 980 0 0 {name=l125 lab=VDD}
 T {into D1 while OUT low} 2040 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 980 0 0 {name=CSOUTB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
@@ -187,49 +187,124 @@ C {sg13g2_pr/cap_cmim.sym} 200 1240 0 0 {name=CSHY model=cap_cmim w=5.7u l=5.7u 
 C {devices/lab_pin.sym} 200 1210 0 0 {name=l128 lab=HY}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l129 lab=VSS}
 T {50 fF: HY holds while they do} 240 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 1240 0 0 {name=CTAIL value=5f m=1}
-C {devices/lab_pin.sym} 500 1210 0 0 {name=l130 lab=TAIL}
-C {devices/lab_pin.sym} 500 1270 0 0 {name=l131 lab=VSS}
-T {estimated wire load} 540 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1240 0 0 {name=CDT value=2f m=1}
-C {devices/lab_pin.sym} 800 1210 0 0 {name=l132 lab=DT}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l133 lab=VSS}
-C {devices/capa.sym} 1100 1240 0 0 {name=CD1 value=5f m=1}
-C {devices/lab_pin.sym} 1100 1210 0 0 {name=l134 lab=D1}
-C {devices/lab_pin.sym} 1100 1270 0 0 {name=l135 lab=VSS}
-C {devices/capa.sym} 1400 1240 0 0 {name=CO1 value=5f m=1}
-C {devices/lab_pin.sym} 1400 1210 0 0 {name=l136 lab=O1}
-C {devices/lab_pin.sym} 1400 1270 0 0 {name=l137 lab=VSS}
-C {devices/capa.sym} 1700 1240 0 0 {name=CO2 value=5f m=1}
-C {devices/lab_pin.sym} 1700 1210 0 0 {name=l138 lab=O2}
-C {devices/lab_pin.sym} 1700 1270 0 0 {name=l139 lab=VSS}
-C {devices/capa.sym} 2000 1240 0 0 {name=CDS2 value=2f m=1}
-C {devices/lab_pin.sym} 2000 1210 0 0 {name=l140 lab=DS2}
-C {devices/lab_pin.sym} 2000 1270 0 0 {name=l141 lab=VSS}
-C {devices/capa.sym} 2300 1240 0 0 {name=CSK value=2f m=1}
-C {devices/lab_pin.sym} 2300 1210 0 0 {name=l142 lab=SK}
-C {devices/lab_pin.sym} 2300 1270 0 0 {name=l143 lab=VSS}
-C {devices/capa.sym} 200 1500 0 0 {name=CXP value=2f m=1}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l144 lab=XP}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l145 lab=VSS}
-C {devices/capa.sym} 500 1500 0 0 {name=CXN value=2f m=1}
-C {devices/lab_pin.sym} 500 1470 0 0 {name=l146 lab=XN}
-C {devices/lab_pin.sym} 500 1530 0 0 {name=l147 lab=VSS}
-C {devices/capa.sym} 800 1500 0 0 {name=COUT value=2f m=1}
-C {devices/lab_pin.sym} 800 1470 0 0 {name=l148 lab=OUT}
-C {devices/lab_pin.sym} 800 1530 0 0 {name=l149 lab=VSS}
-C {devices/capa.sym} 1100 1500 0 0 {name=COUTB value=2f m=1}
-C {devices/lab_pin.sym} 1100 1470 0 0 {name=l150 lab=OUTB}
-C {devices/lab_pin.sym} 1100 1530 0 0 {name=l151 lab=VSS}
-C {devices/capa.sym} 1400 1500 0 0 {name=CHONB value=2f m=1}
-C {devices/lab_pin.sym} 1400 1470 0 0 {name=l152 lab=HONB}
-C {devices/lab_pin.sym} 1400 1530 0 0 {name=l153 lab=VSS}
-C {devices/capa.sym} 1700 1500 0 0 {name=CHM value=1f m=1}
-C {devices/lab_pin.sym} 1700 1470 0 0 {name=l154 lab=HM}
-C {devices/lab_pin.sym} 1700 1530 0 0 {name=l155 lab=VSS}
-C {devices/capa.sym} 2000 1500 0 0 {name=CSHY value=1f m=1}
-C {devices/lab_pin.sym} 2000 1470 0 0 {name=l156 lab=SHY}
-C {devices/lab_pin.sym} 2000 1530 0 0 {name=l157 lab=VSS}
-C {devices/capa.sym} 2300 1500 0 0 {name=CHY value=2f m=1}
-C {devices/lab_pin.sym} 2300 1470 0 0 {name=l158 lab=HY}
-C {devices/lab_pin.sym} 2300 1530 0 0 {name=l159 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1240 0 0 {name=MHIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1210 0 0 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 520 1270 0 0 {name=l131 lab=HON}
+C {devices/lab_pin.sym} 480 1240 0 0 {name=l132 lab=HONB}
+C {devices/lab_pin.sym} 520 1240 0 0 {name=l133 lab=VDD}
+T {HON inverter} 540 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1240 0 0 {name=MHIN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1210 0 0 {name=l134 lab=HON}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 780 1240 0 0 {name=l136 lab=HONB}
+C {devices/lab_pin.sym} 820 1240 0 0 {name=l137 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1240 0 0 {name=MG1A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1210 0 0 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 1120 1270 0 0 {name=l139 lab=G1}
+C {devices/lab_pin.sym} 1080 1240 0 0 {name=l140 lab=OUT}
+C {devices/lab_pin.sym} 1120 1240 0 0 {name=l141 lab=VDD}
+T {G1 = NAND of OUT and HON} 1140 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1240 0 0 {name=MG1B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1210 0 0 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 1420 1270 0 0 {name=l143 lab=G1}
+C {devices/lab_pin.sym} 1380 1240 0 0 {name=l144 lab=HON}
+C {devices/lab_pin.sym} 1420 1240 0 0 {name=l145 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1240 0 0 {name=MG1C l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1210 0 0 {name=l146 lab=G1}
+C {devices/lab_pin.sym} 1720 1270 0 0 {name=l147 lab=X1}
+C {devices/lab_pin.sym} 1680 1240 0 0 {name=l148 lab=OUT}
+C {devices/lab_pin.sym} 1720 1240 0 0 {name=l149 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1240 0 0 {name=MG1D l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1210 0 0 {name=l150 lab=X1}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 1980 1240 0 0 {name=l152 lab=HON}
+C {devices/lab_pin.sym} 2020 1240 0 0 {name=l153 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1240 0 0 {name=MG2A l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1210 0 0 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 2320 1270 0 0 {name=l155 lab=G2}
+C {devices/lab_pin.sym} 2280 1240 0 0 {name=l156 lab=OUTB}
+C {devices/lab_pin.sym} 2320 1240 0 0 {name=l157 lab=VDD}
+T {G2 = NAND of OUTB and HON} 2340 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1500 0 0 {name=MG2B l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l158 lab=VDD}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l159 lab=G2}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l160 lab=HON}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l161 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=MG2C l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l162 lab=G2}
+C {devices/lab_pin.sym} 520 1530 0 0 {name=l163 lab=X2}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l164 lab=OUTB}
+C {devices/lab_pin.sym} 520 1500 0 0 {name=l165 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MG2D l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l166 lab=X2}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l168 lab=HON}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l169 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 1500 0 0 {name=CSG1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1470 0 0 {name=l170 lab=G1}
+C {devices/lab_pin.sym} 1100 1530 0 0 {name=l171 lab=VSS}
+T {100 fF, as OUTB} 1140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1500 0 0 {name=CSG2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1470 0 0 {name=l172 lab=G2}
+C {devices/lab_pin.sym} 1400 1530 0 0 {name=l173 lab=VSS}
+C {devices/capa.sym} 1700 1500 0 0 {name=CTAIL value=5f m=1}
+C {devices/lab_pin.sym} 1700 1470 0 0 {name=l174 lab=TAIL}
+C {devices/lab_pin.sym} 1700 1530 0 0 {name=l175 lab=VSS}
+T {estimated wire load} 1740 1440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1500 0 0 {name=CDT value=2f m=1}
+C {devices/lab_pin.sym} 2000 1470 0 0 {name=l176 lab=DT}
+C {devices/lab_pin.sym} 2000 1530 0 0 {name=l177 lab=VSS}
+C {devices/capa.sym} 2300 1500 0 0 {name=CD1 value=5f m=1}
+C {devices/lab_pin.sym} 2300 1470 0 0 {name=l178 lab=D1}
+C {devices/lab_pin.sym} 2300 1530 0 0 {name=l179 lab=VSS}
+C {devices/capa.sym} 200 1760 0 0 {name=CO1 value=5f m=1}
+C {devices/lab_pin.sym} 200 1730 0 0 {name=l180 lab=O1}
+C {devices/lab_pin.sym} 200 1790 0 0 {name=l181 lab=VSS}
+C {devices/capa.sym} 500 1760 0 0 {name=CO2 value=5f m=1}
+C {devices/lab_pin.sym} 500 1730 0 0 {name=l182 lab=O2}
+C {devices/lab_pin.sym} 500 1790 0 0 {name=l183 lab=VSS}
+C {devices/capa.sym} 800 1760 0 0 {name=CDS2 value=2f m=1}
+C {devices/lab_pin.sym} 800 1730 0 0 {name=l184 lab=DS2}
+C {devices/lab_pin.sym} 800 1790 0 0 {name=l185 lab=VSS}
+C {devices/capa.sym} 1100 1760 0 0 {name=CSK value=2f m=1}
+C {devices/lab_pin.sym} 1100 1730 0 0 {name=l186 lab=SK}
+C {devices/lab_pin.sym} 1100 1790 0 0 {name=l187 lab=VSS}
+C {devices/capa.sym} 1400 1760 0 0 {name=CXP value=2f m=1}
+C {devices/lab_pin.sym} 1400 1730 0 0 {name=l188 lab=XP}
+C {devices/lab_pin.sym} 1400 1790 0 0 {name=l189 lab=VSS}
+C {devices/capa.sym} 1700 1760 0 0 {name=CXN value=2f m=1}
+C {devices/lab_pin.sym} 1700 1730 0 0 {name=l190 lab=XN}
+C {devices/lab_pin.sym} 1700 1790 0 0 {name=l191 lab=VSS}
+C {devices/capa.sym} 2000 1760 0 0 {name=COUT value=2f m=1}
+C {devices/lab_pin.sym} 2000 1730 0 0 {name=l192 lab=OUT}
+C {devices/lab_pin.sym} 2000 1790 0 0 {name=l193 lab=VSS}
+C {devices/capa.sym} 2300 1760 0 0 {name=COUTB value=2f m=1}
+C {devices/lab_pin.sym} 2300 1730 0 0 {name=l194 lab=OUTB}
+C {devices/lab_pin.sym} 2300 1790 0 0 {name=l195 lab=VSS}
+C {devices/capa.sym} 200 2020 0 0 {name=CHONB value=2f m=1}
+C {devices/lab_pin.sym} 200 1990 0 0 {name=l196 lab=HONB}
+C {devices/lab_pin.sym} 200 2050 0 0 {name=l197 lab=VSS}
+C {devices/capa.sym} 500 2020 0 0 {name=CHM value=1f m=1}
+C {devices/lab_pin.sym} 500 1990 0 0 {name=l198 lab=HM}
+C {devices/lab_pin.sym} 500 2050 0 0 {name=l199 lab=VSS}
+C {devices/capa.sym} 800 2020 0 0 {name=CSHY value=1f m=1}
+C {devices/lab_pin.sym} 800 1990 0 0 {name=l200 lab=SHY}
+C {devices/lab_pin.sym} 800 2050 0 0 {name=l201 lab=VSS}
+C {devices/capa.sym} 1100 2020 0 0 {name=CHY value=2f m=1}
+C {devices/lab_pin.sym} 1100 1990 0 0 {name=l202 lab=HY}
+C {devices/lab_pin.sym} 1100 2050 0 0 {name=l203 lab=VSS}
+C {devices/capa.sym} 1400 2020 0 0 {name=CHON value=2f m=1}
+C {devices/lab_pin.sym} 1400 1990 0 0 {name=l204 lab=HON}
+C {devices/lab_pin.sym} 1400 2050 0 0 {name=l205 lab=VSS}
+C {devices/capa.sym} 1700 2020 0 0 {name=CG1 value=2f m=1}
+C {devices/lab_pin.sym} 1700 1990 0 0 {name=l206 lab=G1}
+C {devices/lab_pin.sym} 1700 2050 0 0 {name=l207 lab=VSS}
+C {devices/capa.sym} 2000 2020 0 0 {name=CG2 value=2f m=1}
+C {devices/lab_pin.sym} 2000 1990 0 0 {name=l208 lab=G2}
+C {devices/lab_pin.sym} 2000 2050 0 0 {name=l209 lab=VSS}
+C {devices/capa.sym} 2300 2020 0 0 {name=CX1 value=1f m=1}
+C {devices/lab_pin.sym} 2300 1990 0 0 {name=l210 lab=X1}
+C {devices/lab_pin.sym} 2300 2050 0 0 {name=l211 lab=VSS}
+C {devices/capa.sym} 200 2280 0 0 {name=CX2 value=1f m=1}
+C {devices/lab_pin.sym} 200 2250 0 0 {name=l212 lab=X2}
+C {devices/lab_pin.sym} 200 2310 0 0 {name=l213 lab=VSS}
