@@ -18,7 +18,7 @@ C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}
 T {reference: 24 bias units in series, I_B/24} 0 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MR1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=p13 lab=PD}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=p13 lab=PU}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=p14 lab=NBIAS}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=p15 lab=K23}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=p16 lab=VSS}
@@ -151,12 +151,7 @@ C {devices/lab_pin.sym} 280 -200 0 0 {name=p114 lab=ENB}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=p115 lab=SU}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=p116 lab=VDD}
 T {3 of MEND for 3 times its current: equal drops} 340 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MPASS l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 0 {name=p117 lab=PD}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=p118 lab=ENB}
-C {devices/lab_pin.sym} 620 -170 0 0 {name=p119 lab=PU}
-C {devices/lab_pin.sym} 620 -200 0 0 {name=p120 lab=VDD}
-T {gate line: no DC current; long: off leakage} 640 -220 0 0 0.2 0.2 {}
+T {gate line on the diode: a pass switch gated by ENB, 0.3 V at slow, starved PU below 1.05 V} 640 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MOFF l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=p121 lab=VDD}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=p122 lab=EN}
@@ -166,8 +161,8 @@ T {holds PU high when off; small: gate leakage} 940 -220 0 0 0.2 0.2 {}
 T {PMOS diode} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=10u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p125 lab=SD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=p126 lab=PD}
-C {devices/lab_pin.sym} 20 30 0 0 {name=p127 lab=PD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p126 lab=PU}
+C {devices/lab_pin.sym} 20 30 0 0 {name=p127 lab=PU}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p128 lab=SD}
 T {13 units: u = I_B/312, about I_T/1400; own well at SD: no junction leakage when off} 40 -20 0 0 0.2 0.2 {}
 T {binary groups: bit 1 into OUTN, 0 into OUTP} 0 100 0 0 0.2 0.2 {}
@@ -302,7 +297,7 @@ C {devices/capa.sym} 240 1000 0 0 {name=CW3 m=1 value=5f}
 C {devices/lab_pin.sym} 240 970 0 0 {name=p231 lab=SD}
 C {devices/lab_pin.sym} 240 1030 0 0 {name=p232 lab=VSS}
 C {devices/capa.sym} 360 1000 0 0 {name=CW4 m=1 value=5f}
-C {devices/lab_pin.sym} 360 970 0 0 {name=p233 lab=PD}
+C {devices/lab_pin.sym} 360 970 0 0 {name=p233 lab=PU}
 C {devices/lab_pin.sym} 360 1030 0 0 {name=p234 lab=VSS}
 C {devices/capa.sym} 480 1000 0 0 {name=CW5 m=1 value=5f}
 C {devices/lab_pin.sym} 480 970 0 0 {name=p235 lab=ENB}
