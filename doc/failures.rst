@@ -284,3 +284,29 @@ power-up transient from zero brings the bias up as in the chain and steps the tr
 threshold step, whose filter levels the model takes from it, and its last node voltages seed the
 one operating point and the AC and noise analyses. The bench also fails when the AC gain and the
 transient's gain differ by more than 5%, or when the BIAS_OK of the power-up is low.
+
+Trim DAC gate line starved on a slow supply ramp
+------------------------------------------------
+On a 5 ms supply ramp with EN high at the slow corner, BIAS_OK rose at 0.938 V and the search ended
+at code 7 where a supply step gives 14, so DATA was high before the measuring ramp and no threshold
+was taken (``ramp_threshold`` bench). We probed a copy of that run: three clock cycles into the
+bit-3 trial (code 8, VDD near 1.0 V) the filter difference read +0.6 mV against +3.1 mV after a
+step to 1.08 V, so the comparator cleared bit 3. The comparator was not the cause: its input pair
+keeps 45 to 51 mV of V_DS at 1.0 V and at 1.08 V alike, because the filter outputs and its load
+diode both follow VDD. The multiplier's gates, source and tail and the bias currents had settled.
+The trim DAC's units had not. Their common gate line PU, about 760 um² of gate, was fed from the
+PMOS diode through a 0.3u/5u pass switch gated by the cell's own ENB, whose low level is 0.31 V at
+slow (the inverter's NMOS source is raised against leakage). With PU near 0.7 V the switch had
+about 0.4 V of V_SG, too little to drain the current that the units' gates couple from the rising
+supply. PU lagged the diode by 0.1 to 0.2 V through the ramp, and at the bit-3 trial the units had
+0.27 V of V_SG against the diode's 0.32 V, so the DAC step was about five times too small and grew
+during the search. After a step to 1.0 V the lag was smaller (PU still 12 mV behind the diode
+790 us after the step) and the search ended at code 12. At 1.08 V the switch had enough drive and
+PU settled before the first trial.
+
+Fix: the gate line is the diode node, and the pass switch is gone. With EN low, MOFF holds the node
+at VDD and the reference stack below it is off, so no branch is added. After steps to 0.95, 0.97
+and 1.0 V the filter difference of each trial then lies within 0.1 mV of its value after a step to
+1.08 V, and the search ends at code 14 or 15. On the 5 ms ramp it ends at code 14, and the
+threshold is 0.411 mV at slow and 0.668 mV at fast (``ramp_threshold`` bench, schematic with the
+extracted multiplier). The bias cell and its BIAS_OK are unchanged.
