@@ -16,10 +16,10 @@ cw_vdd_logic vdd_logic 0 500f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 1p {load_end} 0 10p
+tran 1p 2.9u 0 10p
 let drop = v(vddd) - v(vdd_logic)
 meas tran drop_before find drop at=0.5u
-meas tran drop_worst max drop from=0.9u to={load_end}
+meas tran drop_worst max drop from=0.9u to=2.9u
 echo "drop_before_v = $&drop_before"
 echo "drop_v = $&drop_worst"
 .endc

@@ -72,9 +72,11 @@ xbuf_data DATA CMP VDDD VSS sg13g2_buf_2
 xsleep SLEEP EN VDDD VSS sg13g2_inv_1
 * header: L 0.3u for the lowest off current per on conductance, about 5 nA off at ff, 105 C
 XMheader VDD_LOGIC SLEEP VDDD VDDD sg13_lv_pmos w=4u l=0.3u ng=4 m=1
-* Each clock edge takes up to 1.2 pC in about 1 ns, far faster than the header can follow, so a
-* decoupling capacitor carries it: 8.4 pF keeps the dip near 90 mV at ff, 1.32 V.
-XCdecouple VDD_LOGIC VSS cap_cmim w=75u l=75u m=1
+* Each clock edge takes up to 1.2 pC in about 1 ns, far faster than the header can follow, so
+* decoupling capacitors carry it: 8.4 pF keeps the dip below 100 mV at ff, 1.32 V. Two 53 um
+* squares fit side by side over the routed logic (117 um square).
+XCdecouple1 VDD_LOGIC VSS cap_cmim w=53u l=53u m=1
+XCdecouple2 VDD_LOGIC VSS cap_cmim w=53u l=53u m=1
 * output clamps: minimum size, they sink only the unpowered buffers' leakage
 XMclamp_ready READY SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMclamp_hyst HYST SLEEP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

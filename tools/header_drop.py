@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-# window of each replay around the current's peak
+# window of each replay around the current's peak; the deck runs 2.9 us
 BEFORE_S = 1e-6
 AFTER_S = 2e-6
 # window of an edge's charge, and the quiet stretch before it that gives the leakage baseline
@@ -42,7 +42,8 @@ def clock_edges(time, clock):
 
 
 def edge_figures(time, current, edges):
-    """Charge above the leakage baseline, peak current and its time for each edge with room around it."""
+    """Charge above the leakage baseline, peak current and its time, for each edge with room
+    around it."""
     figures = []
     for edge in edges:
         if edge + BASELINE_FROM_S < time[0] or edge + AFTER_S > time[-1]:
@@ -64,15 +65,15 @@ def write_load(time, current, centre, path):
     window = (time >= centre - BEFORE_S) & (time <= centre + AFTER_S)
     shifted = time[window] - (centre - BEFORE_S)
     pairs = " ".join(f"{t:.12e} {i:.6e}" for t, i in zip(shifted, current[window]))
-    path.write_text(f".param load_end={shifted[-1]:.6e}\n"
-                    f"ilogic vdd_logic 0 pwl({pairs})\n")
+    path.write_text(f"ilogic vdd_logic 0 pwl({pairs})\n")
 
 
 def replay(folder, deck):
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     found = re.findall(r"^drop_v = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or len(found) != 1:
-        raise DropError(f"the replay deck gave no drop:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        raise DropError("the replay deck gave no drop:\n"
+                        f"{result.stdout[-2000:]}{result.stderr[-2000:]}")
     try:
         return float(found[0])
     except ValueError as error:
@@ -81,10 +82,12 @@ def replay(folder, deck):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="run folder with the record, the deck and the corner")
+    parser.add_argument("folder", type=Path,
+                        help="run folder with the record, the deck and the corner")
     parser.add_argument("--record", default="current.dat")
     parser.add_argument("--deck", default="header_drop.sp")
-    parser.add_argument("--edges", type=int, default=3, help="replay the edges with the most charge")
+    parser.add_argument("--edges", type=int, default=3,
+                        help="replay the edges with the most charge")
     arguments = parser.parse_args(argv)
     try:
         time, current, clock = read_current(arguments.folder / arguments.record)
