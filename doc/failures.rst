@@ -289,7 +289,7 @@ A supply switch alone could not carry the logic's clock edges
 --------------------------------------------------------------
 The first supply switch was a 4u/0.3u PMOS header on its own. The routed logic on transistors,
 on an ideal supply, takes 0.4 to 0.6 pC at each clock edge at tt and up to 1.2 pC at ff, 1.32 V,
-105 C, most of it in a spike of 4 to 6 mA about 0.1 ns wide. Replayed behind that header with the
+105 C, much of it in a spike of 4 to 6 mA about 0.1 ns wide. Replayed behind that header with the
 estimated 0.5 pF of n-well and rails, the rail fell by 0.88 to 0.91 V at ff. A header wide enough
 to pass such a spike (about 15 ohm, some 300 um at L = 0.3u) would leak about 350 nA at ff and
 105 C. Fix: 8.4 pF of cap_cmim on the switched rail carries the edge and the small header only

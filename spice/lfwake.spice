@@ -70,11 +70,12 @@ xbuf_data DATA CMP VDDD VSS sg13g2_buf_2
 * supply switch of the calibration logic, its gate drive always on
 .subckt logic_switch VDDD VDD_LOGIC EN READY HYST THR CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
 xsleep SLEEP EN VDDD VSS sg13g2_inv_1
-* header: L 0.3u for the lowest off current per on conductance, about 5 nA off at ff, 105 C
+* header: at L 0.3u a quarter of L 0.13u's off current per on conductance; 4.7 nA off at ff,
+* 105 C, and 1.2 kohm on at slow, which refills the decoupling in about 10 ns
 XMheader VDD_LOGIC SLEEP VDDD VDDD sg13_lv_pmos w=4u l=0.3u ng=4 m=1
-* Each clock edge takes up to 1.2 pC in about 1 ns, far faster than the header can follow, so
-* decoupling capacitors carry it: 8.4 pF keeps the dip below 100 mV at ff, 1.32 V. Two 53 um
-* squares fit side by side over the routed logic (117 um square).
+* Each clock edge takes up to 1.2 pC, much of it in a spike about 0.1 ns wide that no small header
+* can follow, so decoupling capacitors carry it: 8.4 pF keeps the dip below 100 mV at ff, 1.32 V.
+* Two 53 um squares fit side by side over the routed logic (117 um square).
 XCdecouple1 VDD_LOGIC VSS cap_cmim w=53u l=53u m=1
 XCdecouple2 VDD_LOGIC VSS cap_cmim w=53u l=53u m=1
 * output clamps: minimum size, they sink only the unpowered buffers' leakage
