@@ -383,20 +383,9 @@ Known limitations
 
 The following items are open in the run named above.
 
-- The threshold after a slow supply ramp has no value at the slow corner. With EN high and a 5 ms
-  ramp, BIAS_OK rises at 0.94 V while the supply still climbs, the search ends at code 7 where a
-  supply step gives 14, and DATA is already high before the measuring ramp, so no threshold can
-  be taken. The same case is met with 5 mismatch samples at tt and at the fast corner. A live
-  start-up that restarts the bias on a dip was built and is not merged (see Design failures).
-  Until it is, EN should rise after the supply has settled.
 - A carrier above about 2 mV peak at tt loses bits, as described under Input range.
 - ff at 1.32 V and 105 C with wcs passives cannot be a row, because a row can only change the
   testbench's parameters and not the passives' corner. ``make crossings`` runs it instead, and
   records BIAS_OK 28 us after EN, READY at 768 us and no bit error (Crossings of the
   specification's ranges).
-- The Python model of gain, offset, trim and noise is not built, so neither the model's agreement
-  with the transistors, the bit error rate with noise, nor the noise estimate has a figure. The
-  planted fault that must move a model figure comes with it.
-- The calibration logic's self-checking testbench, its reset test, its OpenROAD flow (routing,
-  setup and hold slack, leakage) and its planted fault are not built.
 - The receiver's simulations take more CPU time than two cores can run within CI's time.

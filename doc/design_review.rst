@@ -100,11 +100,13 @@ Second review
      - serious
      - BIAS_OK also requires a replica branch that sees the comparator's and multiplier's
        headroom.
-     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: open. BIAS_OK has the replica, but on a 5 ms ramp it rises at 0.79 V at tt, 0.94 V at slow and
-       0.64 V at fast (``bias_startup`` bench). The live start-up of T4, with a follower replica,
-       read 0.443 to 0.469 mV in four of five mismatch samples at tt on its own branch and is not
-       merged. Row threshold_slow_ramp (5 samples at tt) is met, 0.457 to 0.534 mV; row
-       threshold_slow_ramp_corners is met at fast and stands in the pending list for slow.
+     - A 5 ms ramp on a mismatch sample that checks the resulting threshold. State: fixed. The
+       wrong code at slow came from the trim DAC, not from the comparator: the units' gate line
+       was fed through a pass switch with about 0.4 V of drive and lagged its diode by 0.1 to
+       0.2 V on the ramp (Design failures, trim DAC gate line starved on a slow supply ramp).
+       With the gate line on the diode, BIAS_OK still rises at 0.94 V at slow and the search
+       decides as after a supply step down to 0.95 V. Rows threshold_slow_ramp (5 samples at tt)
+       and threshold_slow_ramp_corners (slow, fast) are met; figures in the README.
    * - S2
      - No configuration checks the drawn multiplier for DRC and LVS, so a layout with a spacing
        error or a missing dummy connection still simulates correctly after extraction.
@@ -178,7 +180,7 @@ one reviewer. The cases and their state on this version follow.
      - Rows brownout and brownout_decode (``brownout`` bench, every corner). State: met with
        the set-only start-up and the stacked delay reset: BIAS_OK falls in the dip, READY is
        back 702 to 733 us after the supply and the burst after it decodes; the live start-up
-       stays unmerged. S1 is still open at the slow corner.
+       stays unmerged.
    * - T5
      - The logic's outputs reach VDD-domain gates from buffers on VDDD; 0.1 V between the rails
        multiplies their leakage.
@@ -187,7 +189,9 @@ one reviewer. The cases and their state on this version follow.
        benches can meter the analog current. While EN is low the logic is held in reset, so every
        output sits at its reset level.
      - ``powerdown`` bench with VDDD equal to VDD, 0.1 V above and 0.1 V below, the worst
-       taken as the powerdown row at fast. State: fixed, figures in the README.
+       taken as the powerdown row at fast. State: fixed. While EN is low a header cuts the logic
+       and its cells off VDDD, and clamps hold its outputs at ground, so the analog current is the
+       same in all three cases; figures in the README.
    * - T6
      - Input range of 1 to 2 mV: each off half-bit after carrier ends late by τ·ln(A/A_th) with
        the tank's τ = 51 us, so a strong carrier swallows the off half-bits.
