@@ -286,7 +286,17 @@ the floating node HY, 52 fF, between the first stage's outputs at every snap. Fi
 held off while the hysteresis is off (their gates are NANDs of OUT or OUTB with the hysteresis
 enable), so nothing is switched into the first stage during the search, and every deck of the
 receiver also runs with the 1 Tohm shunt. The shunt stands for a leakage of 1 pA a volt at each
-node, far below the junction leakage of the kit's devices. Both stopped runs then passed.
+node, far below the junction leakage of the kit's devices. Both stopped runs then passed, and so
+did the threshold deck's 23 runs, the slow-ramp deck's 7 and the decode deck's 7. With the logic's
+supply switch merged, the ``ready`` bench at slow and fast and the ``brownout`` bench at slow
+stopped again at a snap during the search, at 0.5 us of maximum step. With ngspice's debug output
+the stopped run shows NaN in the solution (``node vdd_pin is nan``) from the first failed step on,
+so once a Newton iterate has gone to NaN no shorter step recovers it; the kit's PSP devices have no
+voltage limiting. Every single change we tried let that run pass (no feedback devices, no DATA
+buffer, no CMP input cell, trapezoidal integration, a 0.2 us step), while a 0.1 fF shunt on every
+node (``cshunt``) stopped it earlier. The ``ready`` and ``brownout`` decks now keep a 0.2 us maximum
+step, as the threshold and decode decks do, and passed at the three corners. The stop is not
+understood, and any change near the comparator may bring it back.
 
 A single 240 um long device in place of the trim DAC's stack of 24 bias units would save 23
 devices a run. It made the trim step 2.2 times larger at tt (``squarer`` bench), because a stack
