@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench flow header-drop logic-picture layout pictures schematics decode overload crossings datasheet model-records test unit clean
+.PHONY: all netlists logic logic-bench flow logic-picture layout pictures schematics decode overload crossings datasheet model-records test unit clean
 
 all: netlists logic layout
 
@@ -33,10 +33,6 @@ logic-bench: logic
 # stock OpenROAD flow on the logic, timing and leakage per Liberty corner
 flow:
 	bash flow/run.sh
-
-# dip of the logic's switched rail at its clock edges, outside CI; after make flow
-header-drop:
-	bash flow/header_drop.sh
 
 # the routed logic's picture for the datasheet, committed; after make flow
 logic-picture:

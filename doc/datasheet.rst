@@ -61,9 +61,8 @@ Pins
      - Analog supply, 1.08 to 1.32 V.
    * - VDDD
      - supply
-     - Calibration logic and its buffers, through the logic's supply switch, and the DATA
-       buffer. It is the same supply as VDD at the chip level and is split only so that the
-       testbenches can meter the analog current.
+     - Calibration logic and its buffers. It is the same supply as VDD at the chip level and is
+       split only so that the testbenches can meter the analog current.
    * - INP, INN
      - input
      - Coil, differential. Each pin is AC coupled inside and held at VCM through 11 Mohm, so a
@@ -308,12 +307,9 @@ The analog row takes the worst of the three.
    :start-after: .. begin powerdown
    :end-before: .. end powerdown
 
-While EN is low a PMOS header cuts the calibration logic and its buffers off VDDD, so their rail
-falls to a few millivolts, and small NMOS clamps hold the logic's outputs (READY, HYST_EN, THR_EN,
-CAL, TRIM4 to TRIM0) low, so that no gate on VDD sees a floating input. The header's gate comes
-from an inverter that stays on VDDD. The current on VDDD in power-down is that of the header, its
-inverter and the DATA buffer. The logic's flow script simulates the routed logic behind the header
-on transistors in power-down and prints its power at ff, 1.32 V, 105 C and at typical.
+The current on VDDD is that of the kit's buffers between the logic and the analog blocks. The
+logic's own leakage is taken from the standard-cell library by the logic's flow script, and its
+row reads "not run" until that script exists.
 
 Noise
 -----

@@ -341,38 +341,3 @@ and 1.0 V the filter difference of each trial then lies within 0.1 mV of its val
 1.08 V, and the search ends at code 14 or 15. On the 5 ms ramp it ends at code 14, and the
 threshold is 0.411 mV at slow and 0.668 mV at fast (``ramp_threshold`` bench, schematic with the
 extracted multiplier). The bias cell and its BIAS_OK are unchanged.
-
-A supply switch alone could not carry the logic's clock edges
---------------------------------------------------------------
-The first supply switch was a 4u/0.3u PMOS header on its own. The routed logic on transistors,
-on an ideal supply, takes 0.4 to 0.6 pC at each clock edge at tt and up to 1.2 pC at ff, 1.32 V,
-105 C, much of it in a spike of 4 to 6 mA about 0.1 ns wide. Replayed behind that header with the
-estimated 0.5 pF of n-well and rails, the rail fell by 0.88 to 0.91 V at ff. A header wide enough
-to pass such a spike (about 15 ohm, some 300 um at L = 0.3u) would leak about 350 nA at ff and
-105 C. Fix: 8.4 pF of cap_cmim on the switched rail carries the edge and the small header only
-recharges it between edges; the replayed dip is 56 mV at tt and 97 mV at ff
-(``make header-drop``).
-
-The routed logic stops ngspice when its supply is a circuit node
-----------------------------------------------------------------
-We first meant to simulate the routed netlist behind the header through a search. Every such run
-stopped with a time step too small: at the enable's rise from a collapsed rail, at the first clock
-edges, and on the supply ramp, with "trouble" on the supply node. It stopped the same way with
-a 100 ohm or a 5 ohm resistor in place of the header, with trapezoidal and gear integration, with
-rshunt, gmin or looser tolerances, and with 20 ns or 1 ns clock edges. On an ideal supply the
-netlist also stopped until every node got 0.1 fF to ground (``cshunt=1e-16``, far below the real
-wiring); it then runs at ff and tt, though at ss and −40 C it still stops on the supply ramp.
-The cause is not found. Fix: the dip is taken from the routed netlist's current on an ideal
-supply, replayed by a current source behind the switch (``make header-drop``). The replay leaves
-out the logic's own capacitance between its rails and does not let the current fall with the
-rail, so it overstates the dip.
-
-Time step too small at the Schmitt trigger's snap, with the switched rail
--------------------------------------------------------------------------
-With the logic's buffers behind the supply switch and one 75 um square of cap_cmim on their
-rail, the ``ready`` bench at slow stopped with a time step too small at 624.7 us, as CMP began to
-snap low during the search. The same deck ran through the snap with an ideal 8.4 pF capacitor in
-its place, with no capacitor, with 3 fF added between the CMP input cell and the bridge, and with
-two 53 um squares of cap_cmim. The capacitor is now two 53 um squares, which fit side by side
-over the routed logic. This is the fragile point recorded above, and any change near CMP may
-move it again.

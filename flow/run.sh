@@ -70,30 +70,18 @@ openroad -no_init -exit "$work/leakage/write_cdl.tcl" > "$work/leakage/write_cdl
 # plain net names for ngspice
 sed -e 's/\\\[/_/g' -e 's/\\\]//g' -e 's/\[\([0-9]\)\]/_\1/g' "$work/leakage/lfwake_cal.cdl" \
   > "$work/leakage/lfwake_cal.spice"
-# The logic's supply switch (spice/lfwake.spice) cuts that leakage: the same netlist behind it, at
-# the hot corner and at typical.
-declare -A transistor_corners=([ff_hot]="ff 105 1.32 bcs" [ss_hot]="ss 125 1.08 wcs"
-  [tt]="tt 27 1.2 typ")
-for corner in ff_hot ss_hot tt; do
-  read -r process temperature supply passives <<< "${transistor_corners[$corner]}"
+declare -A transistor_corners=([ff_hot]="ff 105 1.32" [ss_hot]="ss 125 1.08")
+for corner in ff_hot ss_hot; do
+  read -r process temperature supply <<< "${transistor_corners[$corner]}"
   mkdir -p "$work/leakage/$corner"
   cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$root/flow/leakage.sp" \
-    "$root/flow/leakage_switched.sp" "$root/spice/lfwake.spice" "$work/leakage/lfwake_cal.spice" \
-    "$work/leakage/$corner/"
-  printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerCAP.lib cap_%s\n.temp %s\n.param supply=%s\n' \
-    "$process" "$passives" "$temperature" "$supply" > "$work/leakage/$corner/corner.sp"
+    "$work/leakage/lfwake_cal.spice" "$work/leakage/$corner/"
+  printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param supply=%s\n' \
+    "$process" "$temperature" "$supply" > "$work/leakage/$corner/corner.sp"
+  (cd "$work/leakage/$corner" && PDK=ihp-sg13g2 ngspice -b leakage.sp > leakage.log 2>&1) &
 done
-simulate() {
-  (cd "$work/leakage/$1" && PDK=ihp-sg13g2 ngspice -b "$2.sp" > "$2.log" 2>&1)
-}
-# two simulations at a time
-for pair in "ff_hot leakage ss_hot leakage" "ff_hot leakage_switched tt leakage_switched"; do
-  read -r first_corner first_deck second_corner second_deck <<< "$pair"
-  simulate "$first_corner" "$first_deck" &
-  first=$!
-  simulate "$second_corner" "$second_deck" &
-  second=$!
-  wait "$first" && wait "$second" || { echo "a leakage simulation failed" >&2; exit 1; }
+for job in $(jobs -p); do
+  wait "$job" || { echo "a leakage simulation failed" >&2; exit 1; }
 done
 
 python3 "$root/tools/flow_report.py" \
@@ -105,8 +93,6 @@ python3 "$root/tools/flow_report.py" \
   --power typ="$work/sta/power_typ.json" --power slow_1v35="$work/sta/power_slow_1v35.json" \
   --transistors ff_hot="$work/leakage/ff_hot/leakage.log" \
   --transistors ss_hot="$work/leakage/ss_hot/leakage.log" \
-  --switched ff_hot="$work/leakage/ff_hot/leakage_switched.log" \
-  --switched tt="$work/leakage/tt/leakage_switched.log" \
   --leakage-from slow
 
 # wall and processor time of the whole run

@@ -20,7 +20,6 @@ def arguments(**changes):
         timing=[f"slow={CASES / 'timing_slow.log'}"],
         power=[f"slow={CASES / 'power_slow.json'}"],
         transistors=[f"ff_hot={CASES / 'transistors_ff_hot.log'}"],
-        switched=[f"ff_hot={CASES / 'switched_ff_hot.log'}"],
         leakage_from="slow",
     )
     chosen.update(changes)
@@ -34,7 +33,6 @@ def test_known_reports_give_their_figures():
     assert figures["hold_slack_ns"] == pytest.approx(0.295)
     assert figures["leakage_nw"] == pytest.approx(109.0)
     assert figures["leakage_ff_hot_transistors_nw"] == pytest.approx(2634.15)
-    assert figures["leakage_ff_hot_switched_nw"] == pytest.approx(10.543)
     assert figures["cell_count"] == 128
     assert figures["cell_area_um2"] == pytest.approx(2168.21)
 
@@ -63,11 +61,6 @@ def test_power_report_cut_short_fails():
 def test_transistor_deck_with_a_failed_measure_fails():
     with pytest.raises(ReportError):
         flow_report.figures(arguments(transistors=[f"ff_hot={CASES / 'transistors_failed.log'}"]))
-
-
-def test_switched_deck_with_outputs_not_clamped_fails():
-    with pytest.raises(ReportError):
-        flow_report.figures(arguments(switched=[f"ff_hot={CASES / 'switched_floating.log'}"]))
 
 
 def test_missing_report_fails():

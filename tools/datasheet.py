@@ -503,11 +503,9 @@ def powerdown_table(run):
     figures = [("Analog blocks, VDDD at VDD", "off_equal_na"),
                ("Analog blocks, VDDD 0.1 V above VDD", "off_vddd_above_na"),
                ("Analog blocks, VDDD 0.1 V below VDD", "off_vddd_below_na"),
-               ("VDDD: logic's supply switch and DATA buffer, VDDD at VDD", "digital_off_na"),
-               ("VDDD: logic's supply switch and DATA buffer, VDDD 0.1 V above VDD",
-                "digital_vddd_above_na"),
-               ("VDDD: logic's supply switch and DATA buffer, VDDD 0.1 V below VDD",
-                "digital_vddd_below_na")]
+               ("Logic buffers on VDDD, VDDD at VDD", "digital_off_na"),
+               ("Logic buffers on VDDD, VDDD 0.1 V above VDD", "digital_vddd_above_na"),
+               ("Logic buffers on VDDD, VDDD 0.1 V below VDD", "digital_vddd_below_na")]
     source = run.source("powerdown_current")
     lines = [[text, number(figure(runs, corner, name, "powerdown"), 0), source] for text, name in figures]
     leakage = run.values.get("logic_leakage", [])

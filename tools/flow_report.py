@@ -143,8 +143,6 @@ def figures(arguments):
     lines.append(("leakage_nw", leakages[arguments.leakage_from]))
     for name, path in named_paths(arguments.transistors).items():
         lines.append((f"leakage_{name}_transistors_nw", transistor_leakage_nw(read(path))))
-    for name, path in named_paths(arguments.switched).items():
-        lines.append((f"leakage_{name}_switched_nw", transistor_leakage_nw(read(path))))
 
     count, area = cell_figures(read(arguments.metrics))
     lines.append(("cell_count", count))
@@ -160,8 +158,6 @@ def main():
     parser.add_argument("--timing", action="append", default=[], help="CORNER=LOG")
     parser.add_argument("--power", action="append", default=[], help="CORNER=JSON")
     parser.add_argument("--transistors", action="append", default=[], help="CORNER=LOG")
-    parser.add_argument("--switched", action="append", default=[],
-                        help="CORNER=LOG of the deck with the logic behind its supply switch")
     parser.add_argument("--leakage-from", required=True)
     arguments = parser.parse_args()
     try:
