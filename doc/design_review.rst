@@ -189,9 +189,7 @@ one reviewer. The cases and their state on this version follow.
        benches can meter the analog current. While EN is low the logic is held in reset, so every
        output sits at its reset level.
      - ``powerdown`` bench with VDDD equal to VDD, 0.1 V above and 0.1 V below, the worst
-       taken as the powerdown row at fast. State: fixed. While EN is low a header cuts the logic
-       and its cells off VDDD, and clamps hold its outputs at ground, so the analog current is the
-       same in all three cases; figures in the README.
+       taken as the powerdown row at fast. State: fixed, figures in the README.
    * - T6
      - Input range of 1 to 2 mV: each off half-bit after carrier ends late by τ·ln(A/A_th) with
        the tank's τ = 51 us, so a strong carrier swallows the off half-bits.

@@ -288,15 +288,33 @@ enable), so nothing is switched into the first stage during the search, and ever
 receiver also runs with the 1 Tohm shunt. The shunt stands for a leakage of 1 pA a volt at each
 node, far below the junction leakage of the kit's devices. Both stopped runs then passed, and so
 did the threshold deck's 23 runs, the slow-ramp deck's 7 and the decode deck's 7. With the logic's
-supply switch merged, the ``ready`` bench at slow and fast and the ``brownout`` bench at slow
-stopped again at a snap during the search, at 0.5 us of maximum step. With ngspice's debug output
-the stopped run shows NaN in the solution (``node vdd_pin is nan``) from the first failed step on,
-so once a Newton iterate has gone to NaN no shorter step recovers it; the kit's PSP devices have no
-voltage limiting. Every single change we tried let that run pass (no feedback devices, no DATA
-buffer, no CMP input cell, trapezoidal integration, a 0.2 us step), while a 0.1 fF shunt on every
-node (``cshunt``) stopped it earlier. The ``ready`` and ``brownout`` decks now keep a 0.2 us maximum
-step, as the threshold and decode decks do, and passed at the three corners. The stop is not
-understood, and any change near the comparator may bring it back.
+supply switch merged (below), the ``ready`` bench at slow and fast and the ``brownout`` bench at slow
+stopped again at a snap during the search, at 0.5 us of maximum step, and so did 3 of the 7
+slow-ramp runs of a clean-clone run. With ngspice's debug output the stopped run shows NaN in the
+solution (``node vdd_pin is nan``) from the first failed step on, so once a Newton iterate has gone
+to NaN no shorter step recovers it; the kit's PSP devices have no voltage limiting. Every single
+change we tried let one stopped run pass (no feedback devices, no DATA buffer, no CMP input cell,
+trapezoidal integration, a 0.2 us step, a resistor for the header, an ideal capacitor for its
+cap_cmim, no clamps), while a 0.1 fF shunt on every node (``cshunt``) stopped it earlier. Without
+the switch the ``ready`` and ``brownout`` decks passed at all three corners at 0.5 us. The stop is
+not understood, and any change near the comparator may bring it back.
+
+Supply switch for the logic, built and not kept
+------------------------------------------------
+The routed logic draws about 2.0 uA in power-down at ff, 1.32 V and 105 C on transistors. We built
+a supply switch in the top cell: a 4u/0.3u PMOS header from VDDD to the logic's rail, its gate
+from a kit inverter on VDDD, nine minimum NMOS clamps that hold the logic's outputs at ground with
+EN low, and 8.4 pF of cap_cmim on the switched rail. The routed logic takes up to 1.2 pC at each
+clock edge, much of it in a spike of 4 to 6 mA about 0.1 ns wide, so a header alone let the rail
+fall 0.9 V at ff, and one wide enough for the spike would leak about 350 nA; the capacitor carries
+the edge. Behind the switch the routed logic drew 10.5 nW at ff, 1.32 V, 105 C (8.0 nA) and the
+analog power-down stayed at 165 nA with VDDD at and 0.1 V about VDD (a helper's runs, schematic).
+The rail's dip, 97 mV at ff, was only estimated by replaying the routed netlist's current, because
+every deck with the routed netlist behind the header stopped with a time step too small. With the
+switch in the top cell the whole chain's decks stopped at the comparator's snap in 6 of 13 runs at
+a 0.5 us maximum step (above); a 0.2 us step everywhere would have cost about 10 CPU-minutes of CI
+more than its budget. The switch is not kept, and the logic's power-down at 105 C stands in the
+pending list.
 
 A single 240 um long device in place of the trim DAC's stack of 24 bias units would save 23
 devices a run. It made the trim step 2.2 times larger at tt (``squarer`` bench), because a stack

@@ -162,8 +162,10 @@ rhigh R_H (0.38 V) and an NMOS V_GS, whose current must reach 0.83 of I_B/5, whi
 VDD covers the source's saturation, the 0.38 V and the V_GS. The latch and the delay are set only, so they do not
 restart by themselves after a supply dip; in the whole chain a dip to 0.6 V still pulls BIAS_OK
 low, the logic resets and a fresh search runs once the supply is back (`brownout` bench). On a
-slow supply ramp BIAS_OK rises at 0.79 V at tt and 0.94 V at slow, which is early enough at tt but
-leaves a wrong code at slow (see the open items).
+slow supply ramp BIAS_OK rises at 0.79 V at tt and 0.94 V at slow. The search still decides as it
+would after a supply step, because the trim DAC's units take their gate line straight from their
+diode; behind a pass switch that line lagged the climbing supply and left a wrong code at slow
+(doc/failures.rst).
 
 The coil reaches INP and INN through the input coupler, which also holds each pin at VCM through
 11 Mohm so that a floating coil has a DC level. Two AC-coupled NMOS pairs in weak inversion with
@@ -177,7 +179,9 @@ reference thesis (Design of four-quadrant analog multipliers, Chapter 5) run in 
 with X = Y, so it squares: the mean output current for a sine of peak V at the gates is
 I_T·V²/(32(n·U_T)²). Two rhigh loads turn it into a voltage, a passive two-pole rhigh and cap_cmim
 low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA
-through a Schmitt trigger, so that each crossing gives exactly one edge. The trim DAC injects PMOS
+through a Schmitt trigger, so that each crossing gives exactly one edge. The hysteresis current is
+steered into one side of the comparator's load by two switches, which are both held off while the
+hysteresis is off, so that nothing is switched into the first stage during the search. The trim DAC injects PMOS
 unit currents of about I_T/1400 into either multiplier output, in groups of 16, 8, 4, 2 and 1.
 After the search a threshold step of 7 units is switched in with THR_EN. The search's residue is
 one-sided, between 0 and 1 code step above the nulled level.
@@ -189,7 +193,8 @@ READY and HYST_EN. Reset is not (EN and BIAS_OK), released through a two-flop sy
 supply ramp with EN tied high starts a search too. In reset every output is low, and CAL and
 mid-scale follow on the first clock edge after the release. The logic runs in Icarus through
 d_cosim inside the top cell, with kit buffers (sg13g2_buf_1, sg13g2_buf_2) between the bridges and
-the analog blocks and the bridges at VDD.
+the analog blocks and the bridges at VDD. The clock reaches no analog block, so it enters its
+bridge directly.
 
 ### Headroom at 1.08 V and 105 C
 
