@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1420 490 0 0 {name=l56 lab=A}
 C {devices/lab_pin.sym} 1380 460 0 0 {name=l57 lab=HOLD}
 C {devices/lab_pin.sym} 1420 460 0 0 {name=l58 lab=VDD}
 T {held current} 1440 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MF l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 460 0 0 {name=MF l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 430 0 0 {name=l59 lab=HOLD}
 C {devices/lab_pin.sym} 1720 490 0 0 {name=l60 lab=DF}
 C {devices/lab_pin.sym} 1680 460 0 0 {name=l61 lab=A}

@@ -22,7 +22,7 @@ s.pmos('MPD', 'A', 'DC', 'VDD', 'VDD', **U)
 s.pmos('MOUT', 'A', 'HOLD', 'VDD', 'VDD', note='held current', **U)
 # HOLD pulled down while I_A exceeds both
 # The held current only rises, so it must not outrun FILTN, which follows it through 3 pF.
-s.pmos('MF', 'DF', 'A', 'HOLD', 'VDD', '0.3u', '4u', note='charges the hold; long: its leakage at rest would hold HOLD below VDD')
+s.pmos('MF', 'DF', 'A', 'HOLD', 'VDD', '0.3u', '5u', note='charges the hold; long: its leakage at rest would hold HOLD below VDD')
 s.nmos('MFL', 'DF', 'NBIAS', 'DFS', 'VSS', note='slew limit, I_B', **U)
 s.nmos('MFSW', 'DFS', 'EN', 'VSS', 'VSS', '1u', '0.5u', note='branch switch')
 s.cmim('CH1', 'HOLD', 'VDD', '45u', '45u', note='hold, 6 pF with CH2')
