@@ -330,7 +330,11 @@ sensing S, so the held current closes a loop through the filter's second section
   the charging PMOS (0.5u/1u) leaked about 0.5 nA at ff and 105 C, HOLD sat 11 mV below VDD, and
   the share then leaked 43 pA more into FILTN than its dummy into FILTP, 0.1 mV of S that the
   search, run with the hold in reset, never saw. Fix: a long charging device (0.3u/5u); the
-  threshold at fast now reads 0.671 mV.
+  threshold at fast now reads 0.671 mV. About 8 pA of excess remains at fast, and the
+  uncalibrated threshold at fast reads 0.753 mV against 0.729 mV without the follower (both runs
+  side by side): DATA's first rise on the ramp comes 2.9 us later, and the bench reads the filter
+  output, ripple included, at that instant. With EN low the block leaks 11 nA at fast through its
+  NMOS devices, so the analog power-down current is 176 nA.
 - With that device at 0.3u/4u the ``decode`` bench at 10 mV and tt stopped with a time step too
   small at 3176.8 us, at the comparator's snap on the burst's last falling edge (the stop recorded
   above under the Schmitt trigger), both in the bench's own deck and in a copy with more nodes
