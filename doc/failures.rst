@@ -321,10 +321,9 @@ sensing S, so the held current closes a loop through the filter's second section
   current. The block alone, with S forced, gives a loop gain of 0.8 at tt, 0.5 at slow and 1.5
   at fast, shares 13 pA at 25 mV, 6.6 nA at 50 mV and 86 nA at 300 mV at tt (12 pA, 0.7 nA and
   49 nA at slow, 0.14 nA, 11 nA and 158 nA at fast), and its held current falls with a time
-  constant of about 220 us at tt, 550 us at slow and 85 to 115 us at fast.
-  The burst at 10 mV decodes with 0 errors at tt, slow and fast (valid windows 66.3, 47.5 and
-  75.6 us; DATA falls 76 to 79 us after the carrier at tt, 102 to 104 us at slow), and the
-  figures at 1 mV stay as they were (README).
+  constant of about 220 us at tt, 550 us at slow and 85 to 115 us at fast. The burst at 10 mV decodes with 0 errors at tt, slow and fast (valid windows 66.3, 47.5 and
+  75.6 us; DATA falls 76 to 79 us after the carrier at tt, 102 to 104 us at slow), and at 1 mV
+  the valid windows stay within 1.3 us of the design without the follower.
 - On the first schematic of this design the threshold at fast read 0.687 mV against 0.666 mV
   without the follower (``threshold`` bench, both runs side by side). Cause: at rest after HYST_EN
   the charging PMOS (0.5u/1u) leaked about 0.5 nA at ff and 105 C, HOLD sat 11 mV below VDD, and
