@@ -14,7 +14,7 @@ all: netlists logic layout
 
 netlists: $(NETLISTS)
 
-# bias, comparator, multiplier and slice follower schematics are typed out by scripts
+# bias, comparator and multiplier schematics are typed out by scripts
 schematics:
 	python3 tools/schematic/gen_bias.py xschem/bias.sch
 	python3 tools/schematic/gen_cmp.py xschem/comparator.sch

@@ -194,13 +194,10 @@ one reviewer. The cases and their state on this version follow.
      - Input range of 1 to 2 mV: each off half-bit after carrier ends late by τ·ln(A/A_th) with
        the tank's τ = 51 us, so a strong carrier swallows the off half-bits.
      - serious
-     - A slice that follows the signal: a peak hold on the filtered squarer output, with a dead
-       zone above the 1 mV burst's level, puts a share of the held current into FILTN, and is
-       held in reset until HYST_EN rises (Design failures, a slice level that follows the
-       signal).
-     - Row decode_10mv (``decode`` bench at 10 mV, tt), and ``make overload`` for the other
-       amplitudes and corners. State: fixed for 10 mV; 30 mV still loses bits, because the
-       squarer stays compressed through the ring-down. Figures in the README.
+     - A slice that follows the signal. It comes after the specification is built, so no change
+       is made here.
+     - ``make overload`` and the row decode_10mv, which stands in the pending list. State:
+       open; the input range is given in the README.
    * - T7
      - The trim unit is PTAT while a V_T offset is not, so in trim units the offset goes as 1/T
        and a code found cold drifts when the part heats.

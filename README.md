@@ -181,17 +181,7 @@ I_T·V²/(32(n·U_T)²). Two rhigh loads turn it into a voltage, a passive two-p
 low-pass keeps the envelope, and an NMOS-input comparator with switchable hysteresis gives DATA
 through a Schmitt trigger, so that each crossing gives exactly one edge. The hysteresis current is
 steered into one side of the comparator's load by two switches, which are both held off while the
-hysteresis is off, so that nothing is switched into the first stage during the search.
-
-A slice follower raises the comparator's trip for strong carriers, whose ring-down would otherwise
-hold DATA high through the off half-bits. A degenerated NMOS pair on FILTP and FILTN, six fingers
-against one, balances its halves at n·U_T·ln 6 (about 35 mV of filter output), and above that a
-current-mode peak hold charges a 6 pF node. A PMOS equal to the hold's own device puts the held
-current into FILTN, so DATA falls once the filtered output has dropped below the held share
-instead of waiting for the ring-down to reach the fixed threshold. The hold decays with a time
-constant of about 220 us at tt and is held in reset until HYST_EN rises, so the search is
-untouched, and the 1 mV burst, which raises the filter output by about 11 mV, stays in its dead
-zone. The trim DAC injects PMOS
+hysteresis is off, so that nothing is switched into the first stage during the search. The trim DAC injects PMOS
 unit currents of about I_T/1400 into either multiplier output, in groups of 16, 8, 4, 2 and 1.
 After the search a threshold step of 7 units is switched in with THR_EN. The search's residue is
 one-sided, between 0 and 1 code step above the nulled level.
@@ -245,7 +235,7 @@ Every internal net of a schematic leaf cell carries an estimated wire load, draw
 labelled so in its schematic, and the top cell carries 5 to 40 fF on the nets between blocks. The
 drawn multiplier carries its extracted capacitance instead. Junction areas and perimeters are
 computed by the kit's sg13_lv models from w and ng. The schematics of the bias cell, the
-comparator, the multiplier and the slice follower are typed out by the scripts in `tools/schematic/`
+comparator and the multiplier are typed out by the scripts in `tools/schematic/`
 (`make schematics`); the multiplier's script reads its sizes from the layout script. The other leaf
 schematics are kept as xschem files.
 
@@ -368,7 +358,7 @@ The datasheet is doc/datasheet.rst.
 
 | path | content |
 |---|---|
-| `xschem/` | leaf cells: bias, input_coupler, coupler, gain_stage1, gain_stage2, follower, multiplier, trim_dac, lowpass, comparator, slice_follower |
+| `xschem/` | leaf cells: bias, input_coupler, coupler, gain_stage1, gain_stage2, follower, multiplier, trim_dac, lowpass, comparator |
 | `layout/` | the multiplier's Magic script and the KLayout step that completes its GDS |
 | `spice/preamp.spice`, `spice/lfwake.spice` | hand-written upper levels; lfwake holds the logic's bridges and the kit buffers around them |
 | `rtl/` | calibration logic and its d_cosim wrapper |
