@@ -19,7 +19,6 @@ schematics:
 	python3 tools/schematic/gen_bias.py xschem/bias.sch
 	python3 tools/schematic/gen_cmp.py xschem/comparator.sch
 	python3 tools/schematic/gen_multiplier.py xschem/multiplier.sch
-	python3 tools/schematic/gen_follower.py xschem/slice_follower.sch
 
 logic: build/rtl/lfwake_cal.vvp
 

@@ -32,7 +32,6 @@ xmultiplier gatep gaten gatep gaten mulp muln nbias en vdd_multiplier 0 multipli
 xtrim t0 t1 t2 t3 t4 thr_a trim_p trim_n nbias en vdd 0 trim_dac
 xlowpass mulp muln filtp filtn vdd 0 lowpass
 xcomparator filtp filtn cmp hyst_a nbias pbias en vdd 0 comparator
-xslice filtp filtn hyst_a nbias pbias en vdd 0 slice_follower
 xbuf_cmp cmp_load cmp vdd 0 sg13g2_buf_1
 
 * wire loads as in the top cell

@@ -2,14 +2,13 @@
 
 .subckt lfwake VDD VDDD VSS INP INN EN CLK CAL_BYPASS DATA READY
 
-* bias, preamplifier, squarer, trim, filter, comparator, slice follower
+* bias, preamplifier, squarer, trim, filter, comparator
 xbias VDD VSS EN_A ENB NBIAS PBIAS VCM BIAS_OK VCM_FOLLOWER bias
 xpreamp INP INN GATEP GATEN VCM VCM_FOLLOWER NBIAS PBIAS CAL_A EN_A ENB VDD VSS preamp
 xmultiplier GATEP GATEN GATEP GATEN MULP MULN NBIAS EN_A VDD VSS multiplier
 xtrim TRIM0_A TRIM1_A TRIM2_A TRIM3_A TRIM4_A THR_A MULP MULN NBIAS EN_A VDD VSS trim_dac
 xlowpass MULP MULN FILTP FILTN VDD VSS lowpass
 xcomparator FILTP FILTN CMP HYST_A NBIAS PBIAS EN_A VDD VSS comparator
-xslice FILTP FILTN HYST_A NBIAS PBIAS EN_A VDD VSS slice_follower
 
 * enable to the analog blocks
 xbuf_en EN_A EN VDD VSS sg13g2_buf_2
