@@ -12,7 +12,7 @@ venvelope envelope 0 pwl(0u 0 1960u 0 1961u 1 2085u 1 2086u 0 2335u 0 2336u 1 25
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(envelope) v(xdut.bias_ok)
-.tran 0.2u 2980u 0 0.5u uic
+.tran 0.2u 2980u 0 0.2u uic
 
 .control
 run

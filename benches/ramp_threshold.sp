@@ -14,7 +14,7 @@ venvelope envelope 0 pwl(0 0 5600u 0 5601u 0.4 5900u 0.4 5901u 0.8 6200u 0.8 620
 .option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.bias_ok)
 + v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
-.tran 1u 7280u 0 0.5u uic
+.tran 1u 7280u 0 0.2u uic
 
 .control
 run

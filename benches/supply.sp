@@ -9,7 +9,7 @@ venvelope envelope 0 0
 
 .option method=gear
 .save v(supply) i(vmeter_analog) i(vmeter_digital) v(ready)
-.tran 0.2u 1600u 0 0.5u uic
+.tran 0.2u 1600u 0 0.2u uic
 
 .control
 run

@@ -296,8 +296,13 @@ to NaN no shorter step recovers it; the kit's PSP devices have no voltage limiti
 change we tried let one stopped run pass (no feedback devices, no DATA buffer, no CMP input cell,
 trapezoidal integration, a 0.2 us step, a resistor for the header, an ideal capacitor for its
 cap_cmim, no clamps), while a 0.1 fF shunt on every node (``cshunt``) stopped it earlier. Without
-the switch the ``ready`` and ``brownout`` decks passed at all three corners at 0.5 us. The stop is
-not understood, and any change near the comparator may bring it back.
+the switch the ``ready`` and ``brownout`` decks passed at all three corners at 0.5 us, but in the
+next clean-clone run ``quiet`` at slow stopped at 628 us, at the first search's snap, the point
+where ``brownout`` at slow had stopped before. With the sine clock the step grows to its maximum
+between snaps, where the pulse clock's edges had cut it short every 15 us, so a snap is now entered
+with 0.5 us steps. Fix: every whole-chain deck keeps a maximum step of 0.2 us, with which the
+threshold, decode and uncalibrated decks had not stopped in 99 runs of three clean-clone runs. The
+stop is not understood, and any change near the comparator may bring it back.
 
 Supply switch for the logic, built and not kept
 ------------------------------------------------
@@ -420,7 +425,8 @@ sensing S, so the held current closes a loop through the filter's second section
 Merged into the receiver, the third design stopped ngspice with a time step too small in 6 of the
 67 simulations of a clean-clone run: at EN's rise (20 us) in ``ready`` and ``uncalibrated`` at
 slow, at 174 us in ``quiet`` and ``supply`` at tt, and in ``brownout`` at slow and fast, where the
-same commit without it had stopped in none of those decks. Its nodes are weakly driven at rest (the
+clean-clone run before it, with the logic's supply switch in its place, had stopped in none of those
+decks. Its nodes are weakly driven at rest (the
 hold node sits within millivolts of VDD through a 0.15u/160u device), the kind of node that the
 stops above come back to. The follower is not kept, the row decode_10mv stands in the pending list
 with these three attempts, and the input range stays as ``make overload`` gives it.
