@@ -25,8 +25,8 @@ calibrated and ready on an 8 uA budget.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit 51b66b8, "CI
-checks for the flow scripts, yosys and OpenROAD"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit 9e71da8, "Every
+whole-chain deck at a 0.2 us maximum step"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
 for the drawn multiplier. The receiver is simulated as transistors, with the calibration logic in
 Icarus through d_cosim; every leaf cell is its schematic except the multiplier core, which is the
 netlist extracted from its layout (so the figures are "schematic with the extracted multiplier").
@@ -38,18 +38,18 @@ fast (ff, 1.32 V, 105 C, bcs).
 | decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
 | extra DATA edges after READY | 0 | 0 | 0 | 0 | decode |
 | valid window around 0.9 of a half-bit (us) | printed | 99.4 | 71.3 | 98.8 | decode |
-| threshold (mV peak) | 0.3 to 0.8 | 0.495 | 0.408 | 0.666 | threshold |
-| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.423 to 0.542, codes 8 to 18 | | | threshold |
-| uncalibrated threshold (mV) | printed | 0.542 | 0.499 | 0.729 | uncalibrated |
+| threshold (mV peak) | 0.3 to 0.8 | 0.494 | 0.408 | 0.672 | threshold |
+| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.426 to 0.511, codes 8 to 22 | | | threshold |
+| uncalibrated threshold (mV) | printed | 0.542 | 0.498 | 0.740 | uncalibrated |
 | trim code found | | 15 | 14 | 15 | decode |
 | quiet: DATA edges in 2 ms | 0 | 0 | 0 | 0 | quiet |
-| ready: worst of 10 us ramp, 500 us ramp, EN step, EN pulse (us) | 1000 | 750.0 | 758.1 | 729.3 | ready |
-| bias start-up (us) | 100 | 14.2 | 20.4 | 10.4 | bias_startup |
+| ready: worst of 10 us ramp, 500 us ramp, EN step, EN pulse (us) | 1000 | 731.3 | 760.8 | 732.0 | ready |
+| bias start-up (us) | 100 | 14.4 | 20.4 | 10.4 | bias_startup |
 | active current, analog (uA) | 8 at tt | 6.81 | | | supply |
-| power-down current, analog, worst of VDDD at VDD and 0.1 V above and below (nA) | 200 at fast | | | 165 | powerdown |
-| brown-out: READY again after the supply's return (us) | 1000 | 733.0 | 733.0 | 702.4 | brownout |
+| power-down current, analog, worst of VDDD at VDD and 0.1 V above and below (nA) | 200 at fast | | | 181 | powerdown |
+| brown-out: READY again after the supply's return (us) | 1000 | 705.2 | 735.7 | 705.1 | brownout |
 | brown-out: bit errors of the 4-bit burst after it | 0 | 0 | 0 | 0 | brownout |
-| threshold after a 5 ms supply ramp, 5 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.439 to 0.500, codes 9 to 17 | no value (code 7, pending) | 0.657 | ramp_threshold |
+| threshold after a 5 ms supply ramp, 5 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.438 to 0.506, codes 8 to 19 | 0.410 | 0.666 | ramp_threshold |
 | decode at ff, 1.08 V, 105 C / ss, 1.08 V, 105 C: bit errors, extra edges | 0 | | 0, 0 | 0, 0 | decode |
 | extra edges at ff, 1.32 V, −40 C | 0 | | | 0 | decode |
 | decode at 10 mV peak: bit errors | 0 | 5 (pending) | | | decode |
@@ -58,9 +58,9 @@ fast (ff, 1.32 V, 105 C, bcs).
 | comparator hysteresis (mV) | printed | 1.28 | 1.16 | 1.57 | comparator |
 | multiplier conversion, drawn cell alone (uV/mV²) | printed | 13.3 | 22.4 | 7.27 | multiplier |
 | multiplier offset, drawn cell alone, no mismatch (trim units) | ±1 | 0.00 | 0.00 | 0.00 | multiplier |
-| model threshold (model, mV) | | 0.497 | 0.399 | 0.664 | model |
-| model against transistors (%) | 20 | 0.41 | 2.11 | 0.31 | model |
-| model threshold at tt, 1.2 V, 105 C (model, mV) | 0.3 to 0.8 | 0.688 | | | ber |
+| model threshold (model, mV) | | 0.496 | 0.417 | 0.662 | model |
+| model against transistors (%) | 20 | 0.42 | 2.28 | 1.53 | model |
+| model threshold at tt, 1.2 V, 105 C (model, mV) | 0.3 to 0.8 | 0.687 | | | ber |
 | bit error rate at 0.6 mV peak, tt, 1.2 V, 105 C, 30,000 bits (model) | 1e-3, stretch | 1.0 (missed) | | | ber |
 | logic bench: failed checks in 727 cases | 0 | 0 | | | logic |
 | reset test: unknown output bits in 363 checks | 0 | 0 | | | logic |
@@ -68,55 +68,47 @@ fast (ff, 1.32 V, 105 C, bcs).
 | logic flow: worst setup and hold slack of slow and fast, 5% derate (ns) | 0 | 3049.9, 0.125 | | | flow |
 | logic leakage in power-down, 125 C slow Liberty (nW) | printed | 109 | | | flow |
 
-The trim codes of the 20 mismatch samples lie between 8 and 18, so the search keeps at least 8
+The trim codes of the 20 mismatch samples lie between 8 and 22, so the search keeps at least 8
 codes of the 0 to 31 range in reserve at either end. The search's residue is one-sided: the code
 it finds leaves between 0 and 1 step (2 units, about 14% of the threshold current) above the
 nulled level. On a supply ramp with EN high the ready time is counted from the moment VDD comes
 within 1% of 1.08 V, the bottom of the supply range, when the receiver counts as enabled. The
 EN-pulse case drops EN for one clock cycle in mid-search and counts from its last rise.
 
-The power-down row limits the analog supply alone: 165 nA at the fast corner. The logic is
-reported apart. On VDDD the kit buffers around the bridges drew 210 nA at fast with VDDD at VDD in
-the same transient (255 nA with VDDD 0.1 V above). The routed calibration logic (128 cells) leaks
-109 nW, about 0.1 uA, by the 125 C slow Liberty (52.9 nW fast, 24.2 nW typical), so the analog
-and logic together draw about 0.27 uA by the library. No Liberty lies at 105 C, and the routed
-netlist simulated as transistors at ff, 1.32 V, 105 C in power-down draws 2.63 uW (2.0 uA), while
-at the libraries' own points the same deck agrees with them within 5% (flow bench). At the fast
-corner the receiver therefore draws about 2.2 uA in power-down, most of it in the logic. The logic
-holds no state in power-down, so a supply switch for it would remove this; it is not built and
-stands in the pending list.
+The power-down row limits the analog supply alone: 181 nA at the fast corner. About 16 nA of it
+is the simulator's 1 Tohm shunt on every node (doc/failures.rst); the same deck read 165 nA before
+the shunt. The logic is reported apart. The routed calibration logic (128 cells) leaks 109 nW,
+about 0.1 uA, by the 125 C slow Liberty (52.9 nW fast, 24.2 nW typical). No Liberty lies at 105 C,
+and the routed netlist simulated as transistors at ff, 1.32 V, 105 C in power-down draws 2.63 uW
+(2.0 uA), while at the libraries' own points the same deck agrees with them within 5% (flow
+bench). At the fast corner the receiver therefore draws about 2.2 uA in power-down, most of it in
+the logic. A supply switch for the logic brought its share to 10.5 nW, but with it the whole
+chain's decks stopped in ngspice, so it is not kept; the item stands in the pending list.
 
 ### Run time
 
-The clean-clone `.ci/run` took 23 minutes of wall time on 8 cores and 168 CPU-minutes in all
-(user time). Each simulation runs on one thread; the table gives, for each bench, the number of
-runs and the sum of their run times in that run, taken from the start and end of each run's files.
+The clean-clone `.ci/run` took 17 minutes of wall time on 8 cores and 126 CPU-minutes in all (user
+time, with the tests and the flow). Each simulation runs on one thread; the table gives, for each
+bench, the number of runs and the sum of their run times, taken from the start and end of each
+run's files in the `signoff run --release` of the same commit just after it.
 
-| bench | runs | minutes |
-|---|---|---|
-| threshold (3 corners and 20 mismatch samples) | 23 | 56.0 |
-| ramp_threshold (5 samples at tt, slow, fast) | 7 | 33.0 |
-| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 27.7 |
-| ready | 3 | 9.3 |
-| model (block runs and the threshold deck at each corner) | 3 | 9.1 |
-| brownout | 3 | 8.8 |
-| uncalibrated | 3 | 7.3 |
-| quiet | 3 | 5.7 |
-| squarer | 3 | 3.0 |
-| supply | 1 | 1.4 |
-| gain | 3 | 1.3 |
-| flow (OpenROAD, 2 threads, and its power-down decks) | 1 | 1.2 |
-| ber | 1 | 0.7 |
-| bias_startup | 3 | 0.6 |
-| powerdown | 1 | 0.6 |
-| comparator | 3 | 0.5 |
-| logic | 1 | 0.2 |
-| planted faults (bias start-up, stage-2 load, logic) and the multiplier configuration | | about 3 |
-| total | 67 | about 169 |
+RUNTIME_TABLE
 
 The sum is above the 120 CPU-minutes that a 2-core machine could run within CI's time, and stands
 in the pending list. What we changed for it and what we measured:
 
+- The bench clock is a sine that enters the logic's bridge directly. As a pulse through a kit
+  buffer every clock edge cost about 50 time points of a few nanoseconds. On the schematic of that
+  day the threshold deck at tt went from 24,435 to 17,291 accepted time points and from 151 to
+  113 s, reading 0.4944 against 0.4945 mV, and the quiet deck from 18,224 to 7,916 points. With
+  steps now growing to their maximum between the comparator's snaps, decks at a 0.5 us maximum step
+  stopped at a snap (doc/failures.rst), so every whole-chain deck keeps 0.2 us, which gives part of
+  the saving back. The clean-clone run before this one, with 0.5 us in the decks without carrier,
+  took 104 CPU-minutes and stopped once in 67 runs.
+- One 240 um device in place of the trim DAC's stack of 24 bias units would save 23 devices a run,
+  but made the trim step 2.2 times larger, so the stack stays. The bias core's eight K devices as
+  one device with m = 8, and a 10 pA current tolerance, each stopped the ``bias_startup`` deck at
+  slow; `xtrtol=7` with that tolerance stopped 2 of the first 14 threshold runs.
 - The threshold deck keeps only the calibrated part, and the uncalibrated threshold has a bench of
   its own with the search bypassed from the start. The measuring ramp is 1.4 mV/ms across the
   window instead of 1 mV/ms, and the holds are 350 us (seven tank time constants). Side by side on
@@ -373,10 +365,11 @@ The datasheet is doc/datasheet.rst.
 ## Open items
 
 `signoff/pending` holds every row that is not met and every part not built yet, each with its
-reason; `make test` prints it. In short: the threshold after a 5 ms ramp at the slow corner, the
-burst at 10 mV (a slice that follows the signal is not built), the crossing at ff with wcs
-passives (which cannot be a row), the CI run time on two cores, and the logic's leakage at ff and
-105 C on transistors, for which a supply switch is not built. The stretch goal of a bit error
+reason; `make test` prints it. In short: the burst at 10 mV (three attempts at a slice that follows
+the signal are recorded in doc/failures.rst; the third decoded 10 mV at every corner on its own
+branch but stopped ngspice in 6 of 67 runs once merged), the crossing at ff with wcs passives
+(which cannot be a row), the CI run time on two cores, and the logic's leakage at ff and 105 C on
+transistors (a supply switch was built and not kept, for the same ngspice stops). The stretch goal of a bit error
 rate below 1e-3 at 0.6 mV and 105 C is not met either: the model's threshold there is 0.69 mV
 (doc/model.rst). A stretch row gates nothing, so it is printed and not listed.
 
