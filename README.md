@@ -92,7 +92,27 @@ time, with the tests and the flow). Each simulation runs on one thread; the tabl
 bench, the number of runs and the sum of their run times, taken from the start and end of each
 run's files in the `signoff run --release` of the same commit just after it.
 
-RUNTIME_TABLE
+| bench | runs | minutes |
+|---|---|---|
+| threshold (3 corners and 20 mismatch samples) | 23 | 39.3 |
+| ramp_threshold (5 samples at tt, slow, fast) | 7 | 23.4 |
+| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 19.1 |
+| model (block runs and the threshold deck at each corner) | 3 | 6.7 |
+| ready | 3 | 6.3 |
+| brownout | 3 | 5.9 |
+| uncalibrated | 3 | 4.8 |
+| quiet | 3 | 3.1 |
+| squarer | 3 | 2.5 |
+| flow (OpenROAD, 2 threads, and its power-down decks) | 1 | 1.3 |
+| gain | 3 | 0.9 |
+| comparator | 3 | 0.6 |
+| supply | 1 | 0.6 |
+| bias_startup | 3 | 0.6 |
+| ber | 1 | 0.6 |
+| logic | 1 | 0.2 |
+| powerdown | 1 | 0.1 |
+| planted faults and the multiplier configuration (not in the release run) | | not timed |
+| total of the benches | | 116.0 |
 
 The sum is above the 120 CPU-minutes that a 2-core machine could run within CI's time, and stands
 in the pending list. What we changed for it and what we measured:
