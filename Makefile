@@ -100,9 +100,13 @@ crossings: all
 # make datasheet RUN=build/signoff/lfwake LABEL="clean-clone run of commit abc1234"
 RUN ?= build/signoff/lfwake
 MULTIPLIER_RUN ?= $(dir $(RUN:/=))multiplier
+# with OVERLOAD="build/overload/tt build/overload/slow build/overload/fast" and OVERLOAD_LABEL,
+# the edges table adds make overload's amplitudes
+OVERLOAD ?=
 datasheet:
 	@test -n "$(LABEL)" || { echo 'datasheet: name the run with LABEL="..."'; exit 1; }
 	python3 tools/datasheet.py $(RUN) --multiplier $(MULTIPLIER_RUN) --label "$(LABEL)" \
+	  $(if $(OVERLOAD),--overload $(OVERLOAD) --overload-label "$(OVERLOAD_LABEL)") \
 	  --tables doc/datasheet_tables.rst --plots doc
 
 # model records, outside CI (doc/model.rst): block runs at the three corners, at typical at both

@@ -12,9 +12,10 @@ outside the core feeds the pins differentially, and the receiver hands the Manch
 carrier's envelope to the chip on DATA.
 
 Within 1 ms of EN the receiver biases itself, trims its own offset and raises READY, and from then
-on it detects a carrier of 1 mV peak. It draws under 8 uA while on. Every current comes from one
-constant-gm cell with an rhigh resistor, so each current times an rhigh resistance is proportional
-to absolute temperature and the preamplifier's gain is a ratio of resistors. A gate-driven
+on it detects a carrier of 1 mV peak. It draws under 8 uA while on at the typical corner. Every
+current comes from one constant-gm cell with an rhigh resistor, so each current times an rhigh
+resistance is proportional to absolute temperature and the preamplifier's gain is a ratio of
+resistors. A gate-driven
 four-quadrant multiplier with resistive voltage adders, run in weak inversion with both inputs
 tied together, squares the amplified carrier (Design of four-quadrant analog multipliers,
 Chapter 5). A passive low-pass keeps the envelope and a comparator with hysteresis gives DATA.
@@ -152,6 +153,15 @@ between 0 and 1 step (2 units, about 14% of the threshold current) above the nul
 On a supply ramp with EN high, the time to READY is counted from the moment VDD comes within 1%
 of 1.08 V, when the receiver counts as enabled.
 
+The active current is limited at tt alone and printed at every corner. Its spread is that of the
+bias: every current is a copy of the core's I_B, which follows n·U_T·ln 8/R_B. From −40 to 105 C
+U_T rises 1.62 times and an rhigh resistor, at −2300 ppm/K by the kit's resistor models, falls to
+0.72 of its cold value, so at one process and supply I_B rises about 2.3 times. The
+resistors' corner moves it further: rhigh's sheet resistance is 1700 ohm/sq at wcs (slow) and
+1020 at bcs (fast) against 1360 typical, so the slow and fast corners lie about a factor of four
+apart in I_B, and the active current with it. ``I_B·R_B/(U_T·ln 8)`` in Design figures shows that
+the core holds this law at each corner.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -168,8 +178,13 @@ Design figures
 The following figures have no limit. They show that the design works as intended across the
 corners: the gain is set by resistor ratios, the bias core follows n·U_T·ln 8, and the pairs and
 the multiplier core stay in weak inversion. The names in parentheses are figures that a testbench
-prints beside its rows. The ``squarer`` testbench drives the multiplier, the trim DAC and the
-low-pass from a bias and source fixture, not from the whole chain.
+prints beside its rows. The multiplier's tail current I_T, the squarer's conversion, the trim
+code step (two units), the threshold step and the low-pass −3 dB frequency come from the block
+runs of the ``model`` testbench, which hold the whole receiver, with its own bias cell, in its
+receiving state at code 15 in the same run; the −3 dB frequency is that of the two real poles
+those runs fit. The ``squarer`` testbench drives the multiplier, the trim DAC and the low-pass from
+a bias fixture of its own, whose I_T is smaller than the receiver's, and gives only the trim
+transfer plot below.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin design
@@ -248,6 +263,40 @@ last rise. Because READY lands on an edge of CLK, this figure moves between corn
 periods: the bias brings BIAS_OK back before or after the first clock edge that follows EN, and
 READY comes 24 edges later. The 500 us supply ramp reads less than the others because BIAS_OK
 rises before VDD comes within 1% of 1.08 V, where the count starts.
+
+DATA as a host sees it
+----------------------
+
+DATA follows the carrier's envelope after a delay that differs between its edges: a rise waits
+for the filtered squarer output to climb through the threshold, a fall for the tank to ring down
+and the filter to fall back through the threshold less the hysteresis. A high pulse of DATA is
+therefore as long as its half-bits plus the fall delay less the rise delay, and a low pulse the
+other way round. The decode rows sample DATA at 0.9 of each half-bit on the transmitter's own
+timing, which a host does not have, so they pass with pulses far from the half-bit.
+
+The ``decode`` testbench's script matches each transition of the envelope with the first DATA
+edge of its direction that follows it before the envelope's next transition, and prints from
+the matched pairs:
+
+- the rise and fall delays, least and worst, and their spread, the worst difference between a
+  rise and a fall delay;
+- the widths of DATA's pulses for one half-bit (125 us) and for two, on (high) and off (low);
+- missing edges, the transitions up to the last sampling instant that no DATA edge answers, a
+  row at every corner and at the crossings of the extra-edge rows;
+- extra edges, the DATA edges from READY to the end of the run that answer no transition;
+- the bit errors of a host's edge-timing decoder: synchronised on DATA's first rise after READY,
+  it classes every pulse as one or two half-bits within ±25% (94 to 156 us, 188 to 312 us), and
+  any other width ends its decode, so that the bits from there on count as errors.
+
+The delays, the widths and the host's decode are printed rows (the host's decode with the goal of
+no error): the slice that equalises the two delays is not built. Each line of the table names its
+run; every run is of the schematic with the extracted multiplier. Where names the corner, the
+carrier's peak amplitude at the pins and any supply or temperature that differs from the corner's.
+A width reads "none" where no pulse of its kind lay between matched edges.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin edges
+   :end-before: .. end edges
 
 Input range
 -----------
@@ -380,6 +429,8 @@ Known limitations
 The following items are open in the run named above.
 
 - A carrier above about 2 mV peak at tt loses bits, as described under Input range.
+- DATA's rise and fall delays differ, so its pulses are far from the half-bit, and a host that
+  decodes from DATA's edges alone within ±25% loses bits (DATA as a host sees it).
 - ff at 1.32 V and 105 C with wcs passives cannot be a row, because a row can only change the
   testbench's parameters and not the passives' corner. ``make crossings`` runs it instead, and
   records BIAS_OK 28 us after EN, READY at 768 us and no bit error (Crossings of the

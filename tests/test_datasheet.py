@@ -200,3 +200,151 @@ def test_row_without_values_falls_back_to_its_logs(tmp_path):
     assert "tt (testbench log only), no value at slow" in lines
     assert "- 0.52\n" in lines
     assert "- open\n" in lines
+
+
+# design figures from the receiver's own block runs
+
+def test_corner_of_two_poles():
+    # equal poles: f = p*sqrt(sqrt(2) - 1); one far pole: the other alone
+    assert datasheet.corner_3db(10.0, 10.0) == pytest.approx(6.436, abs=1e-3)
+    assert datasheet.corner_3db(10.0, 1e6) == pytest.approx(10.0, rel=1e-6)
+    assert datasheet.corner_3db(25.0, 80.0) == pytest.approx(datasheet.corner_3db(80.0, 25.0))
+    assert datasheet.corner_3db(25.0, 80.0) < 25.0
+    with pytest.raises(DatasheetError):
+        datasheet.corner_3db(0.0, 80.0)
+
+
+def write_logs(folder, bench, where, text, name="run.log"):
+    path = folder / "spec" / bench / where
+    path.mkdir(parents=True, exist_ok=True)
+    (path / name).write_text(text)
+
+
+def test_design_figures_come_from_the_model_bench(tmp_path):
+    run = load_run(tmp_path)
+    for corner, tail in (("tt", 2.2), ("slow", 1.5), ("fast", 3.1)):
+        write_logs(run.folder, "model", corner,
+                   f"tail_ua = {tail}\nunit_mv = 0.29\npole_low_khz = 30\npole_high_khz = 30\n",
+                   "command.log")
+        write_logs(run.folder, "decode", corner, "trim_code = 15\n")
+        write_logs(run.folder, "squarer", corner, "i_t_ua = 1.41\nlsb_mv = 0.1\n")
+    text = "\n".join(datasheet.per_corner(run, [], datasheet.PRINTED[:2] + datasheet.PRINTED[3:4]
+                                          + datasheet.PRINTED[5:]))
+    assert "Multiplier tail current I_T (model.tail_ua)\n     - 2.200\n     - 1.500\n     - 3.100" in text
+    # the code step is two units
+    assert "(model.unit_mv)\n     - 0.580\n" in text
+    assert "(model.pole_low_khz, model.pole_high_khz)\n     - 19.3\n" in text
+    assert "block runs of the model bench" in text
+    assert "1.41" not in text
+
+
+def test_design_figure_missing_at_a_corner_fails(tmp_path):
+    run = load_run(tmp_path)
+    for corner in ("tt", "slow"):
+        write_logs(run.folder, "model", corner, "tail_ua = 2.2\n", "command.log")
+    with pytest.raises(DatasheetError):
+        datasheet.per_corner(run, [], datasheet.PRINTED[1:2])
+
+
+def test_active_current_pools_the_corners(tmp_path):
+    run = load_run(tmp_path)
+    run.rows["active_current"] = {"name": "active_current", "figure": "supply.active_ua", "max": 8,
+                                  "unit": "uA", "corners": ["tt"]}
+    run.rows["active_current_corners"] = {"name": "active_current_corners", "figure": "supply.active_ua",
+                                          "unit": "uA", "stretch": True}
+    value = datasheet.Value
+    run.values["active_current"] = [value("active_current", "tt", 6.81, "uA", "schematic")]
+    run.values["active_current_corners"] = [
+        value("active_current_corners", where, current, "uA", "schematic")
+        for where, current in (("fast", 14.7), ("tt", 6.81), ("slow", 3.3))]
+    run.status.update(active_current="met", active_current_corners="reported")
+    text = "\n".join(datasheet.characteristics(
+        run, [Entry("Active current", ["active_current", "active_current_corners"], "", 2)]))
+    assert "- 3.30\n     - 6.81\n     - 14.70\n" in text
+    assert "at most 8" in text
+    assert "met, reported" in text
+
+
+# DATA's edges against corner and amplitude
+
+EDGE_LOG = """bit_errors = {errors}
+extra_edges = 0
+missing_edges = {missing}
+rise_delay_max_us = {rise_max}
+rise_delay_min_us = 50.7
+fall_delay_max_us = 75.4
+fall_delay_min_us = 71.4
+delay_spread_us = 24.6
+single_high_min_us = 142.1
+single_high_max_us = 146.8
+single_low_min_us = 100.4
+single_low_max_us = 103.6
+double_high_min_us = 271.2
+double_high_max_us = 274.5
+edge_width_errors = 0
+edge_bit_errors = {edge}
+"""
+
+
+def decode_folder(folder, where, errors=0, missing=0, rise_max=54.2, edge=0):
+    write_logs(folder, "decode", where, "trim_code = 15\n")
+    write_logs(folder, "decode", where, EDGE_LOG.format(errors=errors, missing=missing,
+                                                        rise_max=rise_max, edge=edge), "post.log")
+
+
+def test_place_names():
+    corners = ["tt", "slow", "fast"]
+    assert datasheet.place_text("tt", corners) == "tt, 1 mV"
+    assert datasheet.place_text("fast_vdd_1.08", corners) == "fast, 1 mV, 1.08 V"
+    assert datasheet.place_text("slow_temp_-40", corners) == "slow, 1 mV, −40 C"
+    assert datasheet.place_text("tt_amp_0.01_vdd_1.2_temp_27", corners) == "tt, 10 mV, 1.2 V, 27 C"
+    assert datasheet.place_text("tt_wcs", corners + ["tt_wcs"]) == "tt_wcs, 1 mV"
+    for garbled in ("ss_vdd_1.08", "tt_vdd", "tt_amp_x"):
+        with pytest.raises(DatasheetError):
+            datasheet.place_text(garbled, corners)
+
+
+def test_edges_table_names_each_run(tmp_path):
+    run = load_run(tmp_path)
+    for where in ("fast_vdd_1.08", "slow", "tt", "fast"):
+        decode_folder(run.folder, where, rise_max=99.2 if where == "fast_vdd_1.08" else 54.2,
+                      edge=8 if where == "fast_vdd_1.08" else 0)
+    overload = tmp_path / "overload_tt"
+    decode_folder(overload, "tt_amp_0.003_vdd_1.2_temp_27", errors=5, missing=4, edge=8)
+    text = "\n".join(datasheet.edges_table(run, "run A", [overload], "record B"))
+    places = [line.split("- ", 1)[1] for line in text.splitlines() if line.startswith("   * - ")]
+    assert places == ["Where", "tt, 1 mV", "slow, 1 mV", "fast, 1 mV", "fast, 1 mV, 1.08 V",
+                      "tt, 3 mV, 1.2 V, 27 C"]
+    assert "- 50.7 to 99.2\n" in text
+    assert "- 71.4 to 75.4\n" in text
+    # no double off pulse printed
+    assert "- none\n" in text
+    assert text.count("- run A") == 4
+    assert text.count("- record B") == 1
+
+
+def test_edges_table_without_edge_figures_fails(tmp_path):
+    run = load_run(tmp_path)
+    decode_folder(run.folder, "tt")
+    write_logs(run.folder, "decode", "slow", "trim_code = 14\n")
+    write_logs(run.folder, "decode", "slow", "bit_errors = 0\nextra_edges = 0\n", "post.log")
+    with pytest.raises(DatasheetError):
+        datasheet.edges_table(run, "run A")
+
+
+def test_edges_table_needs_the_overload_label(tmp_path):
+    run = load_run(tmp_path)
+    decode_folder(run.folder, "tt")
+    overload = tmp_path / "overload_tt"
+    decode_folder(overload, "tt_amp_0.003")
+    with pytest.raises(DatasheetError):
+        datasheet.edges_table(run, "run A", [overload])
+    with pytest.raises(DatasheetError):
+        datasheet.edges_table(run, "run A", [tmp_path / "empty"], "record B")
+
+
+def test_one_sided_span_fails():
+    assert datasheet.span({"rise_delay_min_us": 50.0, "rise_delay_max_us": 54.25}, "rise_delay") == "50.0 to 54.3"
+    assert datasheet.span({}, "rise_delay") == "none"
+    with pytest.raises(DatasheetError):
+        datasheet.span({"rise_delay_min_us": 50.0}, "rise_delay")

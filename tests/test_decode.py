@@ -151,8 +151,8 @@ def test_bursts_on_both_edges_add():
                   434e-6]) == 6
 
 
-def test_missed_transitions_count_negative():
-    assert extra([]) == -2
+def test_missed_transitions_are_not_negative_extra_edges():
+    assert extra([]) == 0
 
 
 def test_high_data_at_ready_counts():

@@ -30,7 +30,7 @@ SOURCE_OF_BENCH = {"model": "model", "ber": "model", "logic": "RTL", "flow": "fl
 
 Value = namedtuple("Value", VALUE_COLUMNS)
 Entry = namedtuple("Entry", "parameter rows conditions decimals")
-Printed = namedtuple("Printed", "parameter bench name decimals unit")
+Printed = namedtuple("Printed", "parameter bench names decimals unit derive", defaults=(None,))
 
 
 class DatasheetError(Exception):
@@ -381,12 +381,26 @@ def per_corner(run, entries, printed=()):
         lines.append([entry.parameter] + cells + [row.get("unit", ""), run.source(name)])
     for entry in printed:
         runs = bench_figures(run.folder, entry.bench)
-        cells = [number(figure(runs, corner, entry.name, entry.bench), entry.decimals)
-                 for corner in corners]
-        lines.append([f"{entry.parameter} ({entry.bench}.{entry.name})"] + cells
-                     + [entry.unit, source({}, [], run.cells)])
+        names = (entry.names,) if isinstance(entry.names, str) else entry.names
+        derive = entry.derive or (lambda value: value)
+        cells = [number(derive(*[figure(runs, corner, name, entry.bench) for name in names]),
+                        entry.decimals) for corner in corners]
+        shown = ", ".join(f"{entry.bench}.{name}" for name in names)
+        where = source({}, [], run.cells)
+        if entry.bench == "model":
+            where += "; block runs of the model bench"
+        lines.append([f"{entry.parameter} ({shown})"] + cells + [entry.unit, where])
     return list_table(["Parameter"] + corners + ["Unit", "Source"], lines,
                       [34] + [8] * len(corners) + [8, 18])
+
+
+def corner_3db(low, high):
+    """−3 dB frequency of two real poles, in their unit: |H|² = 1/2 at f² = x with
+    x² + (p1² + p2²)x − p1²p2² = 0."""
+    if not (low > 0 and high > 0):
+        raise DatasheetError(f"poles {low} and {high} are not both positive")
+    total = low ** 2 + high ** 2
+    return math.sqrt((-total + math.sqrt(total ** 2 + 4 * low ** 2 * high ** 2)) / 2)
 
 
 RECEIVER = [
@@ -399,12 +413,16 @@ RECEIVER = [
           "trim at mid-scale, no search", 3),
     Entry("Bit errors, 8-bit Manchester pattern", ["decode"], "4 kbit/s, 1 mV peak", 0),
     Entry("Extra DATA edges after READY", ["extra_edges"], "1 mV burst", 0),
+    Entry("Missing DATA edges after READY", ["missing_edges"], "1 mV burst", 0),
+    Entry("Bit errors of a host's edge-timing decode", ["edge_decode"],
+          "1 mV burst, pulses of 1 or 2 half-bits within 25%", 0),
     Entry("Valid sampling window around 0.9 of a half-bit", ["decode_window"], "1 mV burst", 1),
     Entry("DATA edges with no carrier", ["quiet"], "2 ms after READY", 0),
     Entry("EN to READY, bias start-up included", ["ready"],
           "worst of 10 us and 500 us supply ramps and an EN pulse", 1),
     Entry("Bias start-up to 90% of its current", ["bias_startup"], "worst of EN step and supply ramp", 1),
-    Entry("Active current, analog", ["active_current"], "after READY, no carrier", 2),
+    Entry("Active current, analog", ["active_current", "active_current_corners"],
+          "after READY, no carrier; limit at tt", 2),
     Entry("Power-down current, analog", ["powerdown_current"],
           "EN low, worst of VDDD at VDD and 0.1 V above and below", 0),
     Entry("READY after a supply dip to 0.6 V for 100 us", ["brownout"], "EN high, from the supply's return", 1),
@@ -418,7 +436,19 @@ CROSSINGS = [
     Entry("Bit errors at ss, 1.08 V, 105 C, passives wcs", ["decode_slow_hot"], "1 mV burst", 0),
     Entry("Extra DATA edges at ss, 1.08 V, 105 C", ["extra_edges_slow_hot"], "1 mV burst", 0),
     Entry("Extra DATA edges at ff, 1.32 V, −40 C, passives bcs", ["extra_edges_fast_cold"], "1 mV burst", 0),
+    Entry("Missing DATA edges at ff, 1.08 V, 105 C", ["missing_edges_fast_hot_low_supply"], "1 mV burst", 0),
+    Entry("Missing DATA edges at ss, 1.08 V, 105 C", ["missing_edges_slow_hot"], "1 mV burst", 0),
+    Entry("Missing DATA edges at ff, 1.32 V, −40 C", ["missing_edges_fast_cold"], "1 mV burst", 0),
+    Entry("Host's edge-timing decode at ff, 1.08 V, 105 C: bit errors", ["edge_decode_fast_hot_low_supply"],
+          "1 mV burst", 0),
+    Entry("Host's edge-timing decode at ss, 1.08 V, 105 C: bit errors", ["edge_decode_slow_hot"],
+          "1 mV burst", 0),
 ]
+
+# rows of DATA's edge delays and pulse widths, which the edges table shows with every decode run
+EDGE_ROWS = ["rise_delay_max", "rise_delay_min", "fall_delay_max", "fall_delay_min", "delay_spread",
+             "single_high_min", "single_high_max", "single_low_min", "single_low_max",
+             "double_high_min", "double_high_max", "double_low_min", "double_low_max"]
 
 DESIGN = [
     Entry("Gain from the pins to the multiplier gates, 125 kHz", ["gain_at_gates"], "", 1),
@@ -429,13 +459,18 @@ DESIGN = [
     Entry("Inversion coefficient, multiplier core", ["squarer_inversion"], "", 4),
 ]
 
+# the receiver's own bias: the model bench's block runs sit in the whole chain; the squarer
+# bench's fixture has a bias of its own
 PRINTED = [
     Printed("Trim code found by the search", "decode", "trim_code", 0, ""),
-    Printed("Multiplier tail current I_T", "squarer", "i_t_ua", 3, "uA"),
-    Printed("Squarer conversion at the comparator input", "squarer", "a_uv_per_mv2", 2, "uV/mV2"),
-    Printed("Trim code step at the comparator input", "squarer", "lsb_mv", 3, "mV"),
-    Printed("Threshold step", "squarer", "thr_units", 2, "trim units"),
-    Printed("Low-pass −3 dB frequency", "squarer", "f3db_khz", 1, "kHz"),
+    Printed("Multiplier tail current I_T", "model", "tail_ua", 3, "uA"),
+    Printed("Squarer conversion at the comparator input, R_L·I_T/(32(n·U_T)²)", "model",
+            "conversion_uv_per_mv2", 2, "uV/mV2"),
+    Printed("Trim code step at the comparator input, two units", "model", "unit_mv", 3, "mV",
+            lambda unit: 2 * unit),
+    Printed("Threshold step", "model", "threshold_units", 2, "trim units"),
+    Printed("Low-pass −3 dB frequency", "model", ("pole_low_khz", "pole_high_khz"), 1, "kHz",
+            corner_3db),
 ]
 
 MULTIPLIER = [
@@ -527,6 +562,88 @@ def noise_table(run):
     return list_table(["Figure", "Where", "Value", "Source"], lines, [34, 14, 12, 22])
 
 
+# DATA's edges from the decode bench's runs, against corner, crossing and amplitude
+
+EDGE_RANGES = [("Rise delay", "rise_delay"), ("Fall delay", "fall_delay")]
+EDGE_WIDTHS = [("1 on", "single_high"), ("1 off", "single_low"), ("2 on", "double_high"),
+               ("2 off", "double_low")]
+
+
+def place_text(where, corners):
+    """A run folder's name in words: tt_amp_0.01_vdd_1.08 is "tt, 10 mV, 1.08 V"."""
+    corner = max((name for name in corners if where == name or where.startswith(name + "_")),
+                 key=len, default=None)
+    if corner is None:
+        raise DatasheetError(f"decode run {where!r} is at no corner of the configuration")
+    words = where[len(corner) + 1:].split("_") if where != corner else []
+    if len(words) % 2:
+        raise DatasheetError(f"decode run {where!r}: cannot read its parameters")
+    settings = dict(zip(words[0::2], words[1::2]))
+    try:
+        amplitude = float(settings.pop("amp", "1e-3"))
+        parts = [corner, f"{amplitude * 1e3:g} mV"]
+        if "vdd" in settings:
+            parts.append(f"{float(settings.pop('vdd')):g} V")
+        if "temp" in settings:
+            parts.append(f"{float(settings.pop('temp')):g} C".replace("-", "−"))
+    except ValueError:
+        raise DatasheetError(f"decode run {where!r}: a parameter is not a number") from None
+    parts += [f"{key} = {value}" for key, value in settings.items()]
+    return ", ".join(parts)
+
+
+def span(figures, name, decimals=1):
+    """"least to worst" of a figure printed as NAME_min_us and NAME_max_us; "none" where the
+    run had no such edge or pulse."""
+    low, high = figures.get(f"{name}_min_us"), figures.get(f"{name}_max_us")
+    if low is None and high is None:
+        return "none"
+    if low is None or high is None:
+        raise DatasheetError(f"only one end of {name} was printed")
+    return f"{number(low, decimals)} to {number(high, decimals)}"
+
+
+def edge_line(figures, where, corners, label):
+    if "edge_bit_errors" not in figures:
+        raise DatasheetError(f"the decode run at {where} ({label}) printed no edge figures")
+    line = [place_text(where, corners)]
+    line += [span(figures, name) for _, name in EDGE_RANGES]
+    spread = figures.get("delay_spread_us")
+    line.append("none" if spread is None else number(spread, 1))
+    line += [span(figures, name) for _, name in EDGE_WIDTHS]
+    for name in ("edge_bit_errors", "bit_errors", "missing_edges", "extra_edges"):
+        line.append(number(figures[name], 0) if name in figures else "none")
+    return line + [label]
+
+
+def decode_places(folder, corners):
+    """A run's decode folders: the corners in their order, then the rest by name."""
+    runs = bench_figures(folder, "decode")
+    order = [c for c in corners if c in runs] + sorted(w for w in runs if w not in corners)
+    return [(where, runs[where]) for where in order]
+
+
+def edges_table(run, label, overloads=(), overload_label=None):
+    """Edge delays, pulse widths and the host's decode of every decode run in the receiver's run
+    and in the given make overload folders, each line naming its run."""
+    corners = run.corner_names()
+    lines = [edge_line(figures, where, corners, label)
+             for where, figures in decode_places(run.folder, corners)]
+    if not lines:
+        raise DatasheetError("the run holds no decode run")
+    if overloads and not overload_label:
+        raise DatasheetError("name the make overload record with its label")
+    for folder in overloads:
+        places = decode_places(folder, corners)
+        if not places:
+            raise DatasheetError(f"{folder} holds no decode run")
+        lines += [edge_line(figures, where, corners, overload_label) for where, figures in places]
+    header = (["Where"] + [f"{text} (us)" for text, _ in EDGE_RANGES] + ["Spread (us)"]
+              + [f"{text} (us)" for text, _ in EDGE_WIDTHS]
+              + ["Host's bit errors", "Sampled bit errors", "Missing edges", "Extra edges", "Run"])
+    return list_table(header, lines, [14, 8, 8, 6, 8, 8, 8, 8, 6, 6, 6, 6, 8])
+
+
 def trim_codes(run):
     """Trim codes found by the search: decode runs at the corners, threshold runs of the samples."""
     decode = bench_figures(run.folder, "decode")
@@ -590,7 +707,7 @@ def section(name, lines):
     return [f".. begin {name}", ""] + lines + ["", f".. end {name}", ""]
 
 
-def tables(run, multiplier, label):
+def tables(run, multiplier, label, overloads=(), overload_label=None):
     out = [f".. Generated by tools/datasheet.py from the {label}; edit the script, not this file.", ""]
     out += section("substitutions", substitutions(run, label))
     out += section("receiver", characteristics(run, RECEIVER))
@@ -600,10 +717,12 @@ def tables(run, multiplier, label):
         out += section("multiplier", per_corner(multiplier, MULTIPLIER))
         out += section("layout", layout_table(multiplier))
     out += section("model", overview(run, MODEL_AND_LOGIC))
-    # decode_typical is the decode row's tt run again, and the leakage stands in the power-down table
-    shown_elsewhere = [Entry("", ["decode_typical", "logic_leakage"], "", 0)]
+    # decode_typical is the decode row's tt run again, the leakage stands in the power-down table
+    # and the edge rows in the edges table
+    shown_elsewhere = [Entry("", ["decode_typical", "logic_leakage"] + EDGE_ROWS, "", 0)]
     out += section("further", further_rows(run, [RECEIVER, CROSSINGS, DESIGN, MODEL_AND_LOGIC,
                                                  shown_elsewhere]))
+    out += section("edges", edges_table(run, label, overloads, overload_label))
     out += section("ready", ready_table(run))
     out += section("powerdown", powerdown_table(run))
     out += section("noise", noise_table(run))
@@ -820,13 +939,16 @@ def main(argv=None):
     parser.add_argument("--multiplier", help="the drawn multiplier's run folder")
     parser.add_argument("--multiplier-config", default=str(ROOT / "signoff" / "multiplier.toml"))
     parser.add_argument("--tables", help="the include file to write")
+    parser.add_argument("--overload", nargs="*", default=[],
+                        help="make overload's run folders (build/overload/tt ...)")
+    parser.add_argument("--overload-label", help="the run that made the overload folders")
     parser.add_argument("--plots", help="the folder for the PNGs")
     args = parser.parse_args(argv)
     try:
         run = Run(args.run, args.config)
         multiplier = Run(args.multiplier, args.multiplier_config) if args.multiplier else None
         if args.tables:
-            text = tables(run, multiplier, args.label)
+            text = tables(run, multiplier, args.label, args.overload, args.overload_label)
             Path(args.tables).write_text(text)
             print(f"{args.tables}: written")
         if args.plots:

@@ -8,14 +8,27 @@ import numpy as np
 from waveform import WaveformError, bench_inputs, first_crossing, load
 
 
-def count_edges(time, data, threshold, start, length):
-    end = start + length
-    if start < time[0] or end > time[-1]:
+def crossings(time, voltage, threshold, start, end):
+    """Times and directions (True for a rise) of the threshold crossings from start to end, by
+    linear interpolation; a high level at start counts as a rise at start."""
+    if start < time[0] or end > time[-1] or end < start:
         raise WaveformError("the counting window lies outside the simulated time")
-    inside = (time >= start) & (time <= end)
-    levels = np.concatenate(([np.interp(start, time, data)], data[inside],
-                             [np.interp(end, time, data)])) > threshold
-    return int(levels[0]) + int(np.count_nonzero(levels[1:] != levels[:-1]))
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, voltage)], voltage[inside],
+                        [np.interp(end, time, voltage)]))
+    above = v > threshold
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[k] + (threshold - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    rising = above[k + 1]
+    if above[0]:
+        times = np.concatenate(([start], times))
+        rising = np.concatenate(([True], rising))
+    return times, rising.astype(bool)
+
+
+def count_edges(time, data, threshold, start, length):
+    return len(crossings(time, data, threshold, start, start + length)[0])
 
 
 def main(argv=None):
