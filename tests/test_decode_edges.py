@@ -303,3 +303,12 @@ def test_garbled_envelope_fails(write_wave):
     columns["v(envelope)"] = np.ones_like(columns["time"])
     with pytest.raises(WaveformError):
         run(write_wave, columns)
+
+
+def test_open_last_pulse_is_noted(write_wave):
+    # the run ends 20 us after the last carrier's end, before DATA's fall 40 us after it
+    result = run(write_wave, burst(40e-6, 40e-6, tail=20e-6))
+    assert result["open_end"]
+    assert result["edge_bit_errors"] == 0
+    # the last transition lies past the last sampling instant: not missing
+    assert result["missing_edges"] == 0

@@ -176,7 +176,7 @@ def edge_decode(edges, after, half_bit, sent, tolerance=TOLERANCE):
         if decoding:
             stream += [1 if e_rising[j] else 0] * n
         position += n or max(1, int(round(width / half_bit)))
-    open_end = bool(e_rising[-1]) and len(stream) < count
+    open_end = decoding and bool(e_rising[-1]) and len(stream) < count
     if decoding:
         stream += [1 if e_rising[-1] else 0] * max(0, count - len(stream))
     stream += [-1] * max(0, count - len(stream))
