@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic logic-bench flow logic-picture layout pictures schematics decode overload crossings datasheet model-records test unit clean
+.PHONY: all netlists logic logic-bench flow logic-picture layout pictures schematics decode overload crossings datasheet model-records mismatch-corners test unit clean
 
 all: netlists logic layout
 
@@ -123,6 +123,27 @@ model-records: all
 	  $(call RECORD_BLOCKS,slow,slow_temp_-40.0) $(call RECORD_BLOCKS,fast,fast_temp_105.0) | tee $(RECORDS)/range.txt
 	python3 model/records.py ber $(call RECORD_BLOCKS,typical,tt_temp_105.0) \
 	  --amplitudes-mv 0.6 0.7 0.72 0.75 0.8 1.0 | tee $(RECORDS)/ber.txt
+
+# trim range at the extremes, outside CI: the threshold deck on mismatch samples at slow and at
+# fast, their codes and thresholds, and the model's 1,000-draw offset record from the block decks'
+# samples at each corner, which gives the trim range in sigma
+CORNER_SAMPLES ?= 20
+MISMATCH_CORNERS := build/mismatch_corners
+mismatch-corners: all
+	-signoff sim -j 3 --out $(MISMATCH_CORNERS)/threshold_slow signoff/lfwake.toml threshold --corner slow \
+	  --samples $(CORNER_SAMPLES)
+	-signoff sim -j 3 --out $(MISMATCH_CORNERS)/threshold_fast signoff/lfwake.toml threshold --corner fast \
+	  --samples $(CORNER_SAMPLES)
+	-signoff sim -j 3 --out $(MISMATCH_CORNERS)/blocks_slow signoff/lfwake.toml ber --corner slow --at temp=-40 --samples 10
+	-signoff sim -j 3 --out $(MISMATCH_CORNERS)/blocks_fast signoff/lfwake.toml ber --corner fast --at temp=105 --samples 10
+	-signoff sim -j 3 --out $(MISMATCH_CORNERS)/blocks_typical signoff/lfwake.toml ber --corner tt --at temp=27 --samples 10
+	status=0; for corner in typical:tt_temp_27.0 slow:slow_temp_-40.0 fast:fast_temp_105.0; do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  python3 model/records.py offsets $(MISMATCH_CORNERS)/blocks_$$1/spec/ber/$$2/blocks.json \
+	    --samples $(MISMATCH_CORNERS)/blocks_$$1/spec/ber/$$2_sample_*/blocks.json || status=1; \
+	done > $(MISMATCH_CORNERS)/offsets.txt; cat $(MISMATCH_CORNERS)/offsets.txt; \
+	python3 model/records.py chain $(MISMATCH_CORNERS)/threshold_slow $(MISMATCH_CORNERS)/threshold_fast \
+	  > $(MISMATCH_CORNERS)/thresholds.txt || status=1; cat $(MISMATCH_CORNERS)/thresholds.txt; exit $$status
 
 # the drawn layout's own rules, every configuration, the project's own tests, then what is still open
 test: all

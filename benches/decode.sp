@@ -12,7 +12,7 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.gatep) v(xdut.xmultiplier.s)
-+ v(xdut.xmultiplier.t) v(xdut.mulp) v(xdut.muln) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
++ v(xdut.xmultiplier.t) v(xdut.mulp) v(xdut.muln) v(xdut.trim5_a) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 0.2u 3200u 0 0.2u uic
 
 .control
@@ -25,7 +25,7 @@ let pins = v(inp) - v(inn)
 meas tran pin_peak max pins from=1700u to=1725u
 let half_supply = vecmax(v(supply))/2
 meas tran ready_at when v(ready)=$&half_supply rise=1
-let bits = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
+let bits = v(xdut.trim5_a)*32 + v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
 let trim_code = floor(bits[length(bits)-1]/vecmax(v(supply)) + 0.5)
 let pin_mv = pin_peak*1e3
 let ready_us = ready_at*1e6

@@ -4,12 +4,13 @@ model blocks: operating point, trim, gain, filter and noise
 vlevel level 0 0
 vhyst hyst_drive 0 0
 
-* receiving state at code 15
+* receiving state at code 31, below mid-scale
 vt0 t0_drive 0 {vdd}
 vt1 t1_drive 0 {vdd}
 vt2 t2_drive 0 {vdd}
 vt3 t3_drive 0 {vdd}
-vt4 t4_drive 0 0
+vt4 t4_drive 0 {vdd}
+vt5 t5_drive 0 0
 vthr thr_drive 0 0
 vcal cal_drive 0 0
 iinject muln mulp dc 0 ac 0

@@ -18,6 +18,7 @@ rt1 t1_drive t1 1k
 rt2 t2_drive t2 1k
 rt3 t3_drive t3 1k
 rt4 t4_drive t4 1k
+rt5 t5_drive t5 1k
 rthr thr_drive thr_a 1k
 rcal cal_drive cal_a 1k
 rhyst hyst_drive hyst_a 1k
@@ -29,7 +30,7 @@ vmeter_trim_n trim_n muln 0
 xbias vdd 0 en enb nbias pbias vcm bias_ok vcm_follower bias
 xpreamp inp inn gatep gaten vcm vcm_follower nbias pbias cal_a en enb vdd 0 preamp
 xmultiplier gatep gaten gatep gaten mulp muln nbias en vdd_multiplier 0 multiplier
-xtrim t0 t1 t2 t3 t4 thr_a trim_p trim_n nbias en vdd 0 trim_dac
+xtrim t0 t1 t2 t3 t4 t5 thr_a trim_p trim_n nbias en vdd 0 trim_dac
 xlowpass mulp muln filtp filtn vdd 0 lowpass
 xcomparator filtp filtn cmp hyst_a nbias pbias en vdd 0 comparator
 xbuf_cmp cmp_load cmp vdd 0 sg13g2_buf_1

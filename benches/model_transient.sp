@@ -1,12 +1,13 @@
 model blocks: squarer at two carrier amplitudes, comparator trips on slow ramps
 .include benches/model_chain.spice
 
-* receiving state at code 15
+* receiving state at code 31, below mid-scale
 vt0 t0_drive 0 {vdd}
 vt1 t1_drive 0 {vdd}
 vt2 t2_drive 0 {vdd}
 vt3 t3_drive 0 {vdd}
-vt4 t4_drive 0 0
+vt4 t4_drive 0 {vdd}
+vt5 t5_drive 0 0
 vthr thr_drive 0 0
 vcal cal_drive 0 0
 

@@ -26,12 +26,12 @@ xdut xp xn xp xn outp outn nbias en vddm 0 multiplier
 * low-pass input capacitor, as in the low-pass cell
 xc1 outp outn cap_cmim w=66e-6 l=66e-6 m=1
 
-* trim DAC at code 15: 16 units of I_B/312 into each output through an on steering switch
-bid dref 0 i=16*250n*(temper+273.15)/300/312
-xpd dref dref vddd vddd sg13_lv_pmos w=32u l=10u ng=16
-xup dp dref vddd vddd sg13_lv_pmos w=32u l=10u ng=16
+* trim DAC at code 31: 32 units of I_B/312 into each output through an on steering switch
+bid dref 0 i=32*250n*(temper+273.15)/300/312
+xpd dref dref vddd vddd sg13_lv_pmos w=64u l=10u ng=32
+xup dp dref vddd vddd sg13_lv_pmos w=64u l=10u ng=32
 xsp sdp 0 dp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xun dn dref vddd vddd sg13_lv_pmos w=32u l=10u ng=16
+xun dn dref vddd vddd sg13_lv_pmos w=64u l=10u ng=32
 xsn sdn 0 dn vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 vip sdp outp 0
 vin sdn outn 0

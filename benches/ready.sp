@@ -12,7 +12,7 @@ venvelope envelope 0 0
 
 .option method=gear
 .save v(supply) v(ready) v(data) v(xdut.bias_ok)
-.tran 0.2u 3950u 0 0.2u uic
+.tran 0.2u 4150u 0 0.2u uic
 
 .control
 run

@@ -2,7 +2,7 @@ squarer: multiplier, trim DAC and low-pass at the comparator input
 .option method=gear reltol=1e-4
 
 * code, threshold, source amplitude
-.param b0=1 b1=1 b2=1 b3=1 b4=0 thr=0 dacen=1 asrc=0
+.param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0 thr=0 dacen=1 asrc=0
 
 * supplies, one a cell
 vddm vddm 0 {vdd}
@@ -28,13 +28,14 @@ vt1 t1 0 {b1*vdd}
 vt2 t2 0 {b2*vdd}
 vt3 t3 0 {b3*vdd}
 vt4 t4 0 {b4*vdd}
+vt5 t5 0 {b5*vdd}
 vthr thr 0 {thr*vdd}
 
 * cells
 xmul xp xn xp xn mp mn nbias en vddm 0 multiplier
 vip mp dp 0
 vin mn dn 0
-xdac t0 t1 t2 t3 t4 thr dp dn nbias end vddd 0 trim_dac
+xdac t0 t1 t2 t3 t4 t5 thr dp dn nbias end vddd 0 trim_dac
 xlp mp mn op on vddl 0 lowpass
 
 * comparator input fixture: its NMOS pair on a unit tail
@@ -73,12 +74,12 @@ rtk tk 0 1meg
 let missing = 0
 set missing = 0
 
-* code 15, threshold off
+* code 31, below mid-scale, threshold off
 op
 let q = 1.380649e-23*v(tk)/1.602177e-19*1e6
 set ut_uv = $&q
 let q = v(op,on)*1e6
-set v15 = $&q
+set vmid = $&q
 let q = (2*v(vddm) - v(mp) - v(mn))/(-i(vddm))
 set rm = $&q
 let q = (-i(vddm) - i(vip) - i(vin))*1e9
@@ -134,11 +135,12 @@ let icw = ((2/rho - 1)^2 - 1)/4
 set gmutw = $&gmutw
 set icw = $&icw
 
-* codes 0 and 31
+* codes 0 and 63
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b3=0
+alterparam b4=0
 reset
 op
 let q = v(op,on)*1e6
@@ -148,13 +150,14 @@ alterparam b1=1
 alterparam b2=1
 alterparam b3=1
 alterparam b4=1
+alterparam b5=1
 reset
 op
 let q = v(op,on)*1e6
-set v31 = $&q
+set vlast = $&q
 
-* threshold on at code 15
-alterparam b4=0
+* threshold on at code 31
+alterparam b5=0
 alterparam thr=1
 reset
 op
@@ -257,7 +260,7 @@ let a1 = $a1
 let a2 = (am - an)/2*1e6
 let avg1 = $avg1
 let avg2 = av*1e6
-let v15 = $v15
+let vmid = $vmid
 let rm = $rm
 let it = $it_na*1e-9
 
@@ -266,23 +269,23 @@ let a_uv_per_mv2 = (avg2 - avg1)/((a2/1e3)^2 - (a1/1e3)^2)
 let b_fit_mv = (avg1 - a_uv_per_mv2*(a1/1e3)^2)/1e3
 let reff = $reff
 let a_theory_uv_per_mv2 = reff*it/(32*($nut_mv)^2)*1e6
-let di_pct = 100*(avg2 - v15)*1e-6/reff/it
+let di_pct = 100*(avg2 - vmid)*1e-6/reff/it
 let ripple_mv = (rmax - rmin)*1e3
 let gate_mv_1 = a1/1e3
 let gate_mv_2 = a2/1e3
 let gate_per_source = $ratio
 
 * trim DAC
-let lsb_mv = ($v0 - $v31)/31/1e3
+let lsb_mv = ($v0 - $vlast)/63/1e3
 let u_rm_mv = lsb_mv/2
-let half_step_mv = ($voff - ($v0 + $v31)/2)/1e3
-let thr_step_mv = ($v15 - $vthr)/1e3
+let half_step_mv = ($voff - ($v0 + $vlast)/2)/1e3
+let thr_step_mv = ($vmid - $vthr)/1e3
 let thr_units = thr_step_mv/u_rm_mv
 let u_na = u_rm_mv*1e-3/reff*1e9
 let u_per_it = u_rm_mv*1e-3/reff/it
 * k_th for 0.47 mV at the pins, pins-to-gates gain 28.5, less half of a 2u hysteresis
 let k_th = a_uv_per_mv2*(0.47*28.5)^2/(u_rm_mv*1e3) - 1
-let offset_mv = v15/1e3
+let offset_mv = vmid/1e3
 let offset_dac_off_mv = $voff/1e3
 
 * filter
@@ -371,9 +374,12 @@ alterparam asrc=0
 alterparam thr=0
 alterparam dacen=1
 set code = 0
-repeat 32
+repeat 64
   let c = $code
-  let q = floor(c/16)
+  let q = floor(c/32)
+  set bit = $&q
+  alterparam b5 = $bit
+  let q = floor(c/16) - 2*floor(c/32)
   set bit = $&q
   alterparam b4 = $bit
   let q = floor(c/8) - 2*floor(c/16)

@@ -10,7 +10,7 @@ venvelope envelope 0 pwl(0 0 950u 0 951u 0.2 1450u 0.9 1451u 0.8 1800u 0.8 1801u
 
 .option method=gear
 .save v(supply) v(data) v(ready) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn)
-+ v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
++ v(xdut.trim5_a) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 0.2u 2160u 0 0.2u uic
 
 .control
@@ -18,7 +18,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata threshold.dat v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(data) v(ready)
-let code = v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
+let code = v(xdut.trim5_a)*32 + v(xdut.trim4_a)*16 + v(xdut.trim3_a)*8 + v(xdut.trim2_a)*4 + v(xdut.trim1_a)*2 + v(xdut.trim0_a)
 meas tran code_found find code at=2100u
 let trim_code = floor(code_found/vecmax(v(supply)) + 0.5)
 echo "trim_code = $&trim_code"

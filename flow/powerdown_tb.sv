@@ -6,7 +6,7 @@ module powerdown_tb;
   localparam real CLOCK_PERIOD = 1.0e9 / 32768.0;
 
   logic clk = 1'b0;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic cal;
   logic thr_en;
   logic hyst_en;
@@ -33,7 +33,7 @@ module powerdown_tb;
     $dumpvars(0, dut);
     #(CLOCK_PERIOD * 8.0);
     $display("powerdown_outputs_low = %0d",
-             {trim, cal, thr_en, hyst_en, ready} === 9'd0 ? 1 : 0);
+             {trim, cal, thr_en, hyst_en, ready} === 10'd0 ? 1 : 0);
     $finish;
   end
 

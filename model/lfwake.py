@@ -16,7 +16,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CARRIER_HZ = 125e3
 COIL_Q = 20
-CODE_BITS = 5
+CODE_BITS = 6
 MID_SCALE = 1 << (CODE_BITS - 1)
 LAST_CODE = (1 << CODE_BITS) - 1
 CORE_RATIO_K = 8
@@ -41,8 +41,8 @@ class Blocks:
     load: float
     nut: float
     level_code0: float
-    level_code15: float
-    level_code31: float
+    level_mid: float
+    level_last: float
     threshold_step: float
     trip_up: float
     trip_down: float
@@ -93,7 +93,7 @@ class Blocks:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive: {getattr(self, name)}")
-        if not self.level_code0 > self.level_code15 > self.level_code31:
+        if not self.level_code0 > self.level_mid > self.level_last:
             raise ModelError("the filter level does not fall with the trim code")
         if not self.trip_rise > self.trip_fall:
             raise ModelError("the comparator's rising trip is not above its falling trip")
@@ -153,7 +153,7 @@ def filter_signal(blocks, pin_peak):
 
 def code_step(blocks):
     """Filter level per trim code: two units, one taken from each side."""
-    return (blocks.level_code0 - blocks.level_code31) / LAST_CODE
+    return (blocks.level_code0 - blocks.level_last) / LAST_CODE
 
 
 def unit(blocks):

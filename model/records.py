@@ -1,8 +1,10 @@
 """Long records of the model: calibrated threshold over offset draws, frozen code against
-temperature, input range against amplitude."""
+temperature, input range against amplitude; and the codes and thresholds of the threshold deck's
+mismatch samples."""
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -26,7 +28,7 @@ def static_rise(blocks):
 
 def sample_offsets(samples):
     """Offset at the comparator input of each mismatch sample: the level halfway between codes
-    15 and 16 against the comparator's null, and the code that the search finds there."""
+    31 and 32 against the comparator's null, and the code that the search finds there."""
     offsets = []
     for blocks in samples:
         offset = lfwake.filter_level(blocks, lfwake.MID_SCALE - 0.5) - lfwake.comparator_null(blocks)
@@ -112,6 +114,55 @@ def ber_record(blocks, amplitudes, bits, seed):
         print(f"{amplitude:.3f} mV: {errors} bit errors, rate {errors / bits:.2e}")
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def sample_figures(folder):
+    """trim_code and threshold_mv of one threshold run, from its deck's log and its post.log."""
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            for key, value in FIGURE.findall(path.read_text(errors="replace")):
+                try:
+                    figures[key] = float(value)
+                except ValueError:
+                    raise ModelError(f"{path}: {key} is not a number: {value}") from None
+    missing = [key for key in ("trim_code", "threshold_mv") if key not in figures]
+    if missing:
+        raise ModelError(f"{folder}: no {', '.join(missing)} (the run failed or stopped)")
+    return int(round(figures["trim_code"])), figures["threshold_mv"]
+
+
+def chain_record(run):
+    """Codes and thresholds of the threshold deck's mismatch samples in one signoff run."""
+    folders = sorted((Path(run) / "spec" / "threshold").glob("*_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise ModelError(f"{run}: no mismatch samples of the threshold bench")
+    codes, thresholds, failed = [], [], []
+    for folder in folders:
+        try:
+            code, value = sample_figures(folder)
+        except ModelError as error:
+            failed.append(str(error))
+            continue
+        codes.append(code)
+        thresholds.append(value)
+        print(f"{folder.name}: code {code}, threshold {value:.3f} mV")
+    for error in failed:
+        print(f"failed: {error}")
+    if len(codes) < 2:
+        raise ModelError(f"{run}: fewer than two samples with a code and a threshold")
+    codes = np.array(codes)
+    thresholds = np.array(thresholds)
+    print(f"{len(codes)} of {len(folders)} samples: codes {codes.min()} to {codes.max()}, "
+          f"sigma {np.std(codes, ddof=1):.2f} codes; threshold {thresholds.min():.3f} to {thresholds.max():.3f} mV, "
+          f"mean {thresholds.mean():.3f}, sigma {np.std(thresholds, ddof=1):.3f} mV")
+    if failed:
+        raise ModelError(f"{run}: {len(failed)} of {len(folders)} samples gave no code or threshold")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="record", required=True)
@@ -135,6 +186,8 @@ def main(argv=None):
     rates.add_argument("--amplitudes-mv", type=float, nargs="+", required=True)
     rates.add_argument("--bits", type=int, default=30000)
     rates.add_argument("--seed", type=int, default=1)
+    chain = commands.add_parser("chain")
+    chain.add_argument("runs", nargs="+", help="signoff runs of the threshold bench with --samples")
     args = parser.parse_args(argv)
     try:
         if args.record == "offsets":
@@ -148,6 +201,17 @@ def main(argv=None):
             sigmas = (-3, -2, -1, 0, 1, 2, 3)
             frozen_record(cold, hot, sigmas, sigma)
             frozen_record(hot, cold, sigmas, sigma)
+        elif args.record == "chain":
+            errors = []
+            for run in args.runs:
+                print(f"== {run}")
+                try:
+                    chain_record(run)
+                except ModelError as error:
+                    print(f"records: {error}", file=sys.stderr)
+                    errors.append(run)
+            if errors:
+                return 1
         elif args.record == "ber":
             ber_record(lfwake.Blocks.read(args.blocks), args.amplitudes_mv, args.bits, args.seed)
         else:

@@ -104,8 +104,8 @@ def powerup_seeds(setting):
     """Node voltages at the end of a power-up, as .nodeset lines. An operating point from
     scratch can settle with the bias dead or its start-up kick on, depending on the corner."""
     figures, seconds = run_deck(ROOT / "benches/model_powerup.sp", setting)
-    need(figures, ["powerup_bias_ok_v", "filter_code0_mv", "filter_code15_mv", "filter_code31_mv",
-                   "filter_code15_threshold_mv"], "model_powerup")
+    need(figures, ["powerup_bias_ok_v", "filter_code0_mv", "filter_mid_mv", "filter_last_mv",
+                   "filter_mid_threshold_mv"], "model_powerup")
     if figures["powerup_bias_ok_v"] < setting["vdd"] / 2:
         raise ModelError("BIAS_OK did not rise in the power-up")
     path = setting["folder"] / "powerup.dat"
@@ -125,7 +125,7 @@ def block_parameters(setting):
     """Runs the block decks and returns the corner's Blocks and the CPU seconds spent."""
     seeds, levels, powerup_seconds = powerup_seeds(setting)
     dc, dc_seconds = run_deck(ROOT / "benches/model_blocks.sp", setting, seeds=seeds)
-    dc.update({name: value for name, value in levels.items() if name.startswith("filter_code")})
+    dc.update({name: value for name, value in levels.items() if name.startswith("filter_")})
     need(dc, ["kelvin", "tail_na", "probe_nut_mv", "bias_na", "rb_kohm", "gain_gates",
               "filter_dc_kohm", "filter_20k_real_kohm", "filter_20k_imag_kohm", "rhigh_kohm",
               "rhigh_noise_nv", "bias_ok_v"], "model_blocks")
@@ -139,7 +139,7 @@ def block_parameters(setting):
     tail = dc["tail_na"] * 1e-9
     nut = dc["probe_nut_mv"] * 1e-3
     gain = dc["gain_gates"]
-    first_guess = math.sqrt(4 * (dc["filter_code15_mv"] - dc["filter_code15_threshold_mv"]) * 1e-3
+    first_guess = math.sqrt(4 * (dc["filter_mid_mv"] - dc["filter_mid_threshold_mv"]) * 1e-3
                             / (load * tail) * 32 * nut ** 2) / gain
     signal_slope = load * tail * gain ** 2 * 2 * first_guess / (32 * nut ** 2)
     rate = signal_slope * lfwake.RAMP_VOLTS_PER_SECOND
@@ -153,16 +153,16 @@ def block_parameters(setting):
     gain_transient = tran["squarer_gates1_mv"] / tran["squarer_pins1_mv"]
     if abs(gain_transient / gain - 1) > 0.05:
         raise ModelError(f"AC gain {gain:.2f} and transient gain {gain_transient:.2f} disagree")
-    if abs(tran["squarer_level0_mv"] - dc["filter_code15_mv"]) > 0.3:
+    if abs(tran["squarer_level0_mv"] - dc["filter_mid_mv"]) > 0.3:
         raise ModelError("the transient starts from another filter level than the operating point")
 
     folder = setting["folder"]
     blocks = lfwake.Blocks(
         corner=setting["corner"], vdd=setting["vdd"], kelvin=dc["kelvin"], gain=gain,
         tail_current=tail, load=load, nut=nut,
-        level_code0=dc["filter_code0_mv"] * 1e-3, level_code15=dc["filter_code15_mv"] * 1e-3,
-        level_code31=dc["filter_code31_mv"] * 1e-3,
-        threshold_step=(dc["filter_code15_mv"] - dc["filter_code15_threshold_mv"]) * 1e-3,
+        level_code0=dc["filter_code0_mv"] * 1e-3, level_mid=dc["filter_mid_mv"] * 1e-3,
+        level_last=dc["filter_last_mv"] * 1e-3,
+        threshold_step=(dc["filter_mid_mv"] - dc["filter_mid_threshold_mv"]) * 1e-3,
         trip_up=tran["trip_up_mv"] * 1e-3, trip_down=tran["trip_down_mv"] * 1e-3,
         trip_rise=tran["trip_rise_mv"] * 1e-3, trip_fall=tran["trip_fall_mv"] * 1e-3,
         pole_low=low, pole_high=high,

@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
 // Power-up calibration of the LF wake-up receiver. While the couplers are shorted (CAL) a
-// successive-approximation search sets the trim code that nulls the combined multiplier and
-// comparator offset, three clock cycles a bit so that the low-pass settles and the comparator
-// answer passes a two-flop synchroniser before it is used. The threshold step is then applied,
-// the short released, and READY with the hysteresis follows once that transient has settled.
+// successive-approximation search sets the 6-bit trim code that nulls the combined multiplier and
+// comparator offset. Each bit is a trial, cycles for the low-pass to settle and a comparator
+// answer that passes a two-flop synchroniser before it is used: four cycles for the two bits whose
+// trial moves the code by 16 or 8 codes, where the low-pass at -40 C (15.6 us) leaves 3% of the
+// move after two cycles, three for the others. The mid-scale code of the wait is the first trial.
+// The threshold step is then applied, the short released, and READY with the hysteresis follows
+// once that transient has settled.
 // In reset, and so while EN is low, every output is low: the analog gates they drive, on the
 // analog supply, then draw nothing whichever of the two supplies is the higher. CAL and the
 // mid-scale code follow on the first clock edge after the reset is released.
@@ -14,15 +17,15 @@ module lfwake_cal (
     input  logic       bias_ok,
     input  logic       cmp,
     input  logic       cal_bypass,
-    output logic [4:0] trim,
+    output logic [5:0] trim,
     output logic       cal,
     output logic       thr_en,
     output logic       hyst_en,
     output logic       ready
 );
 
-  localparam logic [4:0] MID_SCALE = 5'b10000;
-  localparam int WAIT_CYCLES = 4;
+  localparam logic [5:0] MID_SCALE = 6'b100000;
+  localparam int WAIT_CYCLES = 2;
   localparam int SETTLE_CYCLES = 3;
 
   typedef enum logic [1:0] {
@@ -58,7 +61,11 @@ module lfwake_cal (
   state_t state;
   logic [2:0] count;
   logic [1:0] phase;
-  logic [4:0] bit_mask;
+  logic [5:0] bit_mask;
+  logic [1:0] last_phase;
+
+  // trials that move the code by 16 or 8 codes get a fourth cycle
+  assign last_phase = (bit_mask[4] | bit_mask[3]) ? 2'd3 : 2'd2;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -92,9 +99,9 @@ module lfwake_cal (
           end
         end
 
-        // trial at phase 0, comparator sampled at phase 2, decision on the next edge
+        // trial at phase 0, comparator sampled at the last phase, decision on the next edge
         SEARCH: begin
-          if (phase == 2'd2) begin
+          if (phase == last_phase) begin
             phase    <= '0;
             bit_mask <= bit_mask >> 1;
             trim     <= (cmp_sampled ? trim : trim & ~bit_mask) | (bit_mask >> 1);

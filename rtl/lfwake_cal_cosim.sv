@@ -3,7 +3,7 @@
 // d_cosim wrapper: one input and one output vector; the deck lists each vector from its top bit down
 module lfwake_cal_cosim (
     input  logic [4:0] in_bits,
-    output logic [8:0] out_bits
+    output logic [9:0] out_bits
 );
 
   lfwake_cal calibration (
@@ -12,11 +12,11 @@ module lfwake_cal_cosim (
       .bias_ok   (in_bits[2]),
       .cmp       (in_bits[3]),
       .cal_bypass(in_bits[4]),
-      .trim      (out_bits[4:0]),
-      .cal       (out_bits[5]),
-      .thr_en    (out_bits[6]),
-      .hyst_en   (out_bits[7]),
-      .ready     (out_bits[8])
+      .trim      (out_bits[5:0]),
+      .cal       (out_bits[6]),
+      .thr_en    (out_bits[7]),
+      .hyst_en   (out_bits[8]),
+      .ready     (out_bits[9])
   );
 
 endmodule

@@ -6,7 +6,7 @@
 xbias VDD VSS EN_A ENB NBIAS PBIAS VCM BIAS_OK VCM_FOLLOWER bias
 xpreamp INP INN GATEP GATEN VCM VCM_FOLLOWER NBIAS PBIAS CAL_A EN_A ENB VDD VSS preamp
 xmultiplier GATEP GATEN GATEP GATEN MULP MULN NBIAS EN_A VDD VSS multiplier
-xtrim TRIM0_A TRIM1_A TRIM2_A TRIM3_A TRIM4_A THR_A MULP MULN NBIAS EN_A VDD VSS trim_dac
+xtrim TRIM0_A TRIM1_A TRIM2_A TRIM3_A TRIM4_A TRIM5_A THR_A MULP MULN NBIAS EN_A VDD VSS trim_dac
 xlowpass MULP MULN FILTP FILTN VDD VSS lowpass
 xcomparator FILTP FILTN CMP HYST_A NBIAS PBIAS EN_A VDD VSS comparator
 
@@ -40,16 +40,17 @@ aadc [BYPASS_D CMP_D BIAS_OK_D EN_D CLK] [bypass_b cmp_b bias_ok_b en_b clk_b] l
 
 * calibration logic; the deck defines lfwake_logic, since the compiled logic's path is the project's
 acalibration [bypass_b cmp_b bias_ok_b en_b clk_b]
-+ [ready_b hyst_b thr_b cal_b trim4_b trim3_b trim2_b trim1_b trim0_b] lfwake_logic
++ [ready_b hyst_b thr_b cal_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b] lfwake_logic
 
 * logic outputs
-adac [ready_b hyst_b thr_b cal_b trim4_b trim3_b trim2_b trim1_b trim0_b]
-+ [READY_D HYST_D THR_D CAL_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] lfwake_from_logic
+adac [ready_b hyst_b thr_b cal_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b]
++ [READY_D HYST_D THR_D CAL_D TRIM5_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D] lfwake_from_logic
 .model lfwake_from_logic dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 xbuf_ready READY READY_D VDDD VSS sg13g2_buf_2
 xbuf_hyst HYST_A HYST_D VDDD VSS sg13g2_buf_1
 xbuf_thr THR_A THR_D VDDD VSS sg13g2_buf_1
 xbuf_cal CAL_A CAL_D VDDD VSS sg13g2_buf_2
+xbuf_trim5 TRIM5_A TRIM5_D VDDD VSS sg13g2_buf_1
 xbuf_trim4 TRIM4_A TRIM4_D VDDD VSS sg13g2_buf_1
 xbuf_trim3 TRIM3_A TRIM3_D VDDD VSS sg13g2_buf_1
 xbuf_trim2 TRIM2_A TRIM2_D VDDD VSS sg13g2_buf_1

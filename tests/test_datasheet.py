@@ -178,11 +178,11 @@ def test_run_log_missing_fails(tmp_path):
 
 
 def test_trim_sweep_needs_every_code(tmp_path):
-    lines = [f"trim sweep code {code}: {0.3 - 0.58 * (code - 15):.4f} mV" for code in range(32)]
+    lines = [f"trim sweep code {code}: {0.3 - 0.29 * (code - 31):.4f} mV" for code in range(64)]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     outputs = datasheet.sweep(tmp_path)
-    assert outputs[0] == pytest.approx(9.0)
-    assert outputs[31] == pytest.approx(-8.98)
+    assert outputs[0] == pytest.approx(9.29)
+    assert outputs[63] == pytest.approx(-8.98)
     (tmp_path / "run.log").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(DatasheetError):
         datasheet.sweep(tmp_path)

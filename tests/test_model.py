@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import lfwake  # noqa: E402
+import records  # noqa: E402
 from lfwake import ModelError  # noqa: E402
 
 TAIL = 1e-6
@@ -21,7 +22,7 @@ def blocks(**changes):
     flat = [[f, 1e-6] for f in (1e2, 1e3, 1e4, 1e5, 1e6, 4e6)]
     values = dict(
         corner="tt", vdd=1.2, kelvin=300.15, gain=28.0, tail_current=TAIL, load=400e3, nut=NUT,
-        level_code0=15.5 * STEP, level_code15=0.5 * STEP, level_code31=-15.5 * STEP,
+        level_code0=31.5 * STEP, level_mid=0.5 * STEP, level_last=-31.5 * STEP,
         threshold_step=3.5 * STEP, trip_up=0.1e-3, trip_down=-0.1e-3, trip_rise=0.7e-3, trip_fall=-0.5e-3,
         pole_low=15e3, pole_high=45e3, bias_current=250e-9, bias_resistor=270e3,
         stage_currents=[1e-6, 0.5e-6], stage_loads=[250e3, 500e3], stage_nut=[31e-3, 31e-3],
@@ -51,19 +52,20 @@ def test_squarer_saturates_as_tanh_squared():
 # search and threshold
 
 def test_search_takes_the_largest_code_with_the_comparator_high():
-    for target in (0, 1, 7, 16, 30, 31):
+    for target in (0, 1, 7, 16, 31, 32, 62, 63):
         assert lfwake.search(lambda code: code <= target) == target
 
 
 def test_search_code_for_a_known_offset():
     corner = blocks()
-    assert lfwake.calibrate(corner)[0] == 15
-    assert lfwake.calibrate(corner, offset=1.25e-3)[0] == 17
-    assert lfwake.calibrate(corner, offset=-1.25e-3)[0] == 13
+    assert lfwake.calibrate(corner)[0] == 31
+    assert lfwake.calibrate(corner, offset=1.25e-3)[0] == 33
+    assert lfwake.calibrate(corner, offset=-1.25e-3)[0] == 29
     code, residue = lfwake.calibrate(corner, offset=0.2e-3)
-    assert code == 15 and residue == pytest.approx(0.5e-3)
-    assert lfwake.calibrate(corner, offset=20e-3)[0] == 31
+    assert code == 31 and residue == pytest.approx(0.5e-3)
+    assert lfwake.calibrate(corner, offset=20e-3)[0] == 63
     assert lfwake.calibrate(corner, offset=-20e-3)[0] == 0
+    assert lfwake.calibrate(corner, offset=30e-3)[0] == 63
 
 
 def test_residue_is_one_sided():
@@ -82,8 +84,8 @@ def test_threshold_from_the_trip_level():
     assert lfwake.filter_signal(corner, amplitude) == pytest.approx(signal, rel=1e-6)
     small = math.sqrt(signal * 32 * NUT ** 2 / (corner.load * TAIL)) / corner.gain
     assert lfwake.threshold(corner) == pytest.approx(small, rel=0.03)
-    assert lfwake.threshold(corner, offset=0.2e-3, code=15) < lfwake.threshold(corner, code=15)
-    assert lfwake.threshold(corner, offset=-0.2e-3, code=15) > lfwake.threshold(corner, code=15)
+    assert lfwake.threshold(corner, offset=0.2e-3, code=31) < lfwake.threshold(corner, code=31)
+    assert lfwake.threshold(corner, offset=-0.2e-3, code=31) > lfwake.threshold(corner, code=31)
 
 
 # filter
@@ -172,3 +174,28 @@ def test_unreadable_parameter_file_fails(tmp_path):
         lfwake.Blocks.read(path)
     with pytest.raises(ModelError):
         lfwake.Blocks.read(tmp_path / "none.json")
+
+
+# threshold deck's mismatch samples
+
+CASES = Path(__file__).resolve().parent / "cases" / "records"
+
+
+def test_chain_record_codes_and_thresholds(capsys):
+    records.chain_record(CASES / "two")
+    out = capsys.readouterr().out
+    # samples in numeric order, the lowest code and threshold second
+    assert out.index("sample_1:") < out.index("sample_2:") < out.index("sample_10:")
+    assert "3 of 3 samples: codes 20 to 40, sigma 10.00 codes" in out
+    assert "threshold 0.400 to 0.500 mV, mean 0.450, sigma 0.050 mV" in out
+
+
+@pytest.mark.parametrize("case", ["garbled", "stopped", "empty", "absent"])
+def test_chain_record_fails_on_a_bad_or_missing_sample(case):
+    with pytest.raises(ModelError):
+        records.chain_record(CASES / case)
+
+
+def test_chain_command_fails_when_a_run_fails():
+    assert records.main(["chain", str(CASES / "two"), str(CASES / "stopped")]) == 1
+    assert records.main(["chain", str(CASES / "two")]) == 0

@@ -22,6 +22,7 @@ CARRIER_HZ = 125e3
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TRIM_CODES = 64
 SWEEP_LINE = re.compile(r"^trim sweep code (\d+): (\S+) mV\s*$")
 HELD_LINE = re.compile(r"^held (\S+) mV -> (\S+) mV, (\S+) mV -> (\S+) mV, trip at (\S+) mV\s*$")
 
@@ -783,9 +784,9 @@ def sweep(folder):
         match = SWEEP_LINE.match(line)
         if match:
             points[int(match.group(1))] = float(match.group(2))
-    if sorted(points) != list(range(32)):
-        raise DatasheetError(f"{log}: the trim sweep does not hold codes 0 to 31")
-    return [points[code] for code in range(32)]
+    if sorted(points) != list(range(TRIM_CODES)):
+        raise DatasheetError(f"{log}: the trim sweep does not hold codes 0 to {TRIM_CODES - 1}")
+    return [points[code] for code in range(TRIM_CODES)]
 
 
 def plot_trim(run, path, label):
@@ -795,12 +796,12 @@ def plot_trim(run, path, label):
     for k, corner in enumerate(run.config["corners"]):
         outputs = sweep(run.folder / "spec" / "squarer" / corner["name"])
         step = figure(runs, corner["name"], "thr_step_mv", "squarer")
-        axes.plot(range(32), outputs, "o-", color=f"C{k}", markersize=3,
+        axes.plot(range(TRIM_CODES), outputs, "o-", color=f"C{k}", markersize=3,
                   label=f"{corner_label(corner)}, threshold step {step:.2f} mV")
     axes.axhline(0, color="0.5", linewidth=0.8)
     axes.set_xlabel("trim code")
     axes.set_ylabel("filtered output at the comparator (mV)")
-    axes.set_xlim(-0.5, 31.5)
+    axes.set_xlim(-0.5, TRIM_CODES - 0.5)
     axes.set_title("Trim transfer with the threshold off, squarer bench (schematic, multiplier extracted)",
                    fontsize=10)
     axes.legend(fontsize=8)

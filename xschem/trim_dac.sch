@@ -9,6 +9,7 @@ C {devices/iopin.sym} -600 -380 0 0 {name=p2 lab=TRIM1}
 C {devices/iopin.sym} -600 -360 0 0 {name=p3 lab=TRIM2}
 C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=TRIM3}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=TRIM4}
+C {devices/iopin.sym} -600 -160 0 0 {name=p301 lab=TRIM5}
 C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=THR_EN}
 C {devices/iopin.sym} -600 -280 0 0 {name=p7 lab=OUTP}
 C {devices/iopin.sym} -600 -260 0 0 {name=p8 lab=OUTN}
@@ -145,12 +146,12 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=p110 lab=ENB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=p111 lab=SD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=p112 lab=VDD}
 T {diode source; long: off leakage} 40 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MEN l=5u w=0.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MEN l=5u w=1.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=p113 lab=VDD}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=p114 lab=ENB}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=p115 lab=SU}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=p116 lab=VDD}
-T {3 of MEND for 3 times its current: equal drops} 340 -220 0 0 0.2 0.2 {}
+T {5 of MEND for 5 times its current (70 units against 13): equal drops} 340 -220 0 0 0.2 0.2 {}
 T {gate line on the diode: a pass switch gated by ENB, 0.3 V at slow, starved PU below 1.05 V} 640 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MOFF l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=p121 lab=VDD}
@@ -474,3 +475,35 @@ C {devices/lab_pin.sym} 3320 1100 0 0 {name=q58 lab=VSS}
 C {devices/capa.sym} 3450 1100 0 0 {name=CWB5 value=2f m=1}
 C {devices/lab_pin.sym} 3450 1070 0 0 {name=q59 lab=THR_B}
 C {devices/lab_pin.sym} 3450 1130 0 0 {name=q60 lab=VSS}
+T {32 units: the sixth bit doubles the range for the offset at -40 C} 40 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=MU32 l=10u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 320 0 0 {name=r1 lab=SU}
+C {devices/lab_pin.sym} -20 350 0 0 {name=r2 lab=PU}
+C {devices/lab_pin.sym} 20 380 0 0 {name=r3 lab=D32}
+C {devices/lab_pin.sym} 20 350 0 0 {name=r4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MSO32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 320 0 0 {name=r5 lab=D32}
+C {devices/lab_pin.sym} 280 350 0 0 {name=r6 lab=TRIM5_B}
+C {devices/lab_pin.sym} 320 380 0 0 {name=r7 lab=OUTN}
+C {devices/lab_pin.sym} 320 350 0 0 {name=r8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 350 0 0 {name=MSP32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 320 0 0 {name=r9 lab=D32}
+C {devices/lab_pin.sym} 580 350 0 0 {name=r10 lab=TRIM5}
+C {devices/lab_pin.sym} 620 380 0 0 {name=r11 lab=OUTP}
+C {devices/lab_pin.sym} 620 350 0 0 {name=r12 lab=VDD}
+C {devices/capa.sym} 4320 1000 0 0 {name=CW37 m=1 value=5f}
+C {devices/lab_pin.sym} 4320 970 0 0 {name=r13 lab=D32}
+C {devices/lab_pin.sym} 4320 1030 0 0 {name=r14 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1100 0 0 {name=MPB6 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1070 0 0 {name=r15 lab=VDD}
+C {devices/lab_pin.sym} 3580 1100 0 0 {name=r16 lab=TRIM5}
+C {devices/lab_pin.sym} 3620 1130 0 0 {name=r17 lab=TRIM5_B}
+C {devices/lab_pin.sym} 3620 1100 0 0 {name=r18 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1100 0 0 {name=MNB6 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 1070 0 0 {name=r19 lab=TRIM5_B}
+C {devices/lab_pin.sym} 3880 1100 0 0 {name=r20 lab=TRIM5}
+C {devices/lab_pin.sym} 3920 1130 0 0 {name=r21 lab=VSS}
+C {devices/lab_pin.sym} 3920 1100 0 0 {name=r22 lab=VSS}
+C {devices/capa.sym} 4050 1100 0 0 {name=CWB6 value=2f m=1}
+C {devices/lab_pin.sym} 4050 1070 0 0 {name=r23 lab=TRIM5_B}
+C {devices/lab_pin.sym} 4050 1130 0 0 {name=r24 lab=VSS}

@@ -12,7 +12,7 @@ module lfwake_cal_reset_tb;
   logic bias_ok;
   logic cmp = 1'b0;
   logic cal_bypass = 1'b0;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic cal;
   logic thr_en;
   logic hyst_en;
@@ -39,11 +39,11 @@ module lfwake_cal_reset_tb;
 
   // every output bit that is not 0 or 1
   function automatic int unknown_bits();
-    logic [8:0] outputs;
+    logic [9:0] outputs;
     int count;
     outputs = {trim, cal, thr_en, hyst_en, ready};
     count = 0;
-    for (int index = 0; index < 9; index++) if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) count++;
+    for (int index = 0; index < 10; index++) if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) count++;
     return count;
   endfunction
 

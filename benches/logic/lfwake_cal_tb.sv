@@ -7,18 +7,20 @@ module lfwake_cal_tb;
   localparam real CLOCK_PERIOD = 1.0e9 / 32768.0;
   localparam real STEP = 100.0;
   localparam real TAU = 1.0e9 / (2.0 * 3.14159265358979 * 25.0e3);
-  localparam int MID_SCALE = 16;
+  localparam int MID_SCALE = 32;
+  localparam int LAST_CODE = 63;
   localparam real UNITS_PER_CODE = 2.0;
 
-  // planned timing, in clock edges counted from the release of EN and BIAS_OK
+  // planned timing, in clock edges counted from the release of EN and BIAS_OK; the trials of
+  // bits 4 and 3, which move the code by 16 and 8, take four cycles, the others three
   localparam int SYNCHRONISER_EDGES = 2;
-  localparam int WAIT_CYCLES = 4;
-  localparam int CYCLES_PER_BIT = 3;
-  localparam int BITS = 5;
+  localparam int WAIT_CYCLES = 2;
+  localparam int BITS = 6;
+  localparam int SEARCH_CYCLES = 3 + 4 + 4 + 3 + 3 + 3;
   localparam int SETTLE_CYCLES = 3;
   localparam int CAL_EDGE = SYNCHRONISER_EDGES + 1;
   localparam int FIRST_TRIAL_EDGE = CAL_EDGE + WAIT_CYCLES - 1;
-  localparam int THRESHOLD_EDGE = FIRST_TRIAL_EDGE + BITS * CYCLES_PER_BIT;
+  localparam int THRESHOLD_EDGE = FIRST_TRIAL_EDGE + SEARCH_CYCLES;
   localparam int READY_EDGE = THRESHOLD_EDGE + SETTLE_CYCLES;
   localparam int BYPASS_THRESHOLD_EDGE = FIRST_TRIAL_EDGE;
   localparam int BYPASS_READY_EDGE = BYPASS_THRESHOLD_EDGE + SETTLE_CYCLES;
@@ -29,7 +31,7 @@ module lfwake_cal_tb;
   logic bias_ok = 1'b0;
   logic cmp = 1'b0;
   logic cal_bypass = 1'b0;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic cal;
   logic thr_en;
   logic hyst_en;
@@ -70,6 +72,21 @@ module lfwake_cal_tb;
     cmp = second_pole > 0.0;
   end
 
+  function automatic int cycles_of_bit(input int bit_index);
+    return (bit_index == 4 || bit_index == 3) ? 4 : 3;
+  endfunction
+
+  // edges, counted from FIRST_TRIAL_EDGE, at which a decision may change the code
+  function automatic bit decision_edge(input int since_first_trial);
+    int edge_at;
+    edge_at = 0;
+    for (int bit_index = BITS - 1; bit_index >= 0; bit_index--) begin
+      edge_at += cycles_of_bit(bit_index);
+      if (since_first_trial == edge_at) return 1;
+    end
+    return 0;
+  endfunction
+
   // ideal search on the same correction
   function automatic int ideal_code(input real case_offset);
     int code;
@@ -89,7 +106,7 @@ module lfwake_cal_tb;
   function automatic real level_distance(input real case_offset);
     real distance;
     distance = 1.0e9;
-    for (int code = 0; code < 32; code++)
+    for (int code = 0; code <= LAST_CODE; code++)
       if ($abs(case_offset - correction(code)) < distance)
         distance = $abs(case_offset - correction(code));
     return distance;
@@ -117,7 +134,7 @@ module lfwake_cal_tb;
 
   // outputs of a logic in reset
   task automatic check_reset_outputs(input string where, inout int case_failures);
-    check(trim === 5'd0 && cal === 1'b0 && thr_en === 1'b0 && hyst_en === 1'b0 && ready === 1'b0,
+    check(trim === 6'd0 && cal === 1'b0 && thr_en === 1'b0 && hyst_en === 1'b0 && ready === 1'b0,
           $sformatf("outputs low %s (trim %b cal %b thr_en %b hyst_en %b ready %b)", where, trim,
                     cal, thr_en, hyst_en, ready), case_failures);
   endtask
@@ -130,7 +147,7 @@ module lfwake_cal_tb;
     int edge_count;
     int threshold_at;
     int ready_edge;
-    logic [4:0] previous_trim;
+    logic [5:0] previous_trim;
     bit trim_moved_off_decision;
     bit cal_wrong;
     bit threshold_wrong;
@@ -162,12 +179,11 @@ module lfwake_cal_tb;
       if ((hyst_en === 1'b1) !== (edge_count >= ready_edge)) hysteresis_wrong = 1;
       if (ready === 1'b1 && ready_at < 0) ready_at = edge_count;
       if (edge_count < CAL_EDGE) begin
-        if (trim !== 5'd0) trim_moved_off_decision = 1;
+        if (trim !== 6'd0) trim_moved_off_decision = 1;
       end else if (edge_count < FIRST_TRIAL_EDGE || bypass) begin
-        if (trim !== 5'(MID_SCALE)) trim_moved_off_decision = 1;
+        if (trim !== 6'(MID_SCALE)) trim_moved_off_decision = 1;
       end else if (trim !== previous_trim) begin
-        if (edge_count > threshold_at ||
-            (edge_count - FIRST_TRIAL_EDGE) % CYCLES_PER_BIT != 0)
+        if (edge_count > threshold_at || !decision_edge(edge_count - FIRST_TRIAL_EDGE))
           trim_moved_off_decision = 1;
       end
       previous_trim = trim;
@@ -227,7 +243,7 @@ module lfwake_cal_tb;
     case_failures = 0;
     enter_reset();
     offset = first_offset;
-    follow_calibration(0, FIRST_TRIAL_EDGE + 2 * CYCLES_PER_BIT + 1, case_failures, ready_at,
+    follow_calibration(0, FIRST_TRIAL_EDGE + cycles_of_bit(5) + cycles_of_bit(4) + 1, case_failures, ready_at,
                        final_code);
     #(CLOCK_PERIOD * 0.4);
     if (input_name == "EN") en = 1'b0;
@@ -265,11 +281,11 @@ module lfwake_cal_tb;
   endtask
 
   initial begin
-    for (int tenth = -360; tenth <= 360; tenth++) search_case(tenth / 10.0);
-    dropped_case("EN", 20.3, -13.7);
-    dropped_case("EN", -25.1, 6.2);
-    dropped_case("BIAS_OK", 20.3, -13.7);
-    dropped_case("BIAS_OK", -25.1, 6.2);
+    for (int tenth = -680; tenth <= 680; tenth++) search_case(tenth / 10.0);
+    dropped_case("EN", 40.3, -27.7);
+    dropped_case("EN", -51.1, 12.2);
+    dropped_case("BIAS_OK", 40.3, -27.7);
+    dropped_case("BIAS_OK", -51.1, 12.2);
     bypass_case(-9.3);
     bypass_case(17.8);
     $display("cases = %0d", cases);
