@@ -17,70 +17,10 @@ C {devices/iopin.sym} -600 -240 0 0 {name=p9 lab=NBIAS}
 C {devices/iopin.sym} -600 -220 0 0 {name=p10 lab=EN}
 C {devices/iopin.sym} -600 -200 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -600 -180 0 0 {name=p12 lab=VSS}
-T {reference: 24 bias units in series, I_B/24} 0 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MR1 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=p13 lab=PU}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=p14 lab=NBIAS}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=p15 lab=K23}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=p16 lab=VSS}
+T {reference: 12 bias units in series, I_B/12: twice the 24 of the 5-bit DAC, so that PU slews down as fast with the 32-unit bit on it} 0 -500 0 0 0.2 0.2 {}
 T {bias unit: the ratio tracks I_B} 40 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MR2 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 0 {name=p17 lab=K23}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=p18 lab=NBIAS}
-C {devices/lab_pin.sym} 320 -370 0 0 {name=p19 lab=K22}
-C {devices/lab_pin.sym} 320 -400 0 0 {name=p20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MR3 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -430 0 0 {name=p21 lab=K22}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=p22 lab=NBIAS}
-C {devices/lab_pin.sym} 620 -370 0 0 {name=p23 lab=K21}
-C {devices/lab_pin.sym} 620 -400 0 0 {name=p24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MR4 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -430 0 0 {name=p25 lab=K21}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=p26 lab=NBIAS}
-C {devices/lab_pin.sym} 920 -370 0 0 {name=p27 lab=K20}
-C {devices/lab_pin.sym} 920 -400 0 0 {name=p28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -400 0 0 {name=MR5 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=p29 lab=K20}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=p30 lab=NBIAS}
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=p31 lab=K19}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=p32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MR6 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -430 0 0 {name=p33 lab=K19}
-C {devices/lab_pin.sym} 1480 -400 0 0 {name=p34 lab=NBIAS}
-C {devices/lab_pin.sym} 1520 -370 0 0 {name=p35 lab=K18}
-C {devices/lab_pin.sym} 1520 -400 0 0 {name=p36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MR7 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -430 0 0 {name=p37 lab=K18}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=p38 lab=NBIAS}
-C {devices/lab_pin.sym} 1820 -370 0 0 {name=p39 lab=K17}
-C {devices/lab_pin.sym} 1820 -400 0 0 {name=p40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -400 0 0 {name=MR8 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -430 0 0 {name=p41 lab=K17}
-C {devices/lab_pin.sym} 2080 -400 0 0 {name=p42 lab=NBIAS}
-C {devices/lab_pin.sym} 2120 -370 0 0 {name=p43 lab=K16}
-C {devices/lab_pin.sym} 2120 -400 0 0 {name=p44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MR9 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -430 0 0 {name=p45 lab=K16}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=p46 lab=NBIAS}
-C {devices/lab_pin.sym} 2420 -370 0 0 {name=p47 lab=K15}
-C {devices/lab_pin.sym} 2420 -400 0 0 {name=p48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -400 0 0 {name=MR10 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -430 0 0 {name=p49 lab=K15}
-C {devices/lab_pin.sym} 2680 -400 0 0 {name=p50 lab=NBIAS}
-C {devices/lab_pin.sym} 2720 -370 0 0 {name=p51 lab=K14}
-C {devices/lab_pin.sym} 2720 -400 0 0 {name=p52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -400 0 0 {name=MR11 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -430 0 0 {name=p53 lab=K14}
-C {devices/lab_pin.sym} 2980 -400 0 0 {name=p54 lab=NBIAS}
-C {devices/lab_pin.sym} 3020 -370 0 0 {name=p55 lab=K13}
-C {devices/lab_pin.sym} 3020 -400 0 0 {name=p56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -400 0 0 {name=MR12 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3320 -430 0 0 {name=p57 lab=K13}
-C {devices/lab_pin.sym} 3280 -400 0 0 {name=p58 lab=NBIAS}
-C {devices/lab_pin.sym} 3320 -370 0 0 {name=p59 lab=K12}
-C {devices/lab_pin.sym} 3320 -400 0 0 {name=p60 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -400 0 0 {name=MR13 l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 -430 0 0 {name=p61 lab=K12}
+C {devices/lab_pin.sym} 3620 -430 0 0 {name=p61 lab=PU}
 C {devices/lab_pin.sym} 3580 -400 0 0 {name=p62 lab=NBIAS}
 C {devices/lab_pin.sym} 3620 -370 0 0 {name=p63 lab=K11}
 C {devices/lab_pin.sym} 3620 -400 0 0 {name=p64 lab=VSS}
@@ -140,7 +80,7 @@ C {devices/lab_pin.sym} 6880 -400 0 0 {name=p106 lab=NBIAS}
 C {devices/lab_pin.sym} 6920 -370 0 0 {name=p107 lab=VSS}
 C {devices/lab_pin.sym} 6920 -400 0 0 {name=p108 lab=VSS}
 T {enable} 0 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MEND l=5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MEND l=5u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=p109 lab=VDD}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=p110 lab=ENB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=p111 lab=SD}
@@ -151,7 +91,7 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=p113 lab=VDD}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=p114 lab=ENB}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=p115 lab=SU}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=p116 lab=VDD}
-T {5 of MEND for 5 times its current (70 units against 13): equal drops} 340 -220 0 0 0.2 0.2 {}
+T {70 units against the diode's 26: 5 fingers to 2, about equal drops} 340 -220 0 0 0.2 0.2 {}
 T {gate line on the diode: a pass switch gated by ENB, 0.3 V at slow, starved PU below 1.05 V} 640 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MOFF l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=p121 lab=VDD}
@@ -160,12 +100,12 @@ C {devices/lab_pin.sym} 920 -170 0 0 {name=p123 lab=PU}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=p124 lab=VDD}
 T {holds PU high when off; small: gate leakage} 940 -220 0 0 0.2 0.2 {}
 T {PMOS diode} 0 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=10u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPD l=10u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=p125 lab=SD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p126 lab=PU}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p127 lab=PU}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p128 lab=SD}
-T {13 units: u = I_B/312, about I_T/1400; own well at SD: no junction leakage when off} 40 -20 0 0 0.2 0.2 {}
+T {26 units: u = I_B/312, about I_T/1400; own well at SD: no junction leakage when off} 40 -20 0 0 0.2 0.2 {}
 T {binary groups: bit 1 into OUTN, 0 into OUTP} 0 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MU16 l=10u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=p129 lab=SU}
@@ -357,42 +297,6 @@ C {devices/lab_pin.sym} 2640 1030 0 0 {name=p272 lab=VSS}
 C {devices/capa.sym} 2760 1000 0 0 {name=CW24 m=1 value=1f}
 C {devices/lab_pin.sym} 2760 970 0 0 {name=p273 lab=K11}
 C {devices/lab_pin.sym} 2760 1030 0 0 {name=p274 lab=VSS}
-C {devices/capa.sym} 2880 1000 0 0 {name=CW25 m=1 value=1f}
-C {devices/lab_pin.sym} 2880 970 0 0 {name=p275 lab=K12}
-C {devices/lab_pin.sym} 2880 1030 0 0 {name=p276 lab=VSS}
-C {devices/capa.sym} 3000 1000 0 0 {name=CW26 m=1 value=1f}
-C {devices/lab_pin.sym} 3000 970 0 0 {name=p277 lab=K13}
-C {devices/lab_pin.sym} 3000 1030 0 0 {name=p278 lab=VSS}
-C {devices/capa.sym} 3120 1000 0 0 {name=CW27 m=1 value=1f}
-C {devices/lab_pin.sym} 3120 970 0 0 {name=p279 lab=K14}
-C {devices/lab_pin.sym} 3120 1030 0 0 {name=p280 lab=VSS}
-C {devices/capa.sym} 3240 1000 0 0 {name=CW28 m=1 value=1f}
-C {devices/lab_pin.sym} 3240 970 0 0 {name=p281 lab=K15}
-C {devices/lab_pin.sym} 3240 1030 0 0 {name=p282 lab=VSS}
-C {devices/capa.sym} 3360 1000 0 0 {name=CW29 m=1 value=1f}
-C {devices/lab_pin.sym} 3360 970 0 0 {name=p283 lab=K16}
-C {devices/lab_pin.sym} 3360 1030 0 0 {name=p284 lab=VSS}
-C {devices/capa.sym} 3480 1000 0 0 {name=CW30 m=1 value=1f}
-C {devices/lab_pin.sym} 3480 970 0 0 {name=p285 lab=K17}
-C {devices/lab_pin.sym} 3480 1030 0 0 {name=p286 lab=VSS}
-C {devices/capa.sym} 3600 1000 0 0 {name=CW31 m=1 value=1f}
-C {devices/lab_pin.sym} 3600 970 0 0 {name=p287 lab=K18}
-C {devices/lab_pin.sym} 3600 1030 0 0 {name=p288 lab=VSS}
-C {devices/capa.sym} 3720 1000 0 0 {name=CW32 m=1 value=1f}
-C {devices/lab_pin.sym} 3720 970 0 0 {name=p289 lab=K19}
-C {devices/lab_pin.sym} 3720 1030 0 0 {name=p290 lab=VSS}
-C {devices/capa.sym} 3840 1000 0 0 {name=CW33 m=1 value=1f}
-C {devices/lab_pin.sym} 3840 970 0 0 {name=p291 lab=K20}
-C {devices/lab_pin.sym} 3840 1030 0 0 {name=p292 lab=VSS}
-C {devices/capa.sym} 3960 1000 0 0 {name=CW34 m=1 value=1f}
-C {devices/lab_pin.sym} 3960 970 0 0 {name=p293 lab=K21}
-C {devices/lab_pin.sym} 3960 1030 0 0 {name=p294 lab=VSS}
-C {devices/capa.sym} 4080 1000 0 0 {name=CW35 m=1 value=1f}
-C {devices/lab_pin.sym} 4080 970 0 0 {name=p295 lab=K22}
-C {devices/lab_pin.sym} 4080 1030 0 0 {name=p296 lab=VSS}
-C {devices/capa.sym} 4200 1000 0 0 {name=CW36 m=1 value=1f}
-C {devices/lab_pin.sym} 4200 970 0 0 {name=p297 lab=K23}
-C {devices/lab_pin.sym} 4200 1030 0 0 {name=p298 lab=VSS}
 T {PU and SU 20 fF along the source row, stack nodes 1 fF} 0 1060 0 0 0.2 0.2 {}
 T {bit complements} 0 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPB0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
