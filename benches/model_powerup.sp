@@ -5,16 +5,18 @@ vlevel level 0 0
 vhyst hyst_drive 0 0
 iinject muln mulp dc 0
 
+* 1 us edges on the logic drives: with 0.1 us edges 2 of 10 mismatch samples at slow stopped 12
+* and 20 us after a code step
 * search state at code 31, below mid-scale, to 200 us, threshold step to 300 us, codes 0 and 63
 * to 500 us, then the receiving state at code 31
-vt0 t0_drive 0 pwl(0 {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vt1 t1_drive 0 pwl(0 {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vt2 t2_drive 0 pwl(0 {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vt3 t3_drive 0 pwl(0 {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vt4 t4_drive 0 pwl(0 {vdd} 300u {vdd} 300.1u 0 400u 0 400.1u {vdd})
-vt5 t5_drive 0 pwl(0 0 400u 0 400.1u {vdd} 500u {vdd} 500.1u 0)
-vthr thr_drive 0 pwl(0 0 200u 0 200.1u {vdd} 300u {vdd} 300.1u 0)
-vcal cal_drive 0 pwl(0 {vdd} 500u {vdd} 500.1u 0)
+vt0 t0_drive 0 pwl(0 {vdd} 300u {vdd} 301u 0 400u 0 401u {vdd})
+vt1 t1_drive 0 pwl(0 {vdd} 300u {vdd} 301u 0 400u 0 401u {vdd})
+vt2 t2_drive 0 pwl(0 {vdd} 300u {vdd} 301u 0 400u 0 401u {vdd})
+vt3 t3_drive 0 pwl(0 {vdd} 300u {vdd} 301u 0 400u 0 401u {vdd})
+vt4 t4_drive 0 pwl(0 {vdd} 300u {vdd} 301u 0 400u 0 401u {vdd})
+vt5 t5_drive 0 pwl(0 0 400u 0 401u {vdd} 500u {vdd} 501u 0)
+vthr thr_drive 0 pwl(0 0 200u 0 201u {vdd} 300u {vdd} 301u 0)
+vcal cal_drive 0 pwl(0 {vdd} 500u {vdd} 501u 0)
 
 .option method=gear
 .control

@@ -430,3 +430,44 @@ decks. Its nodes are weakly driven at rest (the
 hold node sits within millivolts of VDD through a 0.15u/160u device), the kind of node that the
 stops above come back to. The follower is not kept, the row decode_10mv stands in the pending list
 with these three attempts, and the input range stays as ``make overload`` gives it.
+
+Trim range short of the offset at the cold corner
+-------------------------------------------------
+With the 5-bit search the whole chain's mismatch samples at ss, 1.08 V, −40 C gave codes 3 to 25
+and thresholds of 0.318 to 0.477 mV, and one decode sample at 1 mV lost 5 bits. The model's block
+decks on mismatch samples (``ber`` bench, seeds 1 to 10, schematic with the extracted multiplier)
+split the offset at the comparator input into the multiplier with its loads (the level halfway
+along the trim range) and the comparator's null: sigma 2.07 and 0.62 mV at tt, 1.79 and 0.61 mV at
+slow, 1.71 and 0.35 mV at fast, 2.43, 2.02 and 1.85 mV in all. The offset in volts is no wider
+cold; the trim unit is smaller: 0.303 mV at tt, 0.214 mV at slow, 0.410 mV at fast, as the
+constant-gm current times the rhigh load goes with n·U_T and the wcs resistors. The DAC's unit
+spread (2 to 4%), its threshold step (6.85 to 6.98 units, sigma 0.05 to 0.08) and the
+comparator's hysteresis (sigma 0.02 mV) are small beside it. The 0 to 31 range covered 3.9 sigma
+at tt, 3.3 at slow and 6.8 at fast (1,000 draws each). Fix: a sixth bit of 32 units, so the range
+is 0 to 63 codes; the search keeps its order and the mid-scale code of the wait is its first
+trial.
+
+The same samples show where the calibrated threshold's spread at slow comes from: the gain from
+the pins to the gates spreads by 9.2% (sigma) at slow against 4.9% at tt, with the stage currents
+(4.9 and 5.6% at slow against 3.1 and 3.5%) and the squarer's tail (4.7% against 3.1%), which the
+trim does not see. With every residue set to one unit the model's threshold sigma at slow falls
+only from 0.045 to 0.042 mV.
+
+Search decisions before the low-pass settled at the cold corner
+---------------------------------------------------------------
+At slow the low-pass poles are 10.2 and 27.1 kHz (15.6 and 5.9 us), and two clock cycles after a
+trial 3.2% of the trial's move is still to come: 0.5 units after a move of 8 codes, 1.0 unit after
+16 codes in a 6-bit search. A decision near the null can then fall the wrong way and widen the
+residue past its 0 to 2 units. Fix: the trials that move the code by 16 and 8 codes get a fourth
+cycle (0.15 and 0.07 units left at slow); the others keep three (0.26 units at most). READY
+moves by three clock cycles, to 822.9, 852.3 and 823.7 us at tt, slow and fast (``ready`` bench).
+
+Trim DAC gate line slowed by the 32-unit bit
+--------------------------------------------
+The sixth bit added 640 um² of gate to the units' line PU, which the reference current slews down
+from VDD at each enable. At slow PU then reached its level about 290 us after the power-up
+instead of 190 us, so the model's power-up deck read the threshold step at 300 us as 5.42 units
+instead of 6.9, and 2 of 10 mismatch samples failed its operating-point check (``ber`` bench,
+slow). Fix: the reference stack has 12 bias units instead of 24 and the diode 26 units instead of
+13, so the unit stays I_B/312 and twice the current slews the line; PU settles about 150 us after
+the power-up at slow, and the threshold step reads 6.99 units.

@@ -29,7 +29,7 @@ voltages. The same run drives the pins at 0.4 and 0.8 mV and checks the law agai
 output: the law reads 2 to 6% high.
 
 The trim code c sets the level f(c) = f(0) − c·s at the comparator input, with s the code step
-(two units, one taken from each side) from the levels at codes 0 and 31. The search is the
+(two units, one taken from each side) from the levels at codes 0 and 63. The search is the
 logic's: from the top bit, a trial bit stays set when the comparator answers high, so the code
 found is the largest with f(c) above the comparator's null and the residue lies between 0 and
 one step above it. The threshold step then lowers the level by its own measured step (7 units).

@@ -7,7 +7,7 @@ constant-gm bias sets every current, a two-stage AC-coupled preamplifier with rh
 about 30 dB by resistor ratio, a gate-driven four-quadrant multiplier in weak inversion squares
 the signal, a passive low-pass keeps the Manchester envelope and a continuous-time comparator with
 hysteresis gives DATA. At every power-up a SystemVerilog successive-approximation search, run in
-ngspice through d_cosim, trims the combined multiplier and comparator offset with a 5-bit current
+ngspice through d_cosim, trims the combined multiplier and comparator offset with a 6-bit current
 DAC and then applies a fixed threshold step. Within 1 ms of enable the receiver is biased,
 calibrated and ready on an 8 uA budget.
 
@@ -18,7 +18,7 @@ calibrated and ready on an 8 uA budget.
             (short)                                                on          rhigh adders    25 kHz     Schmitt output
                                                                    VCM_FOLLOWER   (drawn)
                                                                                       ▲
-                                                       trim DAC 5 bit ────────────────┤ threshold step with THR_EN after the search
+                                                       trim DAC 6 bit ────────────────┤ threshold step with THR_EN after the search
  bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
  calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
 ```
@@ -194,13 +194,15 @@ low-pass keeps the envelope, and an NMOS-input comparator with switchable hyster
 through a Schmitt trigger, so that each crossing gives exactly one edge. The hysteresis current is
 steered into one side of the comparator's load by two switches, which are both held off while the
 hysteresis is off, so that nothing is switched into the first stage during the search. The trim DAC injects PMOS
-unit currents of about I_T/1400 into either multiplier output, in groups of 16, 8, 4, 2 and 1.
+unit currents of about I_T/1400 into either multiplier output, in groups of 32, 16, 8, 4, 2 and 1.
 After the search a threshold step of 7 units is switched in with THR_EN. The search's residue is
 one-sided, between 0 and 1 code step above the nulled level.
 
-At power-up, with CAL high, the logic waits 4 clock cycles and then searches the trim code from
-the top bit, three cycles a bit: the trial code at edge 0, CMP sampled by the first synchroniser
-flop at edge 2, decision at edge 3. It then sets THR_EN, releases CAL, waits 3 cycles and raises
+At power-up, with CAL high, the logic holds mid-scale for 2 clock cycles and then searches the
+trim code from the top bit: the trial code at edge 0, CMP sampled by the first synchroniser flop
+at edge 2, decision at edge 3, and for the trials that move the code by 16 and 8 codes sampled at
+edge 3 and decided at edge 4, since at −40 C the low-pass (15.6 us) leaves 3% of a move after two
+cycles. It then sets THR_EN, releases CAL, waits 3 cycles and raises
 READY and HYST_EN. Reset is not (EN and BIAS_OK), released through a two-flop synchroniser, so a
 supply ramp with EN tied high starts a search too. In reset every output is low, and CAL and
 mid-scale follow on the first clock edge after the release. The logic runs in Icarus through
