@@ -471,3 +471,16 @@ instead of 6.9, and 2 of 10 mismatch samples failed its operating-point check (`
 slow). Fix: the reference stack has 12 bias units instead of 24 and the diode 26 units instead of
 13, so the unit stays I_B/312 and twice the current slews the line; PU settles about 150 us after
 the power-up at slow, and the threshold step reads 6.99 units.
+
+DATA late after the carrier in mismatch samples at the cold corner
+------------------------------------------------------------------
+With the 6-bit search, 2 of 5 mismatch samples at ss, 1.08 V, −40 C lost bits at 1 mV (5 and 2
+bit errors, 2 extra edges in the first; ``decode`` bench, codes 24 and 28): DATA fell 117 and 109
+us after each carrier, past the sample at 0.9 of a half-bit (112.5 us), against 102 us in a
+sample that decoded. Those samples have 20 to 30% more filtered signal (12.0 and 12.5 mV at the
+comparator input against 9.9 mV), and the level at rest lies only about 0.3 to 0.4 mV below the
+falling trip (threshold step 7 units, 1.5 mV, less about 0.7 mV of hysteresis below the null and
+the search's residue of 0 to 2 units, up to 0.43 mV). A fourth cycle for every bit gave the same
+codes and errors, so the search had settled. Fix: the half-step of the plan, 1 unit more in the
+threshold step (8 units), so the residue is centred at ±1 unit; the three samples then decoded
+with 0 errors (valid windows 58.8, 79.4 and 68.8 us), and the threshold rises by about 6%.

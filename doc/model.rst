@@ -32,7 +32,8 @@ The trim code c sets the level f(c) = f(0) − c·s at the comparator input, wit
 (two units, one taken from each side) from the levels at codes 0 and 63. The search is the
 logic's: from the top bit, a trial bit stays set when the comparator answers high, so the code
 found is the largest with f(c) above the comparator's null and the residue lies between 0 and
-one step above it. The threshold step then lowers the level by its own measured step (7 units).
+one step above it. The threshold step then lowers the level by its own measured step (8 units, a half-step
+included).
 DATA rises when the filtered signal lifts the level to the comparator's rising trip with
 hysteresis on. The model's threshold is taken as the threshold deck takes it: the levels at 0.4
 and 0.8 mV give V = a·A² + b, and the threshold is √((V_trip − b)/a), computed by the threshold

@@ -189,13 +189,13 @@ C {devices/lab_pin.sym} 4220 170 0 0 {name=p185 lab=D1}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=p186 lab=TRIM0}
 C {devices/lab_pin.sym} 4220 230 0 0 {name=p187 lab=OUTP}
 C {devices/lab_pin.sym} 4220 200 0 0 {name=p188 lab=VDD}
-T {threshold step, 7 units} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MUK l=10u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {threshold step, 8 units: 7 and the half-step that centres the search's 0 to 2 units of residue at +-1} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MUK l=10u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=p200 lab=SU}
 C {devices/lab_pin.sym} -20 600 0 0 {name=p201 lab=PU}
 C {devices/lab_pin.sym} 20 630 0 0 {name=p202 lab=DK}
 C {devices/lab_pin.sym} 20 600 0 0 {name=p203 lab=VDD}
-T {k_th from the squarer bench} 40 580 0 0 0.2 0.2 {}
+T {k_th from the squarer bench; the half-step keeps DATA's fall after a 1 mV carrier within 0.9 of a half-bit in mismatch at slow} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MSK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=p204 lab=DK}
 C {devices/lab_pin.sym} 280 600 0 0 {name=p205 lab=THR_B}

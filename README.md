@@ -195,8 +195,9 @@ through a Schmitt trigger, so that each crossing gives exactly one edge. The hys
 steered into one side of the comparator's load by two switches, which are both held off while the
 hysteresis is off, so that nothing is switched into the first stage during the search. The trim DAC injects PMOS
 unit currents of about I_T/1400 into either multiplier output, in groups of 32, 16, 8, 4, 2 and 1.
-After the search a threshold step of 7 units is switched in with THR_EN. The search's residue is
-one-sided, between 0 and 1 code step above the nulled level.
+After the search a threshold step of 8 units is switched in with THR_EN: 7 units, and a half-step
+of 1 unit that centres the search's residue (0 to 1 code step, 2 units, above the nulled level) at
+±1 unit about it.
 
 At power-up, with CAL high, the logic holds mid-scale for 2 clock cycles and then searches the
 trim code from the top bit: the trial code at edge 0, CMP sampled by the first synchroniser flop
