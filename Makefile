@@ -75,13 +75,14 @@ overload: all
 	done
 	@cat build/overload/*/spec/table.md
 
-# each block's shortest bench and the decode deck at the crossings of the specification's
-# ranges, outside CI; the passives' crossings need corners of their own, so a throw-away
+# every row's shortest bench at the crossings of the specification's ranges, outside CI, without
+# mismatch samples; the passives' crossings need corners of their own, so a throw-away
 # configuration adds them
 CROSSINGS := build/signoff/crossings
-CROSSING_BENCHES := bias_startup gain squarer comparator decode
+CROSSING_BENCHES := bias_startup gain squarer comparator supply powerdown ready quiet threshold \
+  uncalibrated decode brownout ramp_threshold
 CROSSING_CONFIG := signoff/dev_crossings.toml
-CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) -j 3
+CROSSING_SIM = signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --samples 0 -j 3
 crossings: all
 	cp signoff/lfwake.toml $(CROSSING_CONFIG)
 	for corner in tt:tt:1.2:27:wcs tt:tt:1.2:27:bcs slow:ss:1.08:-40:bcs fast:ff:1.32:105:wcs; do \

@@ -1,7 +1,7 @@
 preamplifier gain, noise and operating point
 .include spice/preamp.spice
 .option method=gear reltol=1e-4
-.param bias_scale=1 vcm_step=0.16 vcm_hold=0
+.param bias_scale=1 vcm_step=0.056 follower_step=0.14 vcm_hold=0
 
 vdd vdd 0 {vdd}
 vmeter vdd vdd_preamp 0
@@ -20,13 +20,17 @@ xnbias nbias nbias 0 0 sg13_lv_nmos w=2u l=10u ng=1
 fpbias pbias 0 vbias_sense 1
 xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 
-* VCM as the bias cell makes it: the NBIAS unit's V_GS plus a PTAT step of
-* vcm_step at 300 K, behind the bias cell's output impedance; vcm_hold > 0 fixes it
-bvcm vcm_source 0 v = vcm_hold > 0 ? vcm_hold : v(nbias) + vcm_step*(temper + 273.15)/300.15
-rcm vcm_source vcm 100k
-* the followers' level: a third of the step above the pair V_GS
-bvcm_follower vcm_follower_source 0 v = vcm_hold > 0 ? vcm_hold : v(nbias) + vcm_step/3*(temper + 273.15)/300.15
+* VCM and VCM_FOLLOWER as the bias cell makes them: VCM_FOLLOWER a stage-1 pair replica's
+* V_GS at I_B plus a PTAT step of follower_step at 300 K (R_CM2), VCM a second replica on it
+* plus vcm_step (R_CM1), each behind the bias cell's output impedance; vcm_hold > 0 fixes VCM
+fwcm vdd wcm vbias_sense 1
+xwcm wcm wcm 0 0 sg13_lv_nmos w=22.5u l=1u ng=2
+bvcm_follower vcm_follower_source 0 v = v(wcm) + {follower_step}*(temper + 273.15)/300.15
 rcm_follower vcm_follower_source vcm_follower 300k
+fvcmr vdd vcmr vbias_sense 1
+xvcmr vcmr vcmr vcm_follower_source 0 sg13_lv_nmos w=22.5u l=1u ng=2
+bvcm vcm_source 0 v = vcm_hold > 0 ? vcm_hold : v(vcmr) + {vcm_step}*(temper + 273.15)/300.15
+rcm vcm_source vcm 100k
 
 * coil: floating source, 150 ohm loss resistance a side (Q = 20 with 7.6 mH)
 vsig signal_p signal_n dc 0 ac 1 sin(0 1m 125k)
@@ -48,12 +52,15 @@ let ut = 1.380649e-23*kelvin/1.602176634e-19
 let current_ua = i(vmeter)*1e6
 let bias_na = i(vbias_sense)*1e9
 let vcm_v = v(vcm)
+let vcmf_v = v(vcm_follower)
 let nbias_v = v(nbias)
 let pbias_v = v(vdd) - v(pbias)
 let drop1_mv = (v(vdd) - (v(xdut.stage1_p) + v(xdut.stage1_n))/2)*1000
 let drop2_mv = (v(vdd) - (v(xdut.stage2_p) + v(xdut.stage2_n))/2)*1000
 let tail1_mv = v(xdut.xstage1.tail)*1000
 let tail2_mv = v(xdut.xstage2.tail)*1000
+let pair1_mv = ((v(xdut.stage1_p) + v(xdut.stage1_n))/2 - v(xdut.xstage1.common))*1000
+let pair2_mv = ((v(xdut.stage2_p) + v(xdut.stage2_n))/2 - v(xdut.xstage2.common))*1000
 let source_mv = (v(vdd) - (v(xdut.xfollower.mirror_p) + v(xdut.xfollower.mirror_n))/2)*1000
 let gates_v = (v(xmultiplier.g1) + v(xmultiplier.g2))/2
 let tail1_ua = @n.xdut.xstage1.xm3.nsg13_lv_nmos[ids]*1e6
@@ -61,7 +68,7 @@ let tail2_ua = @n.xdut.xstage2.xm3.nsg13_lv_nmos[ids]*1e6
 let follower_ua = (abs(@n.xdut.xfollower.xm5.nsg13_lv_pmos[ids]) + abs(@n.xdut.xfollower.xm6.nsg13_lv_pmos[ids]))*1e6
 let gmut1 = @n.xdut.xstage1.xm1.nsg13_lv_nmos[gm]*ut/@n.xdut.xstage1.xm1.nsg13_lv_nmos[ids]
 let gmut2 = @n.xdut.xstage2.xm1.nsg13_lv_nmos[gm]*ut/@n.xdut.xstage2.xm1.nsg13_lv_nmos[ids]
-echo "fixture: I_B $&bias_na nA, NBIAS $&nbias_v V, PBIAS V_SG $&pbias_v V, VCM $&vcm_v V"
+echo "fixture: I_B $&bias_na nA, NBIAS $&nbias_v V, PBIAS V_SG $&pbias_v V, VCM $&vcm_v V, VCM_FOLLOWER $&vcmf_v V"
 echo "current_ua = $&current_ua"
 echo "drop1_mv = $&drop1_mv"
 echo "drop2_mv = $&drop2_mv"
@@ -70,6 +77,8 @@ echo "tail2_ua = $&tail2_ua"
 echo "follower_ua = $&follower_ua"
 echo "tail1_mv = $&tail1_mv"
 echo "tail2_mv = $&tail2_mv"
+echo "pair1_mv = $&pair1_mv"
+echo "pair2_mv = $&pair2_mv"
 echo "follower_source_mv = $&source_mv"
 echo "gates_v = $&gates_v"
 echo "gmut_stage1 = $&gmut1"

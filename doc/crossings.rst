@@ -390,3 +390,133 @@ therefore 2 mV at tt, 1 mV at slow (the decode row) and 3 mV at fast. Each off h
 carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us, so a strong carrier swallows the off
 half-bits. The row decode_10mv holds the 10 mV case at tt and stands in the pending list until a
 slice that follows the signal is built.
+
+Hot, low-supply crossings: every row's bench
+--------------------------------------------
+
+At ff, 1.08 V, 105 C the threshold lay above the window, so every row's shortest bench was run at
+the two hot, low-supply crossings, ff, 1.08 V, 105 C with bcs passives (``--corner fast --at
+vdd=1.08``) and ss, 1.08 V, 105 C with wcs passives (``--corner slow --at temp=105``), and
+``make crossings`` now runs them all. "Before" is the landed schematic of commit cf79bbd, "after"
+the schematic with VCM on a second pair replica and 5% longer loads (doc/failures.rst, "Threshold
+above the window at 1.08 V and 105 C"). Every figure is from ``signoff sim`` of that bench with
+``--samples 0``, schematic with the extracted multiplier. The threshold deck's ramp now ends at
+1.0 mV at the pins, so a threshold above the window gives a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 24 24
+
+   * - Figure
+     - Version
+     - ff, 1.08 V, 105 C
+     - ss, 1.08 V, 105 C
+   * - threshold (mV, 0.3 to 0.8)
+     - before
+     - 0.802 (code 15), missed
+     - 0.733 (code 15)
+   * - threshold (mV, 0.3 to 0.8)
+     - after
+     - 0.690 (code 15)
+     - 0.646 (code 15)
+   * - uncalibrated threshold (mV)
+     - before
+     - 0.909
+     - 0.826
+   * - uncalibrated threshold (mV)
+     - after
+     - 0.790
+     - 0.726
+   * - gain, pins to multiplier gates (``gain`` bench)
+     - before
+     - 22.5
+     - 23.7
+   * - gain, pins to multiplier gates (``gain`` bench)
+     - after
+     - 25.1
+     - 25.5
+   * - gain in the chain, 1 mV carrier (probe)
+     - before
+     - 22.9
+     - 24.7
+   * - gain in the chain, 1 mV carrier (probe)
+     - after
+     - 26.5
+     - 28.1
+   * - stage 1: load drop, pair V_DS, tail V_DS (V, probe)
+     - before
+     - 0.340, 0.267, 0.465
+     - 0.343, 0.274, 0.452
+   * - stage 1: load drop, pair V_DS, tail V_DS (V, probe)
+     - after
+     - 0.334, 0.477, 0.266
+     - 0.340, 0.432, 0.305
+   * - stage 2: load drop, pair V_DS, tail V_DS (V, probe)
+     - before
+     - 0.340, 0.244, 0.492
+     - 0.344, 0.251, 0.478
+   * - stage 2: load drop, pair V_DS, tail V_DS (V, probe)
+     - after
+     - 0.334, 0.454, 0.291
+     - 0.341, 0.408, 0.329
+   * - multiplier gates, core V_DS, tail V_DS (V, probe)
+     - before
+     - 0.454, 0.345, 0.410
+     - 0.575, 0.275, 0.471
+   * - multiplier gates, core V_DS, tail V_DS (V, probe)
+     - after
+     - 0.439, 0.364, 0.399
+     - 0.561, 0.293, 0.461
+
+The probe is a deck of the whole chain with the search bypassed, its levels read at 480 us with no
+carrier and its gain from a 1 mV carrier at 720 to 800 us (not a committed bench). At ff, 1.32 V,
+105 C it read a chain gain of 27.7 before and 30.5 after, so the gain at 1.08 V rose from 0.83 to
+0.87 of that at 1.32 V. The ``gain`` bench's fixture now makes VCM as the bias cell does (a pair
+replica on VCM_FOLLOWER plus a PTAT step), and prints the pairs' V_DS. Its "before" figures are
+those of its earlier fixture on the landed schematic.
+
+Every other row's bench on the "after" schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench
+     - ff, 1.08 V, 105 C
+     - ss, 1.08 V, 105 C
+   * - decode
+     - 0 bit errors, no extra edge, code 15, READY 740 us, window 92.5 us, core V_DS 0.364 V
+     - 0 bit errors, no extra edge, code 15, READY 740 us, window 103.1 us, core V_DS 0.293 V
+   * - quiet
+     - 0 edges
+     - 0 edges
+   * - ready
+     - 730.2 us (10 us ramp 730.2, 500 us ramp 552.6, EN step 722.3)
+     - 730.3 us (10 us ramp 730.3, 500 us ramp 613.8, EN step 722.2)
+   * - brownout
+     - READY again 705.1 us after the supply's return, 0 bit errors, no extra edge
+     - 735.7 us, 0 bit errors, no extra edge
+   * - ramp_threshold
+     - 0.707 mV, code 15, BIAS_OK at 0.635 V
+     - 0.648 mV, code 15, BIAS_OK at 0.799 V
+   * - bias_startup
+     - 10.4 us, I_B 513 nA, I_B·R_B/(U_T ln 8) 1.27, VCM 0.288 V
+     - 14.4 us, I_B 312 nA, 1.27, VCM 0.386 V
+   * - squarer
+     - a = 6.89 uV/mV² against 7.14
+     - a = 9.69 uV/mV² against 10.05
+   * - comparator
+     - offset 0.17 mV, hysteresis 1.53 mV, delay 3 us
+     - offset 0.19 mV, hysteresis 1.28 mV, delay 4 us
+   * - supply
+     - 13.8 uA analog
+     - 8.28 uA analog
+   * - powerdown
+     - 160 nA analog
+     - 7.1 nA analog
+
+Nothing failed. The active-current row holds at typical only (8 uA), so the 13.8 and 8.28 uA
+here are printed, not missed: the currents are PTAT and the ff devices add to them. The
+``decode`` deck at 10 mV gives 5 bit errors at both crossings, as at tt (the pending row
+decode_10mv). No run stopped. The threshold and quiet runs at both crossings are now rows
+(threshold_fast_hot_low_supply, quiet_fast_hot_low_supply, threshold_slow_hot, quiet_slow_hot).

@@ -233,219 +233,228 @@ C {devices/lab_pin.sym} 1980 1240 0 0 {name=l159 lab=ENB}
 C {devices/lab_pin.sym} 2020 1240 0 0 {name=l160 lab=VDD}
 T {branch switch, drain side: no junction bias when off} 2040 1180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -160 0 0 {name=l161 lab=VCM_FOLLOWER}
-C {sg13g2_pr/rhigh.sym} 2300 1240 0 0 {name=RCM1 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 2300 1240 0 0 {name=RCM1 w=0.5u l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2300 1210 0 0 {name=l162 lab=VCM}
-C {devices/lab_pin.sym} 2300 1270 0 0 {name=l163 lab=VCM_FOLLOWER}
-T {VCM step, PTAT: two thirds of it} 2340 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 1500 0 0 {name=RCM2 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 1470 0 0 {name=l164 lab=VCM_FOLLOWER}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=l165 lab=WCM}
-T {follower input: the pair V_GS plus a third of the step} 240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=MCMD l=1u w=22.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1470 0 0 {name=l166 lab=WCM}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 480 1500 0 0 {name=l168 lab=WCM}
-C {devices/lab_pin.sym} 520 1500 0 0 {name=l169 lab=VSS}
-T {replica of the stage-1 pair: W/L 90 at 1 uA} 540 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MCMOFF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 0 {name=l170 lab=VCM}
+C {devices/lab_pin.sym} 2300 1270 0 0 {name=l163 lab=VCMR}
+T {VCM step above the replica, PTAT: 0.4 of RCM2} 2340 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MCMR l=1u w=22.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1470 0 0 {name=l164 lab=VCMR}
+C {devices/lab_pin.sym} 220 1530 0 0 {name=l165 lab=VCM_FOLLOWER}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l166 lab=VCMR}
+C {devices/lab_pin.sym} 220 1500 0 0 {name=l167 lab=VSS}
+T {pair replica, source raised like the pairs: tails at the pair V_GS plus 1.4 of RCM2} 240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 500 1500 0 0 {name=RCM2 w=0.5u l=149.3u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 500 1470 0 0 {name=l168 lab=VCM_FOLLOWER}
+C {devices/lab_pin.sym} 500 1530 0 0 {name=l169 lab=WCM}
+T {follower input: the pair V_GS plus this step} 540 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MCMD l=1u w=22.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l170 lab=WCM}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l172 lab=ENB}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l172 lab=WCM}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l173 lab=VSS}
-T {VCM to VSS when off} 840 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1500 0 0 {name=MHSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1470 0 0 {name=l174 lab=VDD}
-C {devices/lab_pin.sym} 1120 1530 0 0 {name=l175 lab=SH}
+T {replica of the stage-1 pair: W/L 90 at 1 uA} 840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1500 0 0 {name=MCMOFF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1470 0 0 {name=l174 lab=VCM}
+C {devices/lab_pin.sym} 1120 1530 0 0 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 1080 1500 0 0 {name=l176 lab=ENB}
-C {devices/lab_pin.sym} 1120 1500 0 0 {name=l177 lab=VDD}
-T {branch switch} 1140 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MHP l=50u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1470 0 0 {name=l178 lab=SH}
-C {devices/lab_pin.sym} 1420 1530 0 0 {name=l179 lab=HT}
-C {devices/lab_pin.sym} 1380 1500 0 0 {name=l180 lab=PBIAS}
+C {devices/lab_pin.sym} 1120 1500 0 0 {name=l177 lab=VSS}
+T {VCM to VSS when off} 1140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=MHSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 0 {name=l178 lab=VDD}
+C {devices/lab_pin.sym} 1420 1530 0 0 {name=l179 lab=SH}
+C {devices/lab_pin.sym} 1380 1500 0 0 {name=l180 lab=ENB}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l181 lab=VDD}
-T {I_B / 5 into the stack} 1440 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1700 1500 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=29 m=1}
-C {devices/lab_pin.sym} 1700 1470 0 0 {name=l182 lab=HT}
-C {devices/lab_pin.sym} 1700 1530 0 0 {name=l183 lab=HN}
-T {R_H: about 0.38 V at I_B / 5} 1740 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MHN l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1470 0 0 {name=l184 lab=HN}
-C {devices/lab_pin.sym} 2020 1530 0 0 {name=l185 lab=VSS}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l186 lab=HN}
-C {devices/lab_pin.sym} 2020 1500 0 0 {name=l187 lab=VSS}
-T {V_GS replica: unit density} 2040 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=MHK l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1470 0 0 {name=l188 lab=QH}
+T {branch switch} 1440 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1500 0 0 {name=MHP l=50u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1470 0 0 {name=l182 lab=SH}
+C {devices/lab_pin.sym} 1720 1530 0 0 {name=l183 lab=HT}
+C {devices/lab_pin.sym} 1680 1500 0 0 {name=l184 lab=PBIAS}
+C {devices/lab_pin.sym} 1720 1500 0 0 {name=l185 lab=VDD}
+T {I_B / 5 into the stack} 1740 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2000 1500 0 0 {name=RH w=0.5u l=80u model=rhigh body=VSS spiceprefix=X b=29 m=1}
+C {devices/lab_pin.sym} 2000 1470 0 0 {name=l186 lab=HT}
+C {devices/lab_pin.sym} 2000 1530 0 0 {name=l187 lab=HN}
+T {R_H: about 0.38 V at I_B / 5} 2040 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1500 0 0 {name=MHN l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1470 0 0 {name=l188 lab=HN}
 C {devices/lab_pin.sym} 2320 1530 0 0 {name=l189 lab=VSS}
 C {devices/lab_pin.sym} 2280 1500 0 0 {name=l190 lab=HN}
 C {devices/lab_pin.sym} 2320 1500 0 0 {name=l191 lab=VSS}
-T {copy of the stack current} 2340 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1760 0 0 {name=MQSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1730 0 0 {name=l192 lab=VDD}
-C {devices/lab_pin.sym} 220 1790 0 0 {name=l193 lab=SQ}
-C {devices/lab_pin.sym} 180 1760 0 0 {name=l194 lab=ENB}
-C {devices/lab_pin.sym} 220 1760 0 0 {name=l195 lab=VDD}
-T {branch switch} 240 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1760 0 0 {name=MQP l=60u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1730 0 0 {name=l196 lab=SQ}
-C {devices/lab_pin.sym} 520 1790 0 0 {name=l197 lab=QH}
-C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=PBIAS}
+T {V_GS replica: unit density} 2340 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1760 0 0 {name=MHK l=50u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1730 0 0 {name=l192 lab=QH}
+C {devices/lab_pin.sym} 220 1790 0 0 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 180 1760 0 0 {name=l194 lab=HN}
+C {devices/lab_pin.sym} 220 1760 0 0 {name=l195 lab=VSS}
+T {copy of the stack current} 240 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1760 0 0 {name=MQSW l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1730 0 0 {name=l196 lab=VDD}
+C {devices/lab_pin.sym} 520 1790 0 0 {name=l197 lab=SQ}
+C {devices/lab_pin.sym} 480 1760 0 0 {name=l198 lab=ENB}
 C {devices/lab_pin.sym} 520 1760 0 0 {name=l199 lab=VDD}
-T {0.83 of I_B / 5: QH low once MHP saturates} 540 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1760 0 0 {name=MDLSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1730 0 0 {name=l200 lab=VDD}
-C {devices/lab_pin.sym} 820 1790 0 0 {name=l201 lab=SDL}
-C {devices/lab_pin.sym} 780 1760 0 0 {name=l202 lab=ENB}
+T {branch switch} 540 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1760 0 0 {name=MQP l=60u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1730 0 0 {name=l200 lab=SQ}
+C {devices/lab_pin.sym} 820 1790 0 0 {name=l201 lab=QH}
+C {devices/lab_pin.sym} 780 1760 0 0 {name=l202 lab=PBIAS}
 C {devices/lab_pin.sym} 820 1760 0 0 {name=l203 lab=VDD}
-T {branch switch} 840 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1760 0 0 {name=MDLP l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1730 0 0 {name=l204 lab=SDL}
-C {devices/lab_pin.sym} 1120 1790 0 0 {name=l205 lab=DLY}
-C {devices/lab_pin.sym} 1080 1760 0 0 {name=l206 lab=PBIAS}
+T {0.83 of I_B / 5: QH low once MHP saturates} 840 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1760 0 0 {name=MDLSW l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1730 0 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 1120 1790 0 0 {name=l205 lab=SDL}
+C {devices/lab_pin.sym} 1080 1760 0 0 {name=l206 lab=ENB}
 C {devices/lab_pin.sym} 1120 1760 0 0 {name=l207 lab=VDD}
-T {I_B / 16 into C_DL: 25 us at tt} 1140 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1760 0 0 {name=CDL model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1730 0 0 {name=l208 lab=DLY}
-C {devices/lab_pin.sym} 1400 1790 0 0 {name=l209 lab=VSS}
-T {C_DL, 0.5 pF} 1440 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1760 0 0 {name=MDLR1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1730 0 0 {name=l210 lab=DLY}
-C {devices/lab_pin.sym} 1720 1790 0 0 {name=l211 lab=SDR}
-C {devices/lab_pin.sym} 1680 1760 0 0 {name=l212 lab=KICK}
-C {devices/lab_pin.sym} 1720 1760 0 0 {name=l213 lab=VSS}
-T {DLY low while kicking; stack of two: I_B / 16 is 20 nA at ff, 105 C, wcs} 1740 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1760 0 0 {name=MDLR2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1730 0 0 {name=l214 lab=SDR}
-C {devices/lab_pin.sym} 2020 1790 0 0 {name=l215 lab=VSS}
+T {branch switch} 1140 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1760 0 0 {name=MDLP l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1730 0 0 {name=l208 lab=SDL}
+C {devices/lab_pin.sym} 1420 1790 0 0 {name=l209 lab=DLY}
+C {devices/lab_pin.sym} 1380 1760 0 0 {name=l210 lab=PBIAS}
+C {devices/lab_pin.sym} 1420 1760 0 0 {name=l211 lab=VDD}
+T {I_B / 16 into C_DL: 25 us at tt} 1440 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1760 0 0 {name=CDL model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1730 0 0 {name=l212 lab=DLY}
+C {devices/lab_pin.sym} 1700 1790 0 0 {name=l213 lab=VSS}
+T {C_DL, 0.5 pF} 1740 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1760 0 0 {name=MDLR1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1730 0 0 {name=l214 lab=DLY}
+C {devices/lab_pin.sym} 2020 1790 0 0 {name=l215 lab=SDR}
 C {devices/lab_pin.sym} 1980 1760 0 0 {name=l216 lab=KICK}
 C {devices/lab_pin.sym} 2020 1760 0 0 {name=l217 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1760 0 0 {name=MDLO l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1730 0 0 {name=l218 lab=DLY}
+T {DLY low while kicking; stack of two: I_B / 16 is 20 nA at ff, 105 C, wcs} 2040 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1760 0 0 {name=MDLR2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1730 0 0 {name=l218 lab=SDR}
 C {devices/lab_pin.sym} 2320 1790 0 0 {name=l219 lab=VSS}
-C {devices/lab_pin.sym} 2280 1760 0 0 {name=l220 lab=ENB}
+C {devices/lab_pin.sym} 2280 1760 0 0 {name=l220 lab=KICK}
 C {devices/lab_pin.sym} 2320 1760 0 0 {name=l221 lab=VSS}
-T {DLY low when off} 2340 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2020 0 0 {name=MDIP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 1990 0 0 {name=l222 lab=VDD}
-C {devices/lab_pin.sym} 220 2050 0 0 {name=l223 lab=DLYB}
-C {devices/lab_pin.sym} 180 2020 0 0 {name=l224 lab=DLY}
-C {devices/lab_pin.sym} 220 2020 0 0 {name=l225 lab=VDD}
-T {DLY inverter, switching near mid-supply} 240 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2020 0 0 {name=MDIN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1990 0 0 {name=l226 lab=DLYB}
-C {devices/lab_pin.sym} 520 2050 0 0 {name=l227 lab=SDI}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2020 0 0 {name=MDLO l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1990 0 0 {name=l222 lab=DLY}
+C {devices/lab_pin.sym} 220 2050 0 0 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 180 2020 0 0 {name=l224 lab=ENB}
+C {devices/lab_pin.sym} 220 2020 0 0 {name=l225 lab=VSS}
+T {DLY low when off} 240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2020 0 0 {name=MDIP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1990 0 0 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 520 2050 0 0 {name=l227 lab=DLYB}
 C {devices/lab_pin.sym} 480 2020 0 0 {name=l228 lab=DLY}
-C {devices/lab_pin.sym} 520 2020 0 0 {name=l229 lab=VSS}
-T {stack of two: high when off} 540 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2020 0 0 {name=MDIN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1990 0 0 {name=l230 lab=SDI}
-C {devices/lab_pin.sym} 820 2050 0 0 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 520 2020 0 0 {name=l229 lab=VDD}
+T {DLY inverter, switching near mid-supply} 540 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2020 0 0 {name=MDIN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1990 0 0 {name=l230 lab=DLYB}
+C {devices/lab_pin.sym} 820 2050 0 0 {name=l231 lab=SDI}
 C {devices/lab_pin.sym} 780 2020 0 0 {name=l232 lab=DLY}
 C {devices/lab_pin.sym} 820 2020 0 0 {name=l233 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2020 0 0 {name=MNRP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1990 0 0 {name=l234 lab=VDD}
-C {devices/lab_pin.sym} 1120 2050 0 0 {name=l235 lab=NRM}
-C {devices/lab_pin.sym} 1080 2020 0 0 {name=l236 lab=QH}
-C {devices/lab_pin.sym} 1120 2020 0 0 {name=l237 lab=VDD}
-T {NOR of QH and DLYB} 1140 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2020 0 0 {name=MNRP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1990 0 0 {name=l238 lab=NRM}
-C {devices/lab_pin.sym} 1420 2050 0 0 {name=l239 lab=BIAS_OK}
-C {devices/lab_pin.sym} 1380 2020 0 0 {name=l240 lab=DLYB}
+T {stack of two: high when off} 840 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2020 0 0 {name=MDIN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1990 0 0 {name=l234 lab=SDI}
+C {devices/lab_pin.sym} 1120 2050 0 0 {name=l235 lab=VSS}
+C {devices/lab_pin.sym} 1080 2020 0 0 {name=l236 lab=DLY}
+C {devices/lab_pin.sym} 1120 2020 0 0 {name=l237 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2020 0 0 {name=MNRP1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1990 0 0 {name=l238 lab=VDD}
+C {devices/lab_pin.sym} 1420 2050 0 0 {name=l239 lab=NRM}
+C {devices/lab_pin.sym} 1380 2020 0 0 {name=l240 lab=QH}
 C {devices/lab_pin.sym} 1420 2020 0 0 {name=l241 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2020 0 0 {name=MNRN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 1990 0 0 {name=l242 lab=BIAS_OK}
-C {devices/lab_pin.sym} 1720 2050 0 0 {name=l243 lab=VSS}
-C {devices/lab_pin.sym} 1680 2020 0 0 {name=l244 lab=QH}
-C {devices/lab_pin.sym} 1720 2020 0 0 {name=l245 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2020 0 0 {name=MNRN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NOR of QH and DLYB} 1440 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2020 0 0 {name=MNRP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1990 0 0 {name=l242 lab=NRM}
+C {devices/lab_pin.sym} 1720 2050 0 0 {name=l243 lab=BIAS_OK}
+C {devices/lab_pin.sym} 1680 2020 0 0 {name=l244 lab=DLYB}
+C {devices/lab_pin.sym} 1720 2020 0 0 {name=l245 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2020 0 0 {name=MNRN1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1990 0 0 {name=l246 lab=BIAS_OK}
 C {devices/lab_pin.sym} 2020 2050 0 0 {name=l247 lab=VSS}
-C {devices/lab_pin.sym} 1980 2020 0 0 {name=l248 lab=DLYB}
+C {devices/lab_pin.sym} 1980 2020 0 0 {name=l248 lab=QH}
 C {devices/lab_pin.sym} 2020 2020 0 0 {name=l249 lab=VSS}
-C {devices/capa.sym} 2300 2020 0 0 {name=CENB value=50f m=1}
-C {devices/lab_pin.sym} 2300 1990 0 0 {name=l250 lab=ENB}
-C {devices/lab_pin.sym} 2300 2050 0 0 {name=l251 lab=VSS}
-C {devices/capa.sym} 200 2280 0 0 {name=CSRB value=5f m=1}
-C {devices/lab_pin.sym} 200 2250 0 0 {name=l252 lab=SRB}
-C {devices/lab_pin.sym} 200 2310 0 0 {name=l253 lab=VSS}
-T {estimated wire load} 240 2220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 2280 0 0 {name=CDP2 value=5f m=1}
-C {devices/lab_pin.sym} 500 2250 0 0 {name=l254 lab=DP2}
-C {devices/lab_pin.sym} 500 2310 0 0 {name=l255 lab=VSS}
-C {devices/capa.sym} 800 2280 0 0 {name=CDN2 value=2f m=1}
-C {devices/lab_pin.sym} 800 2250 0 0 {name=l256 lab=DN2}
-C {devices/lab_pin.sym} 800 2310 0 0 {name=l257 lab=VSS}
-C {devices/capa.sym} 1100 2280 0 0 {name=CDN3 value=2f m=1}
-C {devices/lab_pin.sym} 1100 2250 0 0 {name=l258 lab=DN3}
-C {devices/lab_pin.sym} 1100 2310 0 0 {name=l259 lab=VSS}
-C {devices/capa.sym} 1400 2280 0 0 {name=CDC2 value=2f m=1}
-C {devices/lab_pin.sym} 1400 2250 0 0 {name=l260 lab=DC2}
-C {devices/lab_pin.sym} 1400 2310 0 0 {name=l261 lab=VSS}
-C {devices/capa.sym} 1700 2280 0 0 {name=CDC3 value=2f m=1}
-C {devices/lab_pin.sym} 1700 2250 0 0 {name=l262 lab=DC3}
-C {devices/lab_pin.sym} 1700 2310 0 0 {name=l263 lab=VSS}
-C {devices/capa.sym} 2000 2280 0 0 {name=CSEN value=1f m=1}
-C {devices/lab_pin.sym} 2000 2250 0 0 {name=l264 lab=SEN}
-C {devices/lab_pin.sym} 2000 2310 0 0 {name=l265 lab=VSS}
-C {devices/capa.sym} 2300 2280 0 0 {name=CSDET value=2f m=1}
-C {devices/lab_pin.sym} 2300 2250 0 0 {name=l266 lab=SDET}
-C {devices/lab_pin.sym} 2300 2310 0 0 {name=l267 lab=VSS}
-C {devices/capa.sym} 200 2540 0 0 {name=CRUN value=2f m=1}
-C {devices/lab_pin.sym} 200 2510 0 0 {name=l268 lab=RUN}
-C {devices/lab_pin.sym} 200 2570 0 0 {name=l269 lab=VSS}
-C {devices/capa.sym} 500 2540 0 0 {name=CSKG value=1f m=1}
-C {devices/lab_pin.sym} 500 2510 0 0 {name=l270 lab=SKG}
-C {devices/lab_pin.sym} 500 2570 0 0 {name=l271 lab=VSS}
-C {devices/capa.sym} 800 2540 0 0 {name=CKICK value=2f m=1}
-C {devices/lab_pin.sym} 800 2510 0 0 {name=l272 lab=KICK}
-C {devices/lab_pin.sym} 800 2570 0 0 {name=l273 lab=VSS}
-C {devices/capa.sym} 1100 2540 0 0 {name=CSKICK value=2f m=1}
-C {devices/lab_pin.sym} 1100 2510 0 0 {name=l274 lab=SKICK}
-C {devices/lab_pin.sym} 1100 2570 0 0 {name=l275 lab=VSS}
-C {devices/capa.sym} 1400 2540 0 0 {name=CDCM value=2f m=1}
-C {devices/lab_pin.sym} 1400 2510 0 0 {name=l276 lab=DCM}
-C {devices/lab_pin.sym} 1400 2570 0 0 {name=l277 lab=VSS}
-C {devices/capa.sym} 1700 2540 0 0 {name=CWCM value=5f m=1}
-C {devices/lab_pin.sym} 1700 2510 0 0 {name=l278 lab=WCM}
-C {devices/lab_pin.sym} 1700 2570 0 0 {name=l279 lab=VSS}
-C {devices/capa.sym} 2000 2540 0 0 {name=CVCM_FOLLOWER value=5f m=1}
-C {devices/lab_pin.sym} 2000 2510 0 0 {name=l280 lab=VCM_FOLLOWER}
-C {devices/lab_pin.sym} 2000 2570 0 0 {name=l281 lab=VSS}
-C {devices/capa.sym} 2300 2540 0 0 {name=CSH value=2f m=1}
-C {devices/lab_pin.sym} 2300 2510 0 0 {name=l282 lab=SH}
-C {devices/lab_pin.sym} 2300 2570 0 0 {name=l283 lab=VSS}
-C {devices/capa.sym} 200 2800 0 0 {name=CHT value=5f m=1}
-C {devices/lab_pin.sym} 200 2770 0 0 {name=l284 lab=HT}
-C {devices/lab_pin.sym} 200 2830 0 0 {name=l285 lab=VSS}
-C {devices/capa.sym} 500 2800 0 0 {name=CHN value=10f m=1}
-C {devices/lab_pin.sym} 500 2770 0 0 {name=l286 lab=HN}
-C {devices/lab_pin.sym} 500 2830 0 0 {name=l287 lab=VSS}
-C {devices/capa.sym} 800 2800 0 0 {name=CSHD value=1f m=1}
-C {devices/lab_pin.sym} 800 2770 0 0 {name=l288 lab=SHD}
-C {devices/lab_pin.sym} 800 2830 0 0 {name=l289 lab=VSS}
-C {devices/capa.sym} 1100 2800 0 0 {name=CSQ value=2f m=1}
-C {devices/lab_pin.sym} 1100 2770 0 0 {name=l290 lab=SQ}
-C {devices/lab_pin.sym} 1100 2830 0 0 {name=l291 lab=VSS}
-C {devices/capa.sym} 1400 2800 0 0 {name=CQH value=2f m=1}
-C {devices/lab_pin.sym} 1400 2770 0 0 {name=l292 lab=QH}
-C {devices/lab_pin.sym} 1400 2830 0 0 {name=l293 lab=VSS}
-C {devices/capa.sym} 1700 2800 0 0 {name=CSDL value=2f m=1}
-C {devices/lab_pin.sym} 1700 2770 0 0 {name=l294 lab=SDL}
-C {devices/lab_pin.sym} 1700 2830 0 0 {name=l295 lab=VSS}
-C {devices/capa.sym} 2000 2800 0 0 {name=CSDR value=1f m=1}
-C {devices/lab_pin.sym} 2000 2770 0 0 {name=l296 lab=SDR}
-C {devices/lab_pin.sym} 2000 2830 0 0 {name=l297 lab=VSS}
-C {devices/capa.sym} 2300 2800 0 0 {name=CDLY value=2f m=1}
-C {devices/lab_pin.sym} 2300 2770 0 0 {name=l298 lab=DLY}
-C {devices/lab_pin.sym} 2300 2830 0 0 {name=l299 lab=VSS}
-C {devices/capa.sym} 200 3060 0 0 {name=CSDI value=1f m=1}
-C {devices/lab_pin.sym} 200 3030 0 0 {name=l300 lab=SDI}
-C {devices/lab_pin.sym} 200 3090 0 0 {name=l301 lab=VSS}
-C {devices/capa.sym} 500 3060 0 0 {name=CDLYB value=2f m=1}
-C {devices/lab_pin.sym} 500 3030 0 0 {name=l302 lab=DLYB}
-C {devices/lab_pin.sym} 500 3090 0 0 {name=l303 lab=VSS}
-C {devices/capa.sym} 800 3060 0 0 {name=CNRM value=1f m=1}
-C {devices/lab_pin.sym} 800 3030 0 0 {name=l304 lab=NRM}
-C {devices/lab_pin.sym} 800 3090 0 0 {name=l305 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2020 0 0 {name=MNRN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 1990 0 0 {name=l250 lab=BIAS_OK}
+C {devices/lab_pin.sym} 2320 2050 0 0 {name=l251 lab=VSS}
+C {devices/lab_pin.sym} 2280 2020 0 0 {name=l252 lab=DLYB}
+C {devices/lab_pin.sym} 2320 2020 0 0 {name=l253 lab=VSS}
+C {devices/capa.sym} 200 2280 0 0 {name=CENB value=50f m=1}
+C {devices/lab_pin.sym} 200 2250 0 0 {name=l254 lab=ENB}
+C {devices/lab_pin.sym} 200 2310 0 0 {name=l255 lab=VSS}
+C {devices/capa.sym} 500 2280 0 0 {name=CSRB value=5f m=1}
+C {devices/lab_pin.sym} 500 2250 0 0 {name=l256 lab=SRB}
+C {devices/lab_pin.sym} 500 2310 0 0 {name=l257 lab=VSS}
+T {estimated wire load} 540 2220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2280 0 0 {name=CDP2 value=5f m=1}
+C {devices/lab_pin.sym} 800 2250 0 0 {name=l258 lab=DP2}
+C {devices/lab_pin.sym} 800 2310 0 0 {name=l259 lab=VSS}
+C {devices/capa.sym} 1100 2280 0 0 {name=CDN2 value=2f m=1}
+C {devices/lab_pin.sym} 1100 2250 0 0 {name=l260 lab=DN2}
+C {devices/lab_pin.sym} 1100 2310 0 0 {name=l261 lab=VSS}
+C {devices/capa.sym} 1400 2280 0 0 {name=CDN3 value=2f m=1}
+C {devices/lab_pin.sym} 1400 2250 0 0 {name=l262 lab=DN3}
+C {devices/lab_pin.sym} 1400 2310 0 0 {name=l263 lab=VSS}
+C {devices/capa.sym} 1700 2280 0 0 {name=CDC2 value=2f m=1}
+C {devices/lab_pin.sym} 1700 2250 0 0 {name=l264 lab=DC2}
+C {devices/lab_pin.sym} 1700 2310 0 0 {name=l265 lab=VSS}
+C {devices/capa.sym} 2000 2280 0 0 {name=CDC3 value=2f m=1}
+C {devices/lab_pin.sym} 2000 2250 0 0 {name=l266 lab=DC3}
+C {devices/lab_pin.sym} 2000 2310 0 0 {name=l267 lab=VSS}
+C {devices/capa.sym} 2300 2280 0 0 {name=CSEN value=1f m=1}
+C {devices/lab_pin.sym} 2300 2250 0 0 {name=l268 lab=SEN}
+C {devices/lab_pin.sym} 2300 2310 0 0 {name=l269 lab=VSS}
+C {devices/capa.sym} 200 2540 0 0 {name=CSDET value=2f m=1}
+C {devices/lab_pin.sym} 200 2510 0 0 {name=l270 lab=SDET}
+C {devices/lab_pin.sym} 200 2570 0 0 {name=l271 lab=VSS}
+C {devices/capa.sym} 500 2540 0 0 {name=CRUN value=2f m=1}
+C {devices/lab_pin.sym} 500 2510 0 0 {name=l272 lab=RUN}
+C {devices/lab_pin.sym} 500 2570 0 0 {name=l273 lab=VSS}
+C {devices/capa.sym} 800 2540 0 0 {name=CSKG value=1f m=1}
+C {devices/lab_pin.sym} 800 2510 0 0 {name=l274 lab=SKG}
+C {devices/lab_pin.sym} 800 2570 0 0 {name=l275 lab=VSS}
+C {devices/capa.sym} 1100 2540 0 0 {name=CKICK value=2f m=1}
+C {devices/lab_pin.sym} 1100 2510 0 0 {name=l276 lab=KICK}
+C {devices/lab_pin.sym} 1100 2570 0 0 {name=l277 lab=VSS}
+C {devices/capa.sym} 1400 2540 0 0 {name=CSKICK value=2f m=1}
+C {devices/lab_pin.sym} 1400 2510 0 0 {name=l278 lab=SKICK}
+C {devices/lab_pin.sym} 1400 2570 0 0 {name=l279 lab=VSS}
+C {devices/capa.sym} 1700 2540 0 0 {name=CDCM value=2f m=1}
+C {devices/lab_pin.sym} 1700 2510 0 0 {name=l280 lab=DCM}
+C {devices/lab_pin.sym} 1700 2570 0 0 {name=l281 lab=VSS}
+C {devices/capa.sym} 2000 2540 0 0 {name=CVCMR value=2f m=1}
+C {devices/lab_pin.sym} 2000 2510 0 0 {name=l282 lab=VCMR}
+C {devices/lab_pin.sym} 2000 2570 0 0 {name=l283 lab=VSS}
+C {devices/capa.sym} 2300 2540 0 0 {name=CWCM value=5f m=1}
+C {devices/lab_pin.sym} 2300 2510 0 0 {name=l284 lab=WCM}
+C {devices/lab_pin.sym} 2300 2570 0 0 {name=l285 lab=VSS}
+C {devices/capa.sym} 200 2800 0 0 {name=CVCM_FOLLOWER value=5f m=1}
+C {devices/lab_pin.sym} 200 2770 0 0 {name=l286 lab=VCM_FOLLOWER}
+C {devices/lab_pin.sym} 200 2830 0 0 {name=l287 lab=VSS}
+C {devices/capa.sym} 500 2800 0 0 {name=CSH value=2f m=1}
+C {devices/lab_pin.sym} 500 2770 0 0 {name=l288 lab=SH}
+C {devices/lab_pin.sym} 500 2830 0 0 {name=l289 lab=VSS}
+C {devices/capa.sym} 800 2800 0 0 {name=CHT value=5f m=1}
+C {devices/lab_pin.sym} 800 2770 0 0 {name=l290 lab=HT}
+C {devices/lab_pin.sym} 800 2830 0 0 {name=l291 lab=VSS}
+C {devices/capa.sym} 1100 2800 0 0 {name=CHN value=10f m=1}
+C {devices/lab_pin.sym} 1100 2770 0 0 {name=l292 lab=HN}
+C {devices/lab_pin.sym} 1100 2830 0 0 {name=l293 lab=VSS}
+C {devices/capa.sym} 1400 2800 0 0 {name=CSHD value=1f m=1}
+C {devices/lab_pin.sym} 1400 2770 0 0 {name=l294 lab=SHD}
+C {devices/lab_pin.sym} 1400 2830 0 0 {name=l295 lab=VSS}
+C {devices/capa.sym} 1700 2800 0 0 {name=CSQ value=2f m=1}
+C {devices/lab_pin.sym} 1700 2770 0 0 {name=l296 lab=SQ}
+C {devices/lab_pin.sym} 1700 2830 0 0 {name=l297 lab=VSS}
+C {devices/capa.sym} 2000 2800 0 0 {name=CQH value=2f m=1}
+C {devices/lab_pin.sym} 2000 2770 0 0 {name=l298 lab=QH}
+C {devices/lab_pin.sym} 2000 2830 0 0 {name=l299 lab=VSS}
+C {devices/capa.sym} 2300 2800 0 0 {name=CSDL value=2f m=1}
+C {devices/lab_pin.sym} 2300 2770 0 0 {name=l300 lab=SDL}
+C {devices/lab_pin.sym} 2300 2830 0 0 {name=l301 lab=VSS}
+C {devices/capa.sym} 200 3060 0 0 {name=CSDR value=1f m=1}
+C {devices/lab_pin.sym} 200 3030 0 0 {name=l302 lab=SDR}
+C {devices/lab_pin.sym} 200 3090 0 0 {name=l303 lab=VSS}
+C {devices/capa.sym} 500 3060 0 0 {name=CDLY value=2f m=1}
+C {devices/lab_pin.sym} 500 3030 0 0 {name=l304 lab=DLY}
+C {devices/lab_pin.sym} 500 3090 0 0 {name=l305 lab=VSS}
+C {devices/capa.sym} 800 3060 0 0 {name=CSDI value=1f m=1}
+C {devices/lab_pin.sym} 800 3030 0 0 {name=l306 lab=SDI}
+C {devices/lab_pin.sym} 800 3090 0 0 {name=l307 lab=VSS}
+C {devices/capa.sym} 1100 3060 0 0 {name=CDLYB value=2f m=1}
+C {devices/lab_pin.sym} 1100 3030 0 0 {name=l308 lab=DLYB}
+C {devices/lab_pin.sym} 1100 3090 0 0 {name=l309 lab=VSS}
+C {devices/capa.sym} 1400 3060 0 0 {name=CNRM value=1f m=1}
+C {devices/lab_pin.sym} 1400 3030 0 0 {name=l310 lab=NRM}
+C {devices/lab_pin.sym} 1400 3090 0 0 {name=l311 lab=VSS}

@@ -13,13 +13,13 @@ C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=EN}
 C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=VSS}
 T {loads} 0 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RLP w=0.5e-6 l=75.93e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RLP w=0.5e-6 l=79.73e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=p9 lab=VDD}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=p10 lab=OUTP}
-C {sg13g2_pr/rhigh.sym} 220 -300 0 0 {name=RLN w=0.5e-6 l=75.93e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 -300 0 0 {name=RLN w=0.5e-6 l=79.73e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=p11 lab=VDD}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=p12 lab=OUTN}
-T {R_L = 246 k at w = 0.5 um like R_B, so the ratio holds; with r_o of the pair 6.5 a stage in the chain} 300 -320 0 0 0.2 0.2 {}
+T {R_L = 258 k at w = 0.5 um like R_B, so the ratio holds; with r_o of the pair 6.5 a stage in the chain} 300 -320 0 0 0.2 0.2 {}
 T {pair} 0 -240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=p13 lab=OUTP}

@@ -45,8 +45,9 @@ s.nmos('MKICK', 'SKICK', 'KICK', 'VSS', 'VSS', '0.15u', '20u', note='kick, about
 s.pmos('MCM', 'DCM', 'PG', 'VDD', 'VDD', note='core copy: VCM up with the kick', **C)
 s.pmos('MCMSW', 'VCM', 'ENB', 'DCM', 'VDD', '1u', '0.5u', note='branch switch, drain side: no junction bias when off')
 s.port('VCM_FOLLOWER')
-s.res('RCM1', 'VCM', 'VCM_FOLLOWER', '0.5u', '149.3u', b=1, note='VCM step, PTAT: two thirds of it')
-s.res('RCM2', 'VCM_FOLLOWER', 'WCM', '0.5u', '149.3u', b=0, note='follower input: the pair V_GS plus a third of the step')
+s.res('RCM1', 'VCM', 'VCMR', '0.5u', '60u', b=0, note='VCM step above the replica, PTAT: 0.4 of RCM2')
+s.nmos('MCMR', 'VCMR', 'VCMR', 'VCM_FOLLOWER', 'VSS', '22.5u', '1u', ng=2, note='pair replica, source raised like the pairs: tails at the pair V_GS plus 1.4 of RCM2')
+s.res('RCM2', 'VCM_FOLLOWER', 'WCM', '0.5u', '149.3u', b=0, note='follower input: the pair V_GS plus this step')
 s.nmos('MCMD', 'WCM', 'WCM', 'VSS', 'VSS', '22.5u', '1u', ng=2, note='replica of the stage-1 pair: W/L 90 at 1 uA')
 s.nmos('MCMOFF', 'VCM', 'ENB', 'VSS', 'VSS', '0.15u', '0.5u', note='VCM to VSS when off')
 # headroom: replica stack fed by I_B / 5, its current against 0.83 of that
@@ -74,5 +75,5 @@ s.nmos('MNRN1', 'BIAS_OK', 'QH', 'VSS', 'VSS', '0.15u', '0.5u')
 s.nmos('MNRN2', 'BIAS_OK', 'DLYB', 'VSS', 'VSS', '0.15u', '0.5u')
 # wire loads
 s.wires([('ENB', '50f'), ('SRB', '5f'), ('DP2', '5f'), ('DN2', '2f'), ('DN3', '2f'), ('DC2', '2f'), ('DC3', '2f'), ('SEN', '1f'), ('SDET', '2f'), ('RUN', '2f'), ('SKG', '1f'), ('KICK', '2f'), ('SKICK', '2f'),
-         ('DCM', '2f'), ('WCM', '5f'), ('VCM_FOLLOWER', '5f'), ('SH', '2f'), ('HT', '5f'), ('HN', '10f'), ('SHD', '1f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('SDR', '1f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')], 'SRB')
+         ('DCM', '2f'), ('VCMR', '2f'), ('WCM', '5f'), ('VCM_FOLLOWER', '5f'), ('SH', '2f'), ('HT', '5f'), ('HN', '10f'), ('SHD', '1f'), ('SQ', '2f'), ('QH', '2f'), ('SDL', '2f'), ('SDR', '1f'), ('DLY', '2f'), ('SDI', '1f'), ('DLYB', '2f'), ('NRM', '1f')], 'SRB')
 s.write(sys.argv[1])
