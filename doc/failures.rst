@@ -439,21 +439,22 @@ on it, so the bench gave no figure. With the ramp taken to 1.0 mV it read 0.802 
 gain from the pins to the multiplier gates was 22.5 at ff, 1.08 V against 26.4 at 1.32 V
 (``gain`` bench). Cause: VCM sat three R_CM segments above a pair V_GS, about 0.5 V at 105 C, so
 each stage's tail kept 0.47 to 0.49 V and its pair only 0.24 to 0.27 V of V_DS at 1.08 V. The pair's
-output resistance, set by drain-induced barrier lowering, then took about 6% off each stage. The
-same step left the tails at ss, −40 C at 0.245 V against the NBIAS diode's 0.30 V, 4% short of
-8·I_B, while at 105 C their channel-length modulation gave 6% more than 8·I_B.
+output resistance, set by drain-induced barrier lowering, then took about 7% off each stage. The
+same step left the tails at ss, −40 C at 0.245 V against the NBIAS diode's 0.30 V, about 3% short
+of 8·I_B, while at 105 C their channel-length modulation gave 6% more than 8·I_B.
 
 Two cuts did not hold. One segment less of the PTAT step (pure resistor) gave the pairs 0.44 V
 at ff, 1.08 V, 105 C, but at ss, −40 C the tails fell to 0.156 V, and the gain in the chain fell
-11% at slow and 6% at tt (a probe deck of the chain's levels, schematic). Pairs of 90u/2u gained 3%
-a stage in the ``gain`` bench, and the couplers lost it again to the larger gate.
+11% at slow and 6% at tt (a probe deck of the chain's levels, schematic with the extracted
+multiplier). Pairs of 90u/2u gained 3% a stage in the ``gain`` bench, and the couplers lost it
+again to the larger gate.
 
 Fix: VCM is now a second pair replica, its source on VCM_FOLLOWER so that its body effect is the
 pairs', plus 0.4 of a segment. The tails keep the pair V_GS plus 1.4 segments: 0.27 V at ff,
 105 C, 0.31 V at ss, 105 C and 0.34 V at ss, −40 C, close to the NBIAS diode at each corner, and the
-pairs get 0.44 to 0.49 V at 1.08 V and 105 C. VCM_FOLLOWER, and with it the followers and the
-multiplier, is unchanged. The tails now carry close to 8·I_B, so the loads are 5% longer
+pairs get 0.41 to 0.48 V at 1.08 V and 105 C. VCM_FOLLOWER keeps its step, so the followers and
+the multiplier move by 12 mV at most: the core's cascodes sit on VCM, and I_B falls by 2%. The tails now carry close to 8·I_B, so the loads are 5% longer
 (258 and 513 kohm), which leaves the load drop at ff, 105 C at 0.33 V, below the 0.34 V before.
 The threshold reads 0.690 mV at ff, 1.08 V, 105 C and 0.646 mV at ss, 1.08 V, 105 C, and stays
-inside the window at tt, slow and fast (doc/crossings.rst, runs ``x_threshold_ff108``,
-``x_threshold_ss105``, ``f_thr_tt``, ``f_thr_slow``, ``f_thr_fast``).
+inside the window at tt, slow and fast (``threshold`` bench at each point, schematic with the
+extracted multiplier, doc/crossings.rst).
