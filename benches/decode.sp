@@ -10,7 +10,9 @@ venvelope envelope 0 pwl(0u 0 1100u 0 1101u 1 1225u 1 1226u 0 1475u 0 1476u 1 17
 + 1850u 0 1851u 1 1975u 1 1976u 0 2225u 0 2226u 1 2350u 1 2351u 0 2475u 0 2476u 1 2725u 1
 + 2726u 0 2975u 0 2976u 1 3100u 1 3101u 0)
 
-.option method=gear
+* abstol 0.1 pA: the trim unit and the hysteresis current are about 1 nA, and with ngspice's 1 pA the
+* run at ss, -40 C stopped with a time step too small at DATA's fall (doc/failures.rst)
+.option method=gear abstol=1e-13
 .save v(supply) v(data) v(ready) v(envelope) v(inp) v(inn) v(xdut.filtp) v(xdut.filtn) v(xdut.gatep) v(xdut.xmultiplier.s)
 + v(xdut.xmultiplier.t) v(xdut.mulp) v(xdut.muln) v(xdut.trim5_a) v(xdut.trim4_a) v(xdut.trim3_a) v(xdut.trim2_a) v(xdut.trim1_a) v(xdut.trim0_a)
 .tran 0.2u 3200u 0 0.2u uic

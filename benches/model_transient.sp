@@ -83,7 +83,7 @@ let hysteresis_on = v(vdd)[0]
 alter @vlevel[pwl] = [ 0 0 1 0 ]
 alter @iinject[pwl] = [ 0 0 50u $&low 383u $&high 716u $&low 736u $&low 1136u $&top 1603u $&bottom ]
 alter @vhyst[pwl] = [ 0 0 726u 0 726.1u $&hysteresis_on ]
-tran 0.5u 1603u 0 0.5u
+tran 0.2u 1603u 0 0.2u
 let half = v(vdd)[0]/2
 let rise0 = 1e30
 let fall0 = 1e30

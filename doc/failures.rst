@@ -512,3 +512,25 @@ the multiplier move by 12 mV at most: the core's cascodes sit on VCM, and I_B fa
 The threshold reads 0.690 mV at ff, 1.08 V, 105 C and 0.646 mV at ss, 1.08 V, 105 C, and stays
 inside the window at tt, slow and fast (``threshold`` bench at each point, schematic with the
 extracted multiplier, doc/crossings.rst).
+
+Two more stops at the comparator's snap after the merges
+--------------------------------------------------------
+With the six-bit trim and the preamplifier's new VCM both in, two runs that had passed on their
+branches stopped with a time step too small (2.5e-19 and 6.25e-19 s), each at the Schmitt
+trigger's snap (O2 rising, XN falling, OUT starting to fall): the ``decode`` deck at slow at
+2.832 ms, at DATA's fall after the seventh carrier, and the model's comparator ramps
+(``model_transient``) at fast at 11.5 us. The stops are deterministic for a given netlist, seed
+and deck, and we reran both by hand. In the decode run a 0.1 pA current tolerance
+(``abstol=1e-13``), a charge tolerance of 1e-16 C, a 0.1 us maximum step, and 200 fF in place of
+the trigger's 100 fF each let the run pass, with DATA's fall within 4 us of each other and the
+same bits; a larger ``gmin`` did not. The model deck passed with 200 fF on the trigger or with the
+0.2 us maximum step of the whole-chain decks in place of its 0.5 us; a 0.1 pA current tolerance
+and the 1 Tohm shunt did not help it.
+
+What was kept: the decode deck runs with ``abstol=1e-13``, which is also the scale of its smallest
+currents (the trim unit and the hysteresis current are about 1 nA), and took the fewest time points
+of the four (36,553); the model's comparator ramps run at the 0.2 us maximum step. The trigger's
+capacitors are not changed, since that would move every other deck's numerics as well, and those
+runs had passed. This is a deck setting, not a cure: every single change we have tried lets the one
+stopped run pass, so a run with another seed may stop at a snap again. A count of stopped runs over
+many seeds is not built yet and stands in the pending list.
