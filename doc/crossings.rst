@@ -400,8 +400,11 @@ vdd=1.08``) and ss, 1.08 V, 105 C with wcs passives (``--corner slow --at temp=1
 ``make crossings`` now runs them all. "Before" is the landed schematic of commit cf79bbd, "after"
 the schematic with VCM on a second pair replica and 5% longer loads (doc/failures.rst, "Threshold
 above the window at 1.08 V and 105 C"). Every figure is from ``signoff sim`` of that bench with
-``--samples 0``, schematic with the extracted multiplier. The threshold deck's ramp now ends at
-1.0 mV at the pins, so a threshold above the window gives a figure.
+``--samples 0``, schematic with the extracted multiplier. "This version" adds the six-bit trim
+with its threshold step of 8 units (doc/failures.rst, "DATA late after the carrier in mismatch
+samples at the cold corner"), which raises the threshold by about 6%; its figures come from
+``signoff sim`` of every row's bench at both crossings on commit 307eb51. The threshold deck's
+ramp now ends at 1.0 mV at the pins, so a threshold above the window gives a figure.
 
 .. list-table::
    :header-rows: 1
@@ -419,6 +422,10 @@ above the window at 1.08 V and 105 C"). Every figure is from ``signoff sim`` of 
      - after
      - 0.690 (code 15)
      - 0.646 (code 15)
+   * - threshold (mV, 0.3 to 0.8)
+     - this version
+     - 0.751 (code 31 of 0 to 63)
+     - 0.684 (code 31)
    * - uncalibrated threshold (mV)
      - before
      - 0.909
@@ -427,12 +434,20 @@ above the window at 1.08 V and 105 C"). Every figure is from ``signoff sim`` of 
      - after
      - 0.790
      - 0.726
+   * - uncalibrated threshold (mV)
+     - this version
+     - 0.805
+     - 0.758
    * - gain, pins to multiplier gates (``gain`` bench)
      - before
      - 22.5
      - 23.7
    * - gain, pins to multiplier gates (``gain`` bench)
      - after
+     - 25.1
+     - 25.5
+   * - gain, pins to multiplier gates (``gain`` bench)
+     - this version
      - 25.1
      - 25.5
    * - gain in the chain, 1 mV carrier (probe)
@@ -475,7 +490,11 @@ carrier and its gain from a 1 mV carrier at 720 to 800 us (not a committed bench
 replica on VCM_FOLLOWER plus a PTAT step), and prints the pairs' V_DS. Its "before" figures are
 those of its earlier fixture on the landed schematic.
 
-Every other row's bench on the "after" schematic:
+With the gain bench's stage 1 and stage 2 on this version: load drop 0.330 and 0.330 V, pair V_DS
+0.459 and 0.435 V, tail V_DS 0.288 and 0.313 V at ff, 1.08 V, 105 C; 0.331 and 0.332 V, 0.424 and
+0.400 V, 0.322 and 0.346 V at ss, 1.08 V, 105 C.
+
+Every row's bench on this version (commit 307eb51, ``signoff sim`` with ``--samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -484,39 +503,62 @@ Every other row's bench on the "after" schematic:
    * - Bench
      - ff, 1.08 V, 105 C
      - ss, 1.08 V, 105 C
+   * - threshold
+     - 0.751 mV, code 31
+     - 0.684 mV, code 31
+   * - uncalibrated
+     - 0.805 mV
+     - 0.758 mV
    * - decode
-     - 0 bit errors, no extra edge, code 15, READY 740 us, window 92.5 us, core V_DS 0.364 V
-     - 0 bit errors, no extra edge, code 15, READY 740 us, window 103.1 us, core V_DS 0.293 V
+     - 0 bit errors, no extra or missing edge, code 31, READY 832 us, window 78.8 us, core
+       V_DS 0.371 V; rise delay 79.3 to 82.8 us, fall delay 37.4 to 41.4 us, single on half-bit
+       79.6 to 84.0 us wide, single off half-bit 163.2 to 166.1 us, edge-timing decode 8 bit errors
+     - 0 bit errors, no extra or missing edge, code 31, READY 832 us, window 91.3 us, core V_DS
+       0.300 V; rise 79.1 to 82.5 us, fall 49.1 to 53.5 us, single on 91.6 to 96.2 us, single off
+       150.7 to 154.2 us, edge-timing decode 8 bit errors
    * - quiet
      - 0 edges
      - 0 edges
    * - ready
-     - 730.2 us (10 us ramp 730.2, 500 us ramp 552.6, EN step 722.3)
-     - 730.3 us (10 us ramp 730.3, 500 us ramp 613.8, EN step 722.2)
+     - 821.9 us (10 us ramp 821.9, 500 us ramp 644.2, EN step 813.9)
+     - 821.8 us (10 us ramp 821.8, 500 us ramp 705.2, EN step 813.9)
    * - brownout
-     - READY again 705.1 us after the supply's return, 0 bit errors, no extra edge
-     - 735.7 us, 0 bit errors, no extra edge
+     - READY again 810.4 us after the supply's return, 0 bit errors, no extra or missing edge
+     - 810.4 us, 0 bit errors, no extra or missing edge
    * - ramp_threshold
-     - 0.707 mV, code 15, BIAS_OK at 0.635 V
-     - 0.648 mV, code 15, BIAS_OK at 0.799 V
+     - 0.739 mV, code 31, BIAS_OK at 0.635 V
+     - 0.690 mV, code 31, BIAS_OK at 0.799 V
    * - bias_startup
      - 10.4 us, I_B 513 nA, I_B·R_B/(U_T ln 8) 1.27, VCM 0.288 V
      - 14.4 us, I_B 312 nA, 1.27, VCM 0.386 V
+   * - gain
+     - 25.1 to the gates, stage gains 6.19 and 5.98
+     - 25.5, stage gains 6.11 and 5.89
    * - squarer
-     - a = 6.89 uV/mV² against 7.14
-     - a = 9.69 uV/mV² against 10.05
+     - a = 6.89 uV/mV² against 7.14, threshold step 8.02 units, ripple 0.44 mV
+     - a = 9.74 uV/mV² against 10.10, 8.01 units, ripple 0.18 mV
    * - comparator
      - offset 0.17 mV, hysteresis 1.53 mV, delay 3 us
      - offset 0.19 mV, hysteresis 1.28 mV, delay 4 us
    * - supply
      - 13.8 uA analog
-     - 8.28 uA analog
+     - 8.29 uA analog
    * - powerdown
-     - 160 nA analog
-     - 7.1 nA analog
+     - 171 nA analog
+     - 7.3 nA analog
 
-Nothing failed. The active-current row holds at typical only (8 uA), so the 13.8 and 8.28 uA
-here are printed, not missed: the currents are PTAT and the ff devices add to them. The
-``decode`` deck at 10 mV gives 5 bit errors at both crossings, as at tt (the pending row
-decode_10mv). No run stopped. The threshold and quiet runs at both crossings are now rows
+Every row that gates met; the stretch rows of the edge-timing decode did not. The threshold at ff,
+1.08 V, 105 C lies 0.049 mV (6%) below the window's top: the calibrated threshold follows about
+T^1.5 (the step's unit is PTAT and the squarer's conversion falls about as 1/T²), so over the whole
+range it runs from 0.372 mV at slow to 0.751 mV here, and a mismatch sample at this crossing may
+leave the window (0.552 to 0.693 mV over 20 samples at fast, 1.32 V). The active-current row holds
+at typical only (8 uA), so 13.8 and 8.29 uA are printed, not missed: the currents are PTAT and the
+ff devices add to them. The ``decode`` deck at 10 mV gives 5 bit errors at both crossings, as at tt
+(the pending row decode_10mv), and the host's edge-timing decode fails at both (pending:
+data_edge_timing). No run stopped. The threshold and quiet runs at both crossings are rows
 (threshold_fast_hot_low_supply, quiet_fast_hot_low_supply, threshold_slow_hot, quiet_slow_hot).
+
+The figures of the "after" schematic before the six-bit trim, for comparison: decode 0 bit
+errors at both crossings (windows 92.5 and 103.1 us), ready 730.2 and 730.3 us, brownout 705.1
+and 735.7 us, ramp_threshold 0.707 and 0.648 mV, supply 13.8 and 8.28 uA, powerdown 160 and
+7.1 nA.

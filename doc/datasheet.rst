@@ -41,7 +41,7 @@ Block diagram
                                                                                       ▲
                                                           trim DAC, 5 bit ────────────┤ threshold step with THR_EN
     bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
-    calibration logic: CLK, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
+    calibration logic: CLK, EN, BIAS_OK, CMP ─► TRIM[5:0], CAL, THR_EN, HYST_EN, READY
 
 The couplers marked "short" connect their outputs together while CAL is high, so that the search
 sees the offset alone. The followers buffer the second stage from the multiplier's resistive

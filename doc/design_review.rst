@@ -208,3 +208,91 @@ one reviewer. The cases and their state on this version follow.
        to the comparator's trips stay positive within ±1 sigma of the offset (2.14 mV), but the
        threshold leaves the window at +1 sigma (0.783 mV hot, 0.291 mV cold). At 2 sigma DATA
        sticks high. State: open for a part that stays enabled across the whole temperature swing.
+
+Review of the specification as built
+------------------------------------
+
+The landed receiver (schematic with the extracted multiplier) was run with every row's bench at the
+hot, low-supply crossings, with the decode and threshold decks in mismatch at slow, and with the
+decode waveforms' own edges. V1 to V5 are taken up here; the review's V6 (input range at slow) and
+V7 (a ngspice stop in a mismatch run) belong to the input-range work and stand in the pending list
+(input_range_slow, ngspice_stop_count). "This version" is the schematic of the six-bit trim and of
+the preamplifier's VCM on a second pair replica; its figures come from ``signoff sim`` of the
+named bench with ``--samples 0`` at the crossing, or with the named samples, schematic with the
+extracted multiplier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - V1
+     - ff, 1.08 V, 105 C: the threshold deck's ramp ended at 0.798 mV at the pins and DATA never
+       rose, so no figure came out; with the ramp taken to 1.0 mV it read 0.802 mV, and 0.733 mV
+       at ss, 1.08 V, 105 C. The gain to the gates was 22.5 against 26.4 at 1.32 V: VCM sat three
+       segments above a pair V_GS, so the pairs kept 0.24 to 0.27 V of V_DS and the tails 0.47 to
+       0.49 V.
+     - serious
+     - The threshold and uncalibrated decks ramp to about 1.0 mV at the pins. VCM is a second pair
+       replica on VCM_FOLLOWER plus 0.4 of a segment, so the tails keep about a pair V_GS plus 1.4
+       segments (0.27 to 0.34 V) and the pairs 0.40 to 0.48 V at 1.08 V and 105 C; the loads are
+       5% longer for the tails' full 8·I_B (Design failures, threshold above the window at 1.08 V
+       and 105 C).
+     - Rows threshold_fast_hot_low_supply, quiet_fast_hot_low_supply, threshold_slow_hot and
+       quiet_slow_hot; ``make crossings`` runs every row's bench there (doc/crossings.rst). State:
+       met. This version: threshold 0.751 mV at ff, 1.08 V, 105 C (0.049 mV, 6%, below 0.8 mV)
+       and 0.684 mV at ss, 1.08 V, 105 C; uncalibrated 0.805 and 0.758 mV; gain 25.1 and 25.5
+       (``gain`` bench). The threshold's margin there is thin because the threshold follows
+       about T^1.5 (0.372 mV at slow, 0.751 mV at ff, 1.08 V, 105 C).
+   * - V2
+     - Mismatch at slow: one of three decode samples gave 5 bit errors at 1 mV (threshold
+       0.336 mV, code 7); DATA fell 127 to 132 us after each carrier, past the sample at 112.5 us.
+     - serious
+     - Six-bit search, a fourth clock cycle for the 16- and 8-code trials so that the low-pass has
+       settled, and a threshold step of 8 units whose half-step centres the residue at ±1 unit
+       (Design failures, DATA late after the carrier in mismatch samples at the cold corner).
+     - Rows decode_slow_mismatch and extra_edges_slow_mismatch (``decode`` bench, samples 1 to 5
+       at slow). State: open, listed. 0 extra and 0 missing edges in all five; bit errors 5, 0, 2,
+       2 and 0 (codes 32, 35, 28, 25, 40): DATA falls 100 to 121 us after each carrier. At −40 C
+       the threshold is low (0.31 to 0.42 mV over 20 samples) and each off half-bit after carrier
+       ends late by τ·ln(A/A_th); the slice that follows the signal is not built.
+   * - V3
+     - Mismatch at slow: codes 3 to 25 of 0 to 31 (sigma about 7 codes), thresholds 0.318 to
+       0.477 mV; the range covered about ±2.3 sigma at −40 C.
+     - serious
+     - Cause from the model's block runs on mismatch samples: the offset in volts is no wider
+       cold, but the trim unit is (0.214 mV at slow against 0.303 mV at tt). A sixth bit of 32
+       units; settled decisions and the centred residue as for V2 (Design failures, trim range
+       short of the offset at the cold corner).
+     - ``make mismatch-corners`` (outside CI). State: range met; spread open. The model's
+       1,000-draw record gives a trim range of 8.0 sigma at tt, 7.5 at slow (−40 C) and 10.6 at
+       fast (105 C), against 3.9, 3.3 and 6.8 before. Threshold deck, 20 samples: codes 22 to 40
+       (sigma 5.4) and 0.308 to 0.417 mV (sigma 8.4%) at slow, codes 25 to 38 (sigma 3.7) and
+       0.552 to 0.693 mV (5.2%) at fast. The spread at slow comes from the gain's spread at −40 C,
+       which the trim does not see (pending: threshold_spread_slow).
+   * - V4
+     - DATA's pulse widths: the rise and fall delays from the envelope differ, so a single on
+       half-bit came out 64 us wide at ff, 1.08 V, 105 C and 175 us at slow. The decode row samples
+       on the transmitter's clock, which a host does not have.
+     - serious
+     - The ``decode`` bench prints the rise and fall delays, their worst spread, the widths of
+       single and double pulses and a host's edge-timing decode (pulses classed as one or two
+       half-bits within 25%), as ``edge_bit_errors``.
+     - Stretch rows edge_decode, edge_decode_fast_hot_low_supply and edge_decode_slow_hot and the
+       printed delay and width rows; the datasheet's table of edges. State: open, listed
+       (data_edge_timing). This version: 0 edge bit errors at tt and fast, 8 of 8 at slow (rise
+       46 to 50 us, fall 102 to 107 us), at ff, 1.08 V, 105 C (rise 79 to 83 us, fall 37 to 41 us)
+       and at ss, 1.08 V, 105 C.
+   * - V5
+     - ``extra_edges`` read −4 with edges missing, and a negative figure passed its row.
+     - moderate
+     - The edge count reports extra and missing edges as two figures, neither of which can go
+       negative.
+     - Rows missing_edges, missing_edges_fast_hot_low_supply, missing_edges_slow_hot and
+       missing_edges_fast_cold, and the tests of the edge count (tests/test_decode_edges.py). State:
+       fixed; 0 missing edges at every point of the 1 mV burst; the 10 mV burst reads 4 missing
+       edges.

@@ -20,7 +20,7 @@ calibrated and ready on an 8 uA budget.
                                                                                       ▲
                                                        trim DAC 6 bit ────────────────┤ threshold step with THR_EN after the search
  bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
- calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[4:0], CAL, THR_EN, HYST_EN, READY
+ calibration logic (SystemVerilog, d_cosim): CLK 32.768 kHz, EN, BIAS_OK, CMP ─► TRIM[5:0], CAL, THR_EN, HYST_EN, READY
 ```
 
 ## Results
