@@ -534,3 +534,27 @@ capacitors are not changed, since that would move every other deck's numerics as
 runs had passed. This is a deck setting, not a cure: every single change we have tried lets the one
 stopped run pass, so a run with another seed may stop at a snap again. A count of stopped runs over
 many seeds is not built yet and stands in the pending list.
+
+Four stops in the clean-clone run of the review record: a NaN, not a node
+-------------------------------------------------------------------------
+The clean-clone ``.ci/run`` of 88c7efb (about 80 whole-chain and block runs) stopped four runs
+with a time step too small: the ``bias_startup`` deck at tt at 3.27 ms (case c, the 5 ms supply
+ramp with EN high, where RUN rises and KICK falls), the ``comparator`` deck at tt at 1.5895 ms
+(the comparator without hysteresis snapping low), and the ``threshold`` deck at tt in mismatch
+samples 17 (at 259 us, during the search) and 19 (at 2141 us). ngspice named ENB, ENBC or no
+node at all. With ``set ngdebug`` the same runs print "non-convergence, node enb is nan" (enbc,
+vdd_pin): a NaN has entered the solution, and ngspice names the first node of the circuit in its
+node order that holds it, which is ENB in the comparator deck, ENBC in case c of the start-up deck
+and VDD_PIN in the threshold deck. ENB itself is not the cause: a stronger ENB pull-down
+(0.15/2 um in place of 0.15/10 um) stopped 2 of 8 comparator runs with a cell capacitor moved by
+0.05 to 0.4 fF, against 2 of 8 without it. In the same Newton step the multiplier's rhigh
+segments warn that V(i1,c) lies beyond the model's vmax, so the iterate has run far outside the
+circuit's range; with ideal resistors in place of rhigh the comparator deck still stopped in
+2 of 16 such runs (4 of 16 with rhigh), so the resistor model is not the source either. A
+1e-16 F shunt capacitor on every node (``cshunt``) left 1 of 7 stopped runs. The stops are
+deterministic for a given netlist, seed and deck: the comparator run stops again at 1.5895 ms,
+the threshold run of sample 17 again at 259 us. The device whose evaluation first gives the NaN
+is not found yet. What was kept: no deck or circuit change, since each one moves the stops to
+other runs; the two locked rows whose runs stopped (threshold in mismatch at tt and the bias
+start-up) and the planted fault that needs the start-up row stand in the pending list with their
+figures, and the stop count stays open (ngspice_stop_count).
