@@ -64,14 +64,14 @@ decode: all
 	@cat build/decode/spec/decode/*/post.log
 
 # input range, outside CI: the burst at 2 to 100 mV peak at the three corners (the crossing rows
-# would add their own points, so each corner is named in full); bit errors are
-# results here, so only a missing table fails the target
+# would add their own points, so each corner is named in full, and the mismatch rows their
+# samples, so none are run); bit errors are results here, so only a missing table fails the target
 OVERLOAD_AMPLITUDES := 2m,3m,10m,30m,100m
 overload: all
 	-for point in tt:1.2:27 slow:1.08:-40 fast:1.32:105; do \
 	  set -- $$(echo $$point | tr : ' '); \
 	  signoff sim -j $(JOBS) --out build/overload/$$1 signoff/lfwake.toml decode --corner $$1 \
-	    --at amp=$(OVERLOAD_AMPLITUDES) --at vdd=$$2 --at temp=$$3; \
+	    --at amp=$(OVERLOAD_AMPLITUDES) --at vdd=$$2 --at temp=$$3 --samples 0; \
 	done
 	@cat build/overload/*/spec/table.md
 

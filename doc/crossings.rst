@@ -385,7 +385,16 @@ extracted multiplier, no half-step) the same amplitudes gave:
 
 The figures are bit errors of the 8-bit pattern (``make overload``, schematic with the extracted
 multiplier; the run was stopped once these fifteen points were done, before the extra points
-that the crossing rows then added). The largest amplitude that decodes without error is
+that the crossing rows then added).
+
+On the six-bit trim with the preamplifier's VCM on a second pair replica (``make overload`` on the
+circuits of commit c01476a, without mismatch samples, schematic with the extracted multiplier) the
+bit errors are the same at every point: tt 0, 5, 5, 8 and 8, slow 5, 5, 5, 8 and 8, fast 0, 0, 5,
+5 and 8 at 2, 3, 10, 30 and 100 mV. The 3 mV burst at tt also gives 2 extra and 2 missing edges;
+from 10 mV on, 4 to 10 transitions have no DATA edge. DATA's rise comes sooner as the amplitude
+grows (27 to 31 us at 2 mV, 12 us at 10 mV, 5 us at 100 mV at tt) and its fall later (104 to
+107 us at 2 mV, 185 to 189 us at 10 mV at tt), so a host's edge-timing decode reads 8 of 8 bits
+wrong at every one of these points; the datasheet's table of edges gives the delays and widths. The largest amplitude that decodes without error is
 therefore 2 mV at tt, 1 mV at slow (the decode row) and 3 mV at fast. Each off half-bit after the
 carrier ends late by τ·ln(A/A_th), with the tank's τ = 51 us, so a strong carrier swallows the off
 half-bits. The row decode_10mv holds the 10 mV case at tt and stands in the pending list until a

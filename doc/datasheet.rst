@@ -21,8 +21,8 @@ tied together, squares the amplified carrier (Design of four-quadrant analog mul
 Chapter 5). A passive low-pass keeps the envelope and a comparator with hysteresis gives DATA.
 
 At every power-up a successive-approximation search in the calibration logic shorts the signal
-path, nulls the combined multiplier and comparator offset with a 5-bit current DAC and then adds a
-fixed threshold step of 7 trim units. Since the squarer's gain goes as 1/(n·U_T)², the threshold
+path, nulls the combined multiplier and comparator offset with a 6-bit current DAC and then adds a
+fixed threshold step of 8 trim units, 7 and a half-step of 1 that centres the search's residue. Since the squarer's gain goes as 1/(n·U_T)², the threshold
 referred to the input rises with temperature, and the window of 0.3 to 0.8 mV peak allows for
 this.
 
@@ -39,7 +39,7 @@ Block diagram
                coupler    x6.4       (short)    x6.2       (short)    PMOS        x = y,         2 poles    hysteresis,
                (short)                                                           squarer                   Schmitt output
                                                                                       ▲
-                                                          trim DAC, 5 bit ────────────┤ threshold step with THR_EN
+                                                          trim DAC, 6 bit ────────────┤ threshold step with THR_EN
     bias: constant gm, rhigh, start-up ─► NBIAS, PBIAS, VCM, VCM_FOLLOWER, ENB, BIAS_OK
     calibration logic: CLK, EN, BIAS_OK, CMP ─► TRIM[5:0], CAL, THR_EN, HYST_EN, READY
 
@@ -147,9 +147,10 @@ testbench printed at the other corners.
    :end-before: .. end receiver
 
 The trim codes found by the search are |codes_corners| without mismatch, and |codes_samples|
-over the |samples| mismatch samples at tt, so the search keeps at least 8 codes of the 0 to 31
-range in reserve at either end. The search leaves a one-sided residue: the code it finds lies
-between 0 and 1 step (2 units, about 14% of the threshold current) above the nulled level.
+over the |samples| mismatch samples at tt that ran to their end, so the search keeps at least 24
+codes of the 0 to 63 range in reserve at either end. The code the search finds lies between 0 and
+1 step (2 units) above the nulled level; the threshold step's half-step of 1 unit centres this
+residue at ±1 unit, about 12% of the 8-unit threshold step.
 On a supply ramp with EN high, the time to READY is counted from the moment VDD comes within 1%
 of 1.08 V, when the receiver counts as enabled.
 
@@ -181,7 +182,7 @@ the multiplier core stay in weak inversion. The names in parentheses are figures
 prints beside its rows. The multiplier's tail current I_T, the squarer's conversion, the trim
 code step (two units), the threshold step and the low-pass −3 dB frequency come from the block
 runs of the ``model`` testbench, which hold the whole receiver, with its own bias cell, in its
-receiving state at code 15 in the same run; the −3 dB frequency is that of the two real poles
+receiving state at code 31 in the same run; the −3 dB frequency is that of the two real poles
 those runs fit. The ``squarer`` testbench drives the multiplier, the trim DAC and the low-pass from
 a bias fixture of its own, whose I_T is smaller than the receiver's, and gives only the trim
 transfer plot below.
@@ -234,23 +235,27 @@ BIAS_OK are high, the sequence is:
    * - 1, 2
      - The reset synchroniser releases the reset. Every output is still low.
    * - 3
-     - CAL rises, the couplers short their outputs and the trim is set to mid-scale (10000).
-       The 4-cycle wait begins.
-   * - 6
-     - The wait ends and the search tries bit 4. Its trial code is mid-scale itself.
-   * - 8, 9
-     - The first synchroniser flop samples CMP at edge 8. At edge 9 the search register takes the
-       decision on bit 4 and applies the trial of bit 3.
-   * - 12, 15, 18
-     - Decisions on bits 3, 2 and 1, each with the next trial. Every bit takes 3 cycles: trial at
-       its first edge, CMP sampled at its third, decision at its fourth.
-   * - 21
-     - Decision on bit 0. THR_EN rises and switches in the threshold step, and CAL falls.
+     - CAL rises, the couplers short their outputs and the trim is set to mid-scale (100000).
+       The 2-cycle wait begins.
+   * - 4
+     - The wait ends and the search tries bit 5. Its trial code is mid-scale itself.
+   * - 6, 7
+     - The first synchroniser flop samples CMP at edge 6. At edge 7 the search register takes the
+       decision on bit 5 and applies the trial of bit 4.
+   * - 11, 15
+     - Decisions on bits 4 and 3, each with the next trial. These two trials move the code by 16
+       and 8 codes and take 4 cycles each, so that the low-pass has settled at −40 C: trial at
+       their first edge, CMP sampled at their fourth, decision at their fifth.
+   * - 18, 21
+     - Decisions on bits 2 and 1, each with the next trial, 3 cycles each: trial at the first
+       edge, CMP sampled at the third, decision at the fourth.
    * - 24
+     - Decision on bit 0. THR_EN rises and switches in the threshold step, and CAL falls.
+   * - 27
      - After 3 settling cycles READY and HYST_EN rise.
 
-READY therefore comes on the 24th edge of CLK after EN and BIAS_OK are both high, which is 23 to
-24 clock periods (702 to 732 us) after BIAS_OK rises, depending on the clock's phase. The bias
+READY therefore comes on the 27th edge of CLK after EN and BIAS_OK are both high, which is 26 to
+27 clock periods (793 to 824 us) after BIAS_OK rises, depending on the clock's phase. The bias
 start-up and BIAS_OK's settling delay come on top of this. The ``ready`` testbench measures the
 whole time from enable to READY:
 
@@ -261,7 +266,7 @@ whole time from enable to READY:
 In the EN-pulse case EN drops for one clock cycle in mid-search, and the time is counted from its
 last rise. Because READY lands on an edge of CLK, this figure moves between corners in whole clock
 periods: the bias brings BIAS_OK back before or after the first clock edge that follows EN, and
-READY comes 24 edges later. The 500 us supply ramp reads less than the others because BIAS_OK
+READY comes 27 edges later. The 500 us supply ramp reads less than the others because BIAS_OK
 rises before VDD comes within 1% of 1.08 V, where the count starts.
 
 DATA as a host sees it
@@ -357,8 +362,10 @@ The analog row takes the worst of the three.
    :end-before: .. end powerdown
 
 The current on VDDD is that of the kit's buffers between the logic and the analog blocks. The
-logic's own leakage is taken from the standard-cell library by the logic's flow script, and its
-row reads "not run" until that script exists.
+logic's own leakage is taken from the standard-cell library by the logic's flow script (123 nW by
+the 125 C slow Liberty); the routed logic simulated as transistors at ff, 1.32 V, 105 C draws
+2.92 uW, about 2.2 uA, in power-down (flow bench), which a supply switch for the logic, not built,
+would remove.
 
 Noise
 -----
@@ -404,7 +411,7 @@ Typical curves
 
    Filtered output at the comparator input against the trim code, threshold step off, from the
    ``squarer`` testbench (bias fixture, multiplier extracted, trim DAC and low-pass schematic).
-   Without mismatch the output crosses zero between codes 15 and 16. From the |run|.
+   Without mismatch the output crosses zero between codes 31 and 32. From the |run|.
 
 Layout
 ------
@@ -429,6 +436,13 @@ Known limitations
 The following items are open in the run named above.
 
 - A carrier above about 2 mV peak at tt loses bits, as described under Input range.
+- In mismatch at slow (ss, 1.08 V, −40 C) the 1 mV burst loses bits in 3 of 5 samples (2 to 5
+  bit errors): the calibrated threshold is low there and DATA falls after each carrier later than
+  the decode's sampling instant. The threshold's spread in mismatch at slow is also wider than at
+  tt and fast.
+- Some runs stop in ngspice with a time step too small, from a NaN in the solution: in the run
+  named above the bias start-up, the comparator bench at tt and 2 of the 20 mismatch samples of
+  the threshold at tt give no value.
 - DATA's rise and fall delays differ, so its pulses are far from the half-bit, and a host that
   decodes from DATA's edges alone within ±25% loses bits (DATA as a host sees it).
 - ff at 1.32 V and 105 C with wcs passives cannot be a row, because a row can only change the

@@ -299,7 +299,9 @@ def test_place_names():
     assert datasheet.place_text("slow_temp_-40", corners) == "slow, 1 mV, −40 C"
     assert datasheet.place_text("tt_amp_0.01_vdd_1.2_temp_27", corners) == "tt, 10 mV, 1.2 V, 27 C"
     assert datasheet.place_text("tt_wcs", corners + ["tt_wcs"]) == "tt_wcs, 1 mV"
-    for garbled in ("ss_vdd_1.08", "tt_vdd", "tt_amp_x"):
+    assert datasheet.place_text("slow_amp_100m_temp_-40.0_vdd_1.08", corners) == \
+        "slow, 100 mV, 1.08 V, −40 C"
+    for garbled in ("ss_vdd_1.08", "tt_vdd", "tt_amp_x", "tt_amp_2mm", "tt_amp_m"):
         with pytest.raises(DatasheetError):
             datasheet.place_text(garbled, corners)
 
@@ -348,3 +350,23 @@ def test_one_sided_span_fails():
     assert datasheet.span({}, "rise_delay") == "none"
     with pytest.raises(DatasheetError):
         datasheet.span({"rise_delay_min_us": 50.0}, "rise_delay")
+
+
+def test_stopped_run_gives_no_figure(tmp_path):
+    run = load_run(tmp_path)
+    run.rows["bias_ratio"] = {"name": "bias_ratio", "figure": "bias_startup.ibrb_ratio", "stretch": True}
+    write_logs(run.folder, "bias_startup", "tt",
+               "doAnalyses: TRAN:  Timestep too small; time = 0.0032705\n"
+               "tran simulation(s) aborted\nibrb_ratio = 1.22\n")
+    write_logs(run.folder, "bias_startup", "slow", "ibrb_ratio = 1.20\n")
+    write_logs(run.folder, "bias_startup", "fast", "ibrb_ratio = 1.28\n")
+    assert datasheet.run_stopped(run.folder / "spec" / "bias_startup" / "tt")
+    assert not datasheet.run_stopped(run.folder / "spec" / "bias_startup" / "slow")
+    text = "\n".join(datasheet.per_corner(run, [Entry("Bias", ["bias_ratio"], "", 2)]))
+    assert "   * - Bias\n     - stopped\n     - 1.20\n     - 1.28\n" in text
+
+
+def test_amplitudes_sort_by_value():
+    names = ["tt_amp_100m_vdd_1.2", "tt_amp_10m_vdd_1.2", "tt_amp_2m_vdd_1.2", "tt_amp_3m_vdd_1.2"]
+    assert sorted(names, key=datasheet.natural_key) == [
+        "tt_amp_2m_vdd_1.2", "tt_amp_3m_vdd_1.2", "tt_amp_10m_vdd_1.2", "tt_amp_100m_vdd_1.2"]

@@ -163,6 +163,15 @@ def read_figures(folder):
     return figures
 
 
+STOPPED_LINE = re.compile(r"simulation\(s\) aborted|Timestep too small")
+
+
+def run_stopped(folder):
+    """Whether ngspice stopped a run before its end: its printed figures are then not its own."""
+    log = Path(folder) / "run.log"
+    return log.is_file() and STOPPED_LINE.search(log.read_text(errors="replace")) is not None
+
+
 def bench_figures(run, bench):
     """Figures of every run of a bench, by its folder's name (tt, slow, tt_sample_3 ...)."""
     folder = Path(run) / "spec" / bench
@@ -333,7 +342,8 @@ def logged_values(run, row):
     runs = bench_figures(run.folder, bench)
     found = []
     for place in expected_places(row, run.corner_names()):
-        figures = runs.get(place.replace(" ", "_"), {})
+        folder = Path(run.folder) / "spec" / bench / place.replace(" ", "_")
+        figures = {} if run_stopped(folder) else runs.get(place.replace(" ", "_"), {})
         if name in figures:
             found.append(Value(row["name"], place, figures[name], row.get("unit", ""), "log"))
     return found
@@ -368,6 +378,12 @@ def characteristics(run, entries):
     return list_table(header, lines, [22, 26, 6, 6, 6, 5, 9, 7, 13])
 
 
+def stopped_or_not_run(run, row, corner):
+    bench = row.get("figure", "").split(".")[0]
+    folder = Path(run.folder) / "spec" / bench / corner
+    return "stopped" if bench and run_stopped(folder) else "not run"
+
+
 def per_corner(run, entries, printed=()):
     """One line an entry, one column a corner, for rows reported at each corner, then figures
     that benches print beside their rows."""
@@ -376,9 +392,10 @@ def per_corner(run, entries, printed=()):
     for entry in entries:
         name = entry.rows[0]
         row = run.row(name)
-        values = {value.where: value.value for value in run.values.get(name, [])}
-        cells = [number(values[corner], entry.decimals) if corner in values else "not run"
-                 for corner in corners]
+        found = run.values.get(name) or logged_values(run, row)
+        values = {value.where: value.value for value in found}
+        cells = [number(values[corner], entry.decimals) if corner in values
+                 else stopped_or_not_run(run, row, corner) for corner in corners]
         lines.append([entry.parameter] + cells + [row.get("unit", ""), run.source(name)])
     for entry in printed:
         runs = bench_figures(run.folder, entry.bench)
@@ -570,6 +587,18 @@ EDGE_WIDTHS = [("1 on", "single_high"), ("1 off", "single_low"), ("2 on", "doubl
                ("2 off", "double_low")]
 
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+               "g": 1e9}
+
+
+def spice_number(text):
+    """A number as a run folder spells it: 0.01, 10m or 1e-2."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if match is None:
+        raise ValueError(text)
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
 def place_text(where, corners):
     """A run folder's name in words: tt_amp_0.01_vdd_1.08 is "tt, 10 mV, 1.08 V"."""
     corner = max((name for name in corners if where == name or where.startswith(name + "_")),
@@ -581,12 +610,12 @@ def place_text(where, corners):
         raise DatasheetError(f"decode run {where!r}: cannot read its parameters")
     settings = dict(zip(words[0::2], words[1::2]))
     try:
-        amplitude = float(settings.pop("amp", "1e-3"))
+        amplitude = spice_number(settings.pop("amp", "1e-3"))
         parts = [corner, f"{amplitude * 1e3:g} mV"]
         if "vdd" in settings:
-            parts.append(f"{float(settings.pop('vdd')):g} V")
+            parts.append(f"{spice_number(settings.pop('vdd')):g} V")
         if "temp" in settings:
-            parts.append(f"{float(settings.pop('temp')):g} C".replace("-", "−"))
+            parts.append(f"{spice_number(settings.pop('temp')):g} C".replace("-", "−"))
     except ValueError:
         raise DatasheetError(f"decode run {where!r}: a parameter is not a number") from None
     parts += [f"{key} = {value}" for key, value in settings.items()]
@@ -617,10 +646,23 @@ def edge_line(figures, where, corners, label):
     return line + [label]
 
 
+def natural_key(where):
+    """A folder's name as words and numbers, so that 2m sorts before 10m and 100m."""
+    key = []
+    for word in where.split("_"):
+        try:
+            key.append((0, spice_number(word), ""))
+        except ValueError:
+            key.append((1, 0.0, word))
+    return key
+
+
 def decode_places(folder, corners):
-    """A run's decode folders: the corners in their order, then the rest by name."""
+    """A run's decode folders: the corners in their order, then the rest by name, numbers by
+    value."""
     runs = bench_figures(folder, "decode")
-    order = [c for c in corners if c in runs] + sorted(w for w in runs if w not in corners)
+    order = [c for c in corners if c in runs] + sorted((w for w in runs if w not in corners),
+                                                       key=natural_key)
     return [(where, runs[where]) for where in order]
 
 
@@ -768,10 +810,13 @@ def plot_threshold(run, path, label):
     if len(calibrated) != len(corners):
         raise DatasheetError("the threshold row lacks a corner")
     axes.plot(*zip(*calibrated), "o-", color="C0", label="after calibration")
-    samples = [v.value for v in run.values.get("threshold_mismatch", [])]
+    logged = "threshold_mismatch" not in run.values
+    samples = [v.value for v in (run.values.get("threshold_mismatch")
+                                 or logged_values(run, run.row("threshold_mismatch")))]
     if samples:
         axes.plot([temperature["tt"]] * len(samples), samples, "_", color="C0", markersize=14,
-                  label=f"after calibration, {len(samples)} mismatch samples at tt")
+                  label=f"after calibration, {len(samples)} mismatch samples at tt"
+                  + (" (testbench logs)" if logged else ""))
     uncalibrated = sorted(points("threshold_uncalibrated"))
     if uncalibrated:
         axes.plot(*zip(*uncalibrated), "s--", color="C1", mfc="none", label="before calibration")

@@ -25,97 +25,131 @@ calibrated and ready on an 8 uA budget.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-24 (commit 9e71da8, "Every
-whole-chain deck at a 0.2 us maximum step"), which ended with SIGNOFF OPEN for the receiver and SIGNOFF PASS
-for the drawn multiplier. The receiver is simulated as transistors, with the calibration logic in
-Icarus through d_cosim; every leaf cell is its schematic except the multiplier core, which is the
-netlist extracted from its layout (so the figures are "schematic with the extracted multiplier").
-The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, resistors and capacitors wcs) and
-fast (ff, 1.32 V, 105 C, bcs).
+Every figure below comes from the clean-clone run of `.ci/run` on 2026-12-25 (commit c01476a, "Four
+runs stopped with a NaN in the solution ..."), which ended with SIGNOFF OPEN for the receiver and
+SIGNOFF PASS for the drawn multiplier. The receiver is simulated as transistors, with the
+calibration logic in Icarus through d_cosim; every leaf cell is its schematic except the
+multiplier core, which is the netlist extracted from its layout (so the figures are "schematic
+with the extracted multiplier"). The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C,
+resistors and capacitors wcs) and fast (ff, 1.32 V, 105 C, bcs). Rows marked "(pending)" stand in
+`signoff/pending` with their reasons.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | decode: bit errors, 1 mV peak | 0 | 0 | 0 | 0 | decode |
 | extra DATA edges after READY | 0 | 0 | 0 | 0 | decode |
-| valid window around 0.9 of a half-bit (us) | printed | 99.4 | 71.3 | 98.8 | decode |
-| threshold (mV peak) | 0.3 to 0.8 | 0.494 | 0.408 | 0.672 | threshold |
-| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.426 to 0.511, codes 8 to 22 | | | threshold |
-| uncalibrated threshold (mV) | printed | 0.542 | 0.498 | 0.740 | uncalibrated |
-| trim code found | | 15 | 14 | 15 | decode |
+| missing DATA edges after READY | 0 | 0 | 0 | 0 | decode |
+| valid window around 0.9 of a half-bit (us) | printed | 103.8 | 64.4 | 101.9 | decode |
+| threshold (mV peak) | 0.3 to 0.8 | 0.4945 | 0.3718 | 0.6505 | threshold |
+| threshold, 20 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.418 to 0.554 in 18 samples, codes 24 to 39; samples 17 and 19 stopped in ngspice (pending) | | | threshold |
+| threshold at ss, 1.08 V, 105 C and ff, 1.08 V, 105 C (mV) | 0.3 to 0.8 | | 0.6837 | 0.7511 | threshold |
+| quiet at those two crossings: DATA edges in 2 ms | 0 | | 0 | 0 | quiet |
+| uncalibrated threshold (mV) | printed | 0.5466 | 0.4454 | 0.7100 | uncalibrated |
+| trim code found, of 0 to 63 | | 31 | 30 | 31 | decode |
 | quiet: DATA edges in 2 ms | 0 | 0 | 0 | 0 | quiet |
-| ready: worst of 10 us ramp, 500 us ramp, EN step, EN pulse (us) | 1000 | 731.3 | 760.8 | 732.0 | ready |
-| bias start-up (us) | 100 | 14.4 | 20.4 | 10.4 | bias_startup |
-| active current, analog (uA) | 8 at tt | 6.81 | | | supply |
-| power-down current, analog, worst of VDDD at VDD and 0.1 V above and below (nA) | 200 at fast | | | 181 | powerdown |
-| brown-out: READY again after the supply's return (us) | 1000 | 705.2 | 735.7 | 705.1 | brownout |
+| ready: worst of 10 us ramp, 500 us ramp, EN step, EN pulse (us) | 1000 | 822.8 | 852.3 | 823.5 | ready |
+| bias start-up (us) | 100 | stopped in ngspice (pending) | 19.4 | 10.4 | bias_startup |
+| active current, analog (uA) | 8 at tt | 6.64 | 3.51 | 13.98 | supply |
+| power-down current, analog, worst of VDDD at VDD and 0.1 V above and below (nA) | 200 at fast | | | 192.1 | powerdown |
+| brown-out: READY again after the supply's return (us) | 1000 | 810.3 | 810.4 | 810.4 | brownout |
 | brown-out: bit errors of the 4-bit burst after it | 0 | 0 | 0 | 0 | brownout |
-| threshold after a 5 ms supply ramp, 5 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.438 to 0.506, codes 8 to 19 | 0.410 | 0.666 | ramp_threshold |
-| decode at ff, 1.08 V, 105 C / ss, 1.08 V, 105 C: bit errors, extra edges | 0 | | 0, 0 | 0, 0 | decode |
-| extra edges at ff, 1.32 V, −40 C | 0 | | | 0 | decode |
+| threshold after a 5 ms supply ramp, 5 mismatch samples at tt (mV) | 0.3 to 0.8 | 0.438 to 0.506, codes 27 to 39 | 0.371 | 0.643 | ramp_threshold |
+| decode at ss, 1.08 V, 105 C / ff, 1.08 V, 105 C: bit errors, extra, missing edges | 0 | | 0, 0, 0 | 0, 0, 0 | decode |
+| extra and missing edges at ff, 1.32 V, −40 C | 0 | | | 0, 0 | decode |
+| decode, 1 mV, 5 mismatch samples at slow: bit errors (codes) | 0 | | 5, 0, 2, 2, 0 (32, 35, 28, 25, 40) (pending) | | decode |
+| extra and missing edges in those samples | 0 | | 0, 0 | | decode |
 | decode at 10 mV peak: bit errors | 0 | 5 (pending) | | | decode |
-| gain, pins to multiplier gates, 125 kHz | printed | 28.3 | 26.9 | 26.4 | gain |
-| I_B·R_B/(U_T·ln 8) | printed | 1.24 | 1.17 | 1.31 | bias_startup |
-| comparator hysteresis (mV) | printed | 1.28 | 1.16 | 1.57 | comparator |
+| host's edge-timing decode, 25% tolerance: bit errors of 8 | 0, stretch | 0 | 8 | 0 | decode |
+| the same at ss, 1.08 V, 105 C / ff, 1.08 V, 105 C / ff, 1.32 V, −40 C | 0, stretch | | 8 | 8, 8 | decode |
+| gain, pins to multiplier gates, 125 kHz | printed | 30.4 | 30.7 | 28.8 | gain |
+| I_B·R_B/(U_T·ln 8) | printed | stopped | 1.20 | 1.28 | bias_startup |
+| comparator hysteresis (mV) | printed | stopped | 1.09 | 1.48 | comparator |
 | multiplier conversion, drawn cell alone (uV/mV²) | printed | 13.3 | 22.4 | 7.27 | multiplier |
 | multiplier offset, drawn cell alone, no mismatch (trim units) | ±1 | 0.00 | 0.00 | 0.00 | multiplier |
-| model threshold (model, mV) | | 0.496 | 0.417 | 0.662 | model |
-| model against transistors (%) | 20 | 0.42 | 2.28 | 1.53 | model |
-| model threshold at tt, 1.2 V, 105 C (model, mV) | 0.3 to 0.8 | 0.687 | | | ber |
-| bit error rate at 0.6 mV peak, tt, 1.2 V, 105 C, 30,000 bits (model) | 1e-3, stretch | 1.0 (missed) | | | ber |
-| logic bench: failed checks in 727 cases | 0 | 0 | | | logic |
+| model threshold (model, mV) | | 0.503 | 0.381 | 0.639 | model |
+| model against transistors (%) | 20 | 1.63 | 2.40 | 1.74 | model |
+| model threshold at tt, 1.2 V, 105 C (model, mV) | 0.3 to 0.8 | 0.646 | | | ber |
+| bit error rate at 0.6 mV peak, tt, 1.2 V, 105 C, 30,000 bits (model) | 1e-3, stretch | 0.955 (missed) | | | ber |
+| logic bench: failed checks in 1367 cases | 0 | 0 | | | logic |
 | reset test: unknown output bits in 363 checks | 0 | 0 | | | logic |
 | logic flow: routing violations | 0 | 0 | | | flow |
-| logic flow: worst setup and hold slack of slow and fast, 5% derate (ns) | 0 | 3049.9, 0.125 | | | flow |
-| logic leakage in power-down, 125 C slow Liberty (nW) | printed | 109 | | | flow |
+| logic flow: worst setup and hold slack of slow and fast, 5% derate (ns) | 0 | 3049.7, 0.114 | | | flow |
+| logic leakage in power-down, 125 C slow Liberty (nW) | printed | 123 | | | flow |
 
-The trim codes of the 20 mismatch samples lie between 8 and 22, so the search keeps at least 8
-codes of the 0 to 31 range in reserve at either end. The search's residue is one-sided: the code
-it finds leaves between 0 and 1 step (2 units, about 14% of the threshold current) above the
-nulled level. On a supply ramp with EN high the ready time is counted from the moment VDD comes
-within 1% of 1.08 V, the bottom of the supply range, when the receiver counts as enabled. The
-EN-pulse case drops EN for one clock cycle in mid-search and counts from its last rise.
+The threshold's margin at the hot, low-supply crossing is thin: 0.7511 mV at ff, 1.08 V, 105 C
+lies 0.049 mV (6%) below 0.8 mV, and 0.6837 mV at ss, 1.08 V, 105 C lies 0.116 mV (14.5%) below.
+The threshold follows about T^1.5 (the unit is PTAT and the squarer's conversion falls about as
+1/T²), so the window's two ends are met at −40 C and 105 C by 24% and 6%; a threshold step that
+is flat in temperature is not built (doc/crossings.rst, doc/design_review.rst).
 
-The power-down row limits the analog supply alone: 181 nA at the fast corner. About 16 nA of it
-is the simulator's 1 Tohm shunt on every node (doc/failures.rst); the same deck read 165 nA before
-the shunt. The logic is reported apart. The routed calibration logic (128 cells) leaks 109 nW,
-about 0.1 uA, by the 125 C slow Liberty (52.9 nW fast, 24.2 nW typical). No Liberty lies at 105 C,
-and the routed netlist simulated as transistors at ff, 1.32 V, 105 C in power-down draws 2.63 uW
-(2.0 uA), while at the libraries' own points the same deck agrees with them within 5% (flow
-bench). At the fast corner the receiver therefore draws about 2.2 uA in power-down, most of it in
-the logic. A supply switch for the logic brought its share to 10.5 nW, but with it the whole
-chain's decks stopped in ngspice, so it is not kept; the item stands in the pending list.
+DATA's edges are not symmetric: the rise comes 37 to 83 us after a carrier starts and the fall 37
+to 107 us after it ends, depending on the corner, so a single on half-bit of 125 us comes out from
+80 us (ff, 1.08 V, 105 C) to 182 us (slow) wide. The decode bench samples on the transmitter's
+clock and passes; a host's edge-timing decoder with 25% tolerance reads 8 of 8 bits wrong at slow
+and at the crossings (pending: data_edge_timing). The datasheet gives the delays and widths against
+corner and amplitude.
+
+The trim codes of the 18 finished mismatch samples at tt lie between 24 and 39, so the search keeps
+at least 24 codes of the 0 to 63 range in reserve at either end. The threshold step's half-step
+centres the search's residue at ±1 unit about the nulled level. On a supply ramp with EN high the
+ready time is counted from the moment VDD comes within 1% of 1.08 V, the bottom of the supply
+range, when the receiver counts as enabled. The EN-pulse case drops EN for one clock cycle in
+mid-search and counts from its last rise. Outside CI, `make mismatch-corners` (20 samples at slow
+and at fast, schematic with the extracted multiplier, on 307eb51 and, for the model's runs at fast, on
+1db422d, whose circuits are those of this commit) gave codes 22 to 40 (sigma 5.4 codes) and thresholds of 0.308 to 0.417 mV (sigma 8.4%) at
+slow, codes 25 to 38 (sigma 3.7) and 0.552 to 0.693 mV (sigma 5.2%) at fast; the model's 1,000-draw
+offset record gives a trim range of ±19.0 mV, 8.0 sigma at tt, ±13.7 mV, 7.5 sigma at slow (−40 C)
+and ±25.5 mV, 10.6 sigma at fast (105 C) (model, from block runs on 7, 9 and 10 mismatch samples).
+
+The active current spreads from 3.51 uA at slow to 13.98 uA at fast because every current is a
+copy of I_B = n·U_T·ln 8/R_B: U_T grows with temperature and rhigh's sheet resistance falls, so
+I_B is 130 nA at slow and 516 nA at fast against 249 nA at tt (bias_startup bench; at tt read at 0.4 ms, before
+that run stopped). The 8 uA limit
+applies at tt.
+
+The power-down row limits the analog supply alone: 192.1 nA at the fast corner. About 16 nA of it
+is the simulator's 1 Tohm shunt on every node (doc/failures.rst). The logic is reported apart. The
+routed calibration logic (166 cells) leaks 123 nW, about 0.1 uA, by the 125 C slow Liberty
+(64 nW fast, 28.2 nW typical). No Liberty lies at 105 C, and the routed netlist simulated as
+transistors at ff, 1.32 V, 105 C in power-down draws 2.92 uW (2.2 uA) (flow bench). At the fast
+corner the receiver therefore draws about 2.4 uA in power-down, most of it in the logic. A supply
+switch for the logic brought its share to 10.5 nW, but with it the whole chain's decks stopped in
+ngspice, so it is not kept; the item stands in the pending list.
 
 ### Run time
 
-The clean-clone `.ci/run` took 17 minutes of wall time on 8 cores and 126 CPU-minutes in all (user
-time, with the tests and the flow). Each simulation runs on one thread; the table gives, for each
-bench, the number of runs and the sum of their run times, taken from the start and end of each
-run's files in the `signoff run --release` of the same commit just after it.
+The clean-clone `.ci/run` of c01476a took 21 minutes of wall time on 8 cores and 152 CPU-minutes
+of user time in all (with the tests and the flow). Each simulation runs on one thread; the table
+gives, for each bench, the number of runs and the sum of their run times, taken from the start and
+end of each run's files in that run.
 
 | bench | runs | minutes |
 |---|---|---|
-| threshold (3 corners and 20 mismatch samples) | 23 | 39.3 |
-| ramp_threshold (5 samples at tt, slow, fast) | 7 | 23.4 |
-| decode (3 corners, 3 crossing rows, 10 mV at tt) | 7 | 19.1 |
-| model (block runs and the threshold deck at each corner) | 3 | 6.7 |
-| ready | 3 | 6.3 |
-| brownout | 3 | 5.9 |
-| uncalibrated | 3 | 4.8 |
-| quiet | 3 | 3.1 |
-| squarer | 3 | 2.5 |
-| flow (OpenROAD, 2 threads, and its power-down decks) | 1 | 1.3 |
-| gain | 3 | 0.9 |
+| threshold (3 corners, 20 mismatch samples, 2 crossings) | 25 | 44.1 |
+| decode (3 corners, 3 crossings, 10 mV at tt, 5 mismatch samples at slow) | 12 | 35.2 |
+| ramp_threshold (5 samples at tt, slow, fast) | 7 | 25.1 |
+| model (block runs and the threshold deck at each corner) | 3 | 8.4 |
+| ready | 3 | 7.6 |
+| quiet (3 corners, 2 crossings) | 5 | 6.8 |
+| brownout | 3 | 6.4 |
+| uncalibrated | 3 | 5.5 |
+| squarer | 3 | 3.7 |
+| supply (3 corners) | 3 | 2.3 |
+| planted faults (four patches) | 7 | 2.3 |
+| flow (OpenROAD, 2 threads, and its power-down decks) | 1 | 1.5 |
+| gain | 3 | 1.1 |
+| ber | 1 | 0.9 |
+| bias_startup | 3 | 0.8 |
+| multiplier (drawn cell) | 3 | 0.7 |
 | comparator | 3 | 0.6 |
-| supply | 1 | 0.6 |
-| bias_startup | 3 | 0.6 |
-| ber | 1 | 0.6 |
-| logic | 1 | 0.2 |
+| logic | 1 | 0.4 |
 | powerdown | 1 | 0.1 |
-| planted faults and the multiplier configuration (not in the release run) | | not timed |
-| total of the benches | | 116.0 |
+| total of the benches | | 153.5 |
 
-The sum is above the 120 CPU-minutes that a 2-core machine could run within CI's time, and stands
-in the pending list. What we changed for it and what we measured:
+The rows added for the crossings, the mismatch decode at slow and the active current at every
+corner took the sum from 116 to 153 minutes, above the 120 CPU-minutes that a 2-core machine could
+run within CI's time; the wall time stays within 30 minutes on 8 cores, and the item stands in the
+pending list (ci_cpu_minutes). What we changed for it before and what we measured:
 
 - The bench clock is a sine that enters the logic's bridge directly. As a pulse through a kit
   buffer every clock edge cost about 50 time points of a few nanoseconds. On the schematic of that
@@ -123,8 +157,8 @@ in the pending list. What we changed for it and what we measured:
   113 s, reading 0.4944 against 0.4945 mV, and the quiet deck from 18,224 to 7,916 points. With
   steps now growing to their maximum between the comparator's snaps, decks at a 0.5 us maximum step
   stopped at a snap (doc/failures.rst), so every whole-chain deck keeps 0.2 us, which gives part of
-  the saving back. The clean-clone run before this one, with 0.5 us in the decks without carrier,
-  took 104 CPU-minutes and stopped once in 67 runs.
+  the saving back. An earlier clean-clone run, with 0.5 us in the decks without carrier, took 104
+  CPU-minutes and stopped once in 67 runs.
 - One 240 um device in place of the trim DAC's stack of 24 bias units would save 23 devices a run,
   but made the trim step 2.2 times larger, so the stack stays. The bias core's eight K devices as
   one device with m = 8, and a 10 pA current tolerance, each stopped the ``bias_startup`` deck at
@@ -163,8 +197,10 @@ K = 8 and an rhigh R_B of about 280 kohm sets I_B = n·U_T·ln K / R_B, about 25
 The degenerated PMOS has its n-well on its own source, so n enters the law and every current times
 an rhigh resistance follows n·U_T. The core's current is copied into two diode-connected mirror
 units, NMOS and PMOS, each 2u/10u, whose gates (NBIAS, PBIAS) every other block copies. The same
-cell makes VCM, a replica of the stage-1 pair's V_GS plus a PTAT step, and VCM_FOLLOWER, tapped a
-third of the way up that step, which biases the followers.
+cell makes VCM_FOLLOWER, a replica of the stage-1 pair's V_GS plus a PTAT step across an
+rhigh segment, which biases the followers, and VCM, a second pair replica whose source sits on
+VCM_FOLLOWER, plus 0.4 of that step. The pairs' gates sit on VCM, so their tails keep a pair V_GS
+plus 1.4 steps and the pairs the rest, which held the gain at 1.08 V and 105 C (doc/failures.rst).
 
 A start-up circuit kicks the core's gate line while a detector sees no core current, and a latch
 ends the kick once the core runs. BIAS_OK rises when a settling delay (I_B/16 into 0.5 pF, about
@@ -234,7 +270,12 @@ V_DS; the followers therefore sit on VCM_FOLLOWER.
 
 The core keeps 0.15 to 0.21 V beyond 4 U_T, and the tightest branch is now the comparator's input
 pair at about 4.3 U_T. At −40 C the core and the tail each keep 0.40 to 0.49 V. These levels were
-probed before the headroom replica moved to VCM_FOLLOWER, which changes no level of the chain.
+probed before the headroom replica moved to VCM_FOLLOWER, which changes no level of the chain. The
+stage rows date from before VCM became a second pair replica (Design failures, threshold above
+the window at 1.08 V and 105 C): with it the same probe deck gave the tails 0.27 V at ff and
+0.31 V at ss and the pairs 0.41 to 0.48 V at 1.08 V and 105 C, with the load drop at ff 0.33 V
+(schematic with the extracted multiplier), and the gain to the gates 25.1 at ff, 1.08 V, 105 C and
+25.5 at ss, 1.08 V, 105 C (``gain`` bench, 307eb51).
 
 ### Where the kit disagreed with the plan
 
@@ -301,7 +342,7 @@ samples.
 The logic (`rtl/lfwake_cal.sv`) has its own self-checking bench in Icarus
 (`benches/logic/lfwake_cal_tb.sv`) around a behavioural analog side: the trim code corrects an
 offset by 2 units a code step, the residue passes two first-order poles of 6.4 us, and CMP is its
-sign. The bench sweeps 721 offsets from −36 to +36 units, beyond both ends of the trim range, and
+sign. The bench sweeps 1361 offsets from −68 to +68 units, beyond both ends of the trim range, and
 compares each code with an ideal search computed in the bench. It checks CAL, THR_EN, READY and
 HYST_EN edge by edge, drops EN and BIAS_OK in mid-search, and runs CAL_BYPASS. The reset test
 (`benches/logic/lfwake_cal_reset_tb.sv`) starts the logic from unknown and from random register
@@ -310,11 +351,14 @@ states and counts every output bit that is unknown in reset and after the releas
 | edge of CLK after EN and BIAS_OK are both high | event |
 |---|---|
 | 1, 2 | reset released through the synchroniser |
-| 3 | CAL high, trim at mid-scale (16) |
-| 6, 9, 12, 15, 18 | trial of bits 4 to 0 |
-| 9 to 21, every third edge | decision of the bit before |
-| 21 | THR_EN high, CAL low |
-| 24 | READY and HYST_EN high |
+| 3 | CAL high, trim at mid-scale (32) |
+| 4 | trial of bit 5, which is mid-scale itself |
+| 7, 11, 15, 18, 21 | decision of bits 5 to 1, each with the trial of the next; CMP is sampled one edge before |
+| 24 | decision of bit 0, THR_EN high, CAL low |
+| 27 | READY and HYST_EN high |
+
+The trials of bits 4 and 3, which move the code by 16 and 8 codes, take four cycles, the others
+three, so READY comes on the 27th edge, 26 to 27 clock periods (793 to 824 us) after BIAS_OK.
 
 `flow/run.sh` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on the logic
 with the 32.768 kHz clock, CORNERS = slow fast and a 5% derate. EN, BIAS_OK and CMP are
@@ -388,13 +432,20 @@ The datasheet is doc/datasheet.rst.
 ## Open items
 
 `signoff/pending` holds every row that is not met and every part not built yet, each with its
-reason; `make test` prints it. In short: the burst at 10 mV (three attempts at a slice that follows
-the signal are recorded in doc/failures.rst; the third decoded 10 mV at every corner on its own
-branch but stopped ngspice in 6 of 67 runs once merged), the crossing at ff with wcs passives
-(which cannot be a row), the CI run time on two cores, and the logic's leakage at ff and 105 C on
-transistors (a supply switch was built and not kept, for the same ngspice stops). The stretch goal of a bit error
-rate below 1e-3 at 0.6 mV and 105 C is not met either: the model's threshold there is 0.69 mV
-(doc/model.rst). A stretch row gates nothing, so it is printed and not listed.
+reason; `make test` prints it. In short: the burst at 10 mV and the input range at slow (three
+attempts at a slice that follows the signal are recorded in doc/failures.rst; the third decoded
+10 mV at every corner on its own branch but stopped ngspice in 6 of 67 runs once merged); the 1 mV
+burst in mismatch at slow, where 3 of 5 samples give 2 to 5 bit errors because DATA falls late
+after each carrier; DATA's unequal rise and fall delays, which a host's edge-timing decoder
+cannot read at slow and at the hot, low-supply crossings; the calibrated threshold's spread at
+slow; runs that stop in ngspice with a NaN in the solution, which this version's clean-clone run
+met in 4 of about 80 runs, so that the threshold in mismatch at tt (2 of 20 samples) and the bias
+start-up at tt give no value and the planted start-up fault cannot be judged; the crossing at ff
+with wcs passives (which cannot be a row); the CI run time on two cores; and the logic's leakage
+at ff and 105 C on transistors (a supply switch was built and not kept, for the ngspice stops).
+The stretch goal of a bit error rate below 1e-3 at 0.6 mV and 105 C is not met either: the
+model's threshold there is 0.646 mV (ber bench). A stretch row gates nothing, so it is printed
+and not listed.
 
 Four planted faults are built, each a patch that the sign-off applies to a copy:
 
