@@ -342,11 +342,16 @@ def logged_values(run, row):
     runs = bench_figures(run.folder, bench)
     found = []
     for place in expected_places(row, run.corner_names()):
-        folder = Path(run.folder) / "spec" / bench / place.replace(" ", "_")
-        figures = {} if run_stopped(folder) else runs.get(place.replace(" ", "_"), {})
+        where = place.replace(" ", "_")
+        figures = {} if run_stopped(Path(run.folder) / "spec" / bench / where) else runs.get(where, {})
         if name in figures:
             found.append(Value(row["name"], place, figures[name], row.get("unit", ""), "log"))
     return found
+
+
+def row_values(run, name):
+    """A row's values in the sign-off's record or, where it kept none, its testbench's logs."""
+    return run.values.get(name) or logged_values(run, run.row(name))
 
 
 def characteristics(run, entries):
@@ -355,7 +360,7 @@ def characteristics(run, entries):
     lines = []
     for entry in entries:
         rows = [run.row(name) for name in entry.rows]
-        found = {name: run.values.get(name) or logged_values(run, run.row(name)) for name in entry.rows}
+        found = {name: row_values(run, name) for name in entry.rows}
         values = [value for name in entry.rows for value in found[name]]
         low, typical, high = summary(values, rows[0])
         places = []
@@ -392,8 +397,7 @@ def per_corner(run, entries, printed=()):
     for entry in entries:
         name = entry.rows[0]
         row = run.row(name)
-        found = run.values.get(name) or logged_values(run, row)
-        values = {value.where: value.value for value in found}
+        values = {value.where: value.value for value in row_values(run, name)}
         cells = [number(values[corner], entry.decimals) if corner in values
                  else stopped_or_not_run(run, row, corner) for corner in corners]
         lines.append([entry.parameter] + cells + [row.get("unit", ""), run.source(name)])
@@ -811,8 +815,7 @@ def plot_threshold(run, path, label):
         raise DatasheetError("the threshold row lacks a corner")
     axes.plot(*zip(*calibrated), "o-", color="C0", label="after calibration")
     logged = "threshold_mismatch" not in run.values
-    samples = [v.value for v in (run.values.get("threshold_mismatch")
-                                 or logged_values(run, run.row("threshold_mismatch")))]
+    samples = [v.value for v in row_values(run, "threshold_mismatch")]
     if samples:
         axes.plot([temperature["tt"]] * len(samples), samples, "_", color="C0", markersize=14,
                   label=f"after calibration, {len(samples)} mismatch samples at tt"

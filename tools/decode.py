@@ -111,10 +111,6 @@ def extra_edges(time, data, envelope, threshold, start, end):
     return edge_count(time, data, envelope, threshold, start, end)[0]
 
 
-def missing_edges(time, data, envelope, threshold, start, end):
-    return edge_count(time, data, envelope, threshold, start, end)[1]
-
-
 def timing(transitions, edges, matched, start, half_bit):
     """Delays of the matched edges by direction, and DATA's pulse widths by class, in seconds,
     from the transitions after start (a level at READY is no edge here)."""
