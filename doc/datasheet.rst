@@ -12,10 +12,16 @@ outside the core feeds the pins differentially, and the receiver hands the Manch
 carrier's envelope to the chip on DATA.
 
 Within 1 ms of EN the receiver biases itself, trims its own offset and raises READY, and from then
-on it detects a carrier of 1 mV peak. It draws under 8 uA while on at the typical corner. Every
-current comes from one constant-gm cell with an rhigh resistor, so each current times an rhigh
-resistance is proportional to absolute temperature and the preamplifier's gain is a ratio of
-resistors. A gate-driven
+on it detects a carrier of 1 mV peak at the temperature of that search. The search runs only when
+EN rises or after a supply dip, and the code is then held while EN stays high, so a host that keeps
+the receiver enabled across a wide change of temperature drops EN for one clock cycle to search
+again. With the code held from one end of −40 to 105 C to the other, DATA still falls after each
+carrier and stays low without one within 1 sigma of offset, the threshold leaves the 0.3 to 0.8 mV
+window at 1 sigma, and at 2 sigma DATA stays high (Model of the receiver, Frozen code against
+temperature; model, typical process and supply). It draws under 8 uA while on at the typical
+corner. Every current comes from one constant-gm cell with an rhigh resistor, so each current
+times an rhigh resistance is proportional to absolute temperature and the preamplifier's gain is a
+ratio of resistors. A gate-driven
 four-quadrant multiplier with resistive voltage adders, run in weak inversion with both inputs
 tied together, squares the amplified carrier (Design of four-quadrant analog multipliers,
 Chapter 5). A passive low-pass keeps the envelope and a comparator with hysteresis gives DATA.
@@ -70,7 +76,8 @@ Pins
        floating coil has a DC level.
    * - EN
      - input
-     - Enable, active high. Low is power-down and holds the logic in reset.
+     - Enable, active high. Low is power-down and holds the logic in reset. Each rise starts a
+       new search.
    * - CLK
      - input
      - 32.768 kHz clock from the chip.

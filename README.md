@@ -107,11 +107,10 @@ I_B is 130 nA at slow and 516 nA at fast against 249 nA at tt (bias_startup benc
 that run stopped). The 8 uA limit
 applies at tt.
 
-The power-down row limits the analog supply alone: 192.1 nA at the fast corner. About 16 nA of it
-is the simulator's 1 Tohm shunt on every node (doc/failures.rst). The logic is reported apart. The
-routed calibration logic (166 cells) leaks 123 nW, about 0.1 uA, by the 125 C slow Liberty
-(64 nW fast, 28.2 nW typical). No Liberty lies at 105 C, and the routed netlist simulated as
-transistors at ff, 1.32 V, 105 C in power-down draws 2.92 uW (2.2 uA) (flow bench). At the fast
+The power-down row limits the analog supply alone: 192.1 nA at the fast corner. The logic is
+reported apart. The routed calibration logic (166 cells) leaks 123 nW, about 0.1 uA, by the 125 C
+slow Liberty (64 nW fast, 28.2 nW typical). No Liberty lies at 105 C, and the routed netlist
+simulated as transistors at ff, 1.32 V, 105 C in power-down draws 2.92 uW (2.2 uA) (flow bench). At the fast
 corner the receiver therefore draws about 2.4 uA in power-down, most of it in the logic. A supply
 switch for the logic brought its share to 10.5 nW, but with it the whole chain's decks stopped in
 ngspice, so it is not kept; the item stands in the pending list.
